@@ -5,7 +5,7 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS = bias csa opamp buffer shaper_rc track_hold
+CELLS = bias csa csa_bias opamp buffer shaper_rc track_hold
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG = signoff/ishape.toml
 

@@ -9,9 +9,9 @@ xchannel in out hold range powerdown ibias vdd 0 ishape
 .control
 let store = vector(2)
 
-* high gain, peak time from a small charge
+* high gain, peak time on the hold capacitor from a small charge, because out lags it by the buffer
 tran 0.1n 263n 0 0.2n
-meas tran tpeak min_at v(out) from=50n to=263n
+meas tran tpeak min_at v(xchannel.held) from=50n to=263n
 meas tran charge integ i(vstep) from=0 to=200n
 let store[0] = tpeak
 let hold_at = tpeak
@@ -38,7 +38,7 @@ alterparam qfc = 16
 alterparam thold = 1
 reset
 tran 0.1n 263n 0 0.2n
-meas tran tpeak min_at v(out) from=50n to=263n
+meas tran tpeak min_at v(xchannel.held) from=50n to=263n
 let store[0] = tpeak
 let hold_at = tpeak
 alterparam thold = $&hold_at

@@ -12,7 +12,8 @@ xa2 vref a2_y out iref2 vdd vss opamp
 
 .subckt ishape_loops in out hold range powerdown ibias csa_x a1_y a1_x a2_y a2_x a3_y vdd vss
 xbias ibias powerdown iref_csa iref_a1 iref_a2 iref_a3 vref vdd vss bias
-xcsa in csa_x csa_out iref_csa vdd vss csa
+xcsa_bias iref_csa nsink pload ncas vdd vss csa_bias
+xcsa in csa_x csa_out nsink pload ncas vdd vss csa
 xshaper csa_out shaped range vref iref_a1 iref_a2 a1_y a1_x a2_y a2_x vdd vss shaper_loops
 xhold shaped hold held vdd vss track_hold
 xbuffer held a3_y out iref_a3 vdd vss buffer

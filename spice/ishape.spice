@@ -6,7 +6,8 @@
 xbias ibias powerdown iref_csa iref_a1 iref_a2 iref_a3 vref vdd vss bias
 
 * csa loop closes here, fb to in
-xcsa in in csa_out iref_csa vdd vss csa
+xcsa_bias iref_csa nsink pload ncas vdd vss csa_bias
+xcsa in in csa_out nsink pload ncas vdd vss csa
 xshaper csa_out shaped range vref iref_a1 iref_a2 vdd vss shaper
 xhold shaped hold held vdd vss track_hold
 

@@ -17,9 +17,15 @@ T {fb} -55 -6 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 L 4 60 0 80 0 {}
 T {out} 55 -6 0 1 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=iref dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=nsink dir=in}
 L 4 -80 40 -60 40 {}
-T {iref} -55 34 0 0 0.2 0.2 {}
+T {nsink} -55 34 0 0 0.2 0.2 {}
+B 5 -42.5 77.5 -37.5 82.5 {name=pload dir=in}
+L 4 -40 80 -40 100 {}
+T {pload} -38 62 0 0 0.2 0.2 {}
+B 5 37.5 77.5 42.5 82.5 {name=ncas dir=in}
+L 4 40 80 40 100 {}
+T {ncas} 42 62 0 0 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 L 4 0 -100 0 -80 {}
 T {vdd} 5 -85 0 0 0.2 0.2 {}
