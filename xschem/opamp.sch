@@ -58,18 +58,18 @@ C {lab_pin.sym} 400 220 0 0 {name=l35 lab=mirror}
 C {lab_pin.sym} 440 250 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 440 220 0 1 {name=l37 lab=vss}
 T {same as m3} 480 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 220 0 0 {name=M6 l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 220 0 0 {name=M6 l=0.45u w=170u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 190 0 1 {name=l38 lab=out}
 C {lab_pin.sym} 720 220 0 0 {name=l39 lab=stage1}
 C {lab_pin.sym} 760 250 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 760 220 0 1 {name=l41 lab=vss}
-T {short l, gm2 sets the second pole} 800 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 220 0 0 {name=M7 l=1u w=230u ng=23 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {short l, gm2 sets the second pole, density of m7 kept} 800 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 220 0 0 {name=M7 l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 190 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 1040 220 0 0 {name=l43 lab=pbias_f}
 C {lab_pin.sym} 1080 250 0 1 {name=l44 lab=out}
 C {lab_pin.sym} 1080 220 0 1 {name=l45 lab=vdd}
-T {23 units, 460 ua output} 1120 160 0 0 0.2 0.2 {}
+T {40 units, 800 ua, so a1 sources the pole-zero current of a low-gain full scale} 1120 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1380 220 0 0 {name=RZ w=3e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1380 190 0 1 {name=l46 lab=stage1}
 C {lab_pin.sym} 1380 250 0 1 {name=l47 lab=comp}
