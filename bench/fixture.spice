@@ -1,12 +1,15 @@
 * pad, charge injection, bench controls and line load around one channel
 
-.param cdet=33p range=0 qfc=20 tinj=50n thold=1 asleep=0 twake=1
+.param cdet=33p range=0 qfc=20 tinj=50n thold=1 asleep=0 twake=1 ileak=0
 .param cinj_nominal=1p
 
 vsupply vdd 0 {vdd}
 
 * pad and charge injection, 1 ns step through a 50 ohm source
 cdet in 0 {cdet}
+
+* pad leakage, positive into in as a p-on-n pad's reverse current
+ipad 0 in dc {ileak}
 vstep step 0 dc 0 pwl(0 0 {tinj-0.5n} 0 {tinj+0.5n} {qfc*1e-15/cinj_nominal}) ac 0
 rstep step step_drive 50
 xcinj step_drive in cap_cmim w=25.8e-6 l=25.8e-6 m=1
