@@ -2,7 +2,8 @@ Design notes
 ============
 
 These notes keep what went wrong while the channel was built, why, and what was
-changed. Figures are from the schematic netlists. A figure marked *sign-off run*
+changed. Figures are from the schematic netlists, except in the section on the
+layout of the CSA, where each figure names its netlist. A figure marked *sign-off run*
 comes from ``signoff run signoff/ishape.toml`` on the netlists of the same commit,
 and one marked *bench at a corner* from ``signoff sim signoff/ishape.toml BENCH
 --corner CORNER``. Figures marked *hand run* come from the same bench decks run by
@@ -249,3 +250,100 @@ resistors with it), which left the low-gain INL at ss_cold at 0.14% (hand run of
 ``enc_fast_hot``. That margin of 2% is thin, since extraction of the CSA will add
 capacitance at the input. The next sources to attack are R1 and A1's input pair,
 each near 7% of the noise power at ff, 85 C.
+
+Layout of the CSA
+-----------------
+
+The ``csa`` is drawn by ``layout/csa.tcl`` (``make layout``) from the kit's Magic
+generators, and ``doc/csa_layout.png`` is written from the built GDS by
+``make picture``. From the bottom up, the folding sink is one row of 98 fingers in a
+p-tap ring with its degeneration beside it. The input device above it is an array of
+identical units, two rows of five, each of 20 fingers of 25 um, in one n-tap ring
+with a tap strip between the rows to keep every P+ diffusion within the latch-up
+distance of a tie. Its gates are strapped between every pair of units and its drains
+run down to the sink on Metal3. The cascode sits on the sink's ring beside the input
+device, with Cf (four units of 16.3 um) and CL above it on Metal5 and TopMetal1. Rf is
+five series parts of 84.5 um across the top of the input device, and the load is one
+row of 120 fingers at the top in its own n-tap ring, with its degeneration beside
+it. Every port is labelled on metal in the top cell.
+
+The configuration ``signoff/csa.toml`` judges the drawn cell alone. Its stability
+bench ``bench/csa_stability.spice`` opens the CSA loop between ``fb`` and ``in`` and
+loads the CSA with the shaper, at a detector capacitance of 0 and 33 pF, in both
+ranges. In ``signoff/ishape.toml`` the csa has its layout key, so every bench of the
+channel simulates its extracted netlist. The figures of the drawn cell are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - figure
+     - value
+     - run
+   * - area
+     - 16,451 um²
+     - sign-off run of ``signoff/csa.toml``
+   * - wiring capacitance
+     - 1700 fF in all, 547 fF of it on ``in`` and 705 fF on ``fold`` (the 172 fF
+       between the two counted in both)
+     - the same run
+   * - DRC, LVS
+     - no violation, match
+     - the same run
+   * - extracted devices
+     - 320 sg13_hv_pmos, 118 sg13_hv_nmos, 5 rhigh, 2 rppd, 5 cap_cmim, one finger
+       to each transistor
+     - ``signoff extract signoff/csa.toml``
+   * - CSA phase margin, least of the corners
+     - 59.5 degrees high gain, 59.4 degrees low gain (ss_cold, cdet 0)
+     - sign-off run of ``signoff/csa.toml``, extracted
+   * - ENC at ff, 3.6 V, 85 C, bcs passives
+     - 1863 e rms (1940 e rms on the schematic)
+     - ``signoff sim signoff/ishape.toml noise --corner ff_cold --at temp=85``
+   * - held amplitude for 20 fC at tt
+     - 102.3 mV (99.8 mV on the schematic)
+     - ``signoff sim signoff/ishape.toml channel --corner tt``
+   * - time of those two runs
+     - 18 s and 3 min 39 s (3 s and 29 s on the schematic)
+     - the same runs, one ngspice thread each
+   * - ``pm_csa`` of the channel at ss_cold
+     - 62.2 degrees (73.3 degrees in the sign-off run on the schematic)
+     - ``signoff sim signoff/ishape.toml stability --corner ss_cold``
+
+Each finger of the extracted netlist is a device of its own, and the kit's model
+gives each its own gate contact and bulk network, so the width of a finger trades
+noise against simulation time. Hand runs of ``noise`` at ff_cold, 85 C, on a copy
+of the schematic csa with the input device as single-finger devices in the
+extracted form (``pre_layout=0``), gave 1832 e with 8 um fingers, 1844 e with
+20 um, 1850 e with 25 um and 1874 e with 40 um. 25 um keeps the input device at 200
+devices. The sink, cascode and load add 238 more, one a finger.
+
+Of the wiring capacitance, ``in`` has 373 fF to ``vdd`` and 172 fF to ``fold``. The
+extracted devices run with ``pre_layout=0``, which shortens the model's gate overlap
+(by 24 nm in sg13_hv_pmos). The ENC and the margin at cdet = 0 both fell, as they
+do for less capacitance at the input: the margin went from 77.3 to 62.4 degrees at
+tt (``stability`` of ``signoff/csa.toml`` at tt, schematic and extracted). Hand runs
+of that bench at tt with the wiring capacitance of one net taken out of the
+extracted netlist gave 54.7 degrees without that of ``in``, 61.2 without ``fold``
+and 61.8 without ``out``, so the margin is set at the input and not at the folded
+node.
+
+Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD (7/0).
+The script writes those shapes, each equal to the device's pSD, into a GDS cell of
+its own and reads it back with ``gds readonly``, so that Magic copies it into the
+output unchanged.
+
+Failures met while the layout was drawn:
+
+Sources shorted to drains
+   Cause: Tcl's ``expr`` returns ``+40`` as 40, so the generator centred the source
+   vias of the sink and the load instead of putting them at the bottom of each
+   contact, and the source band touched them (first LVS run).
+   Fix: the via coverage is set as a string.
+
+Feedback node open
+   Cause: the via stack from the last part of Rf stopped at Metal5, one TopVia1
+   short of the top plate of Cf (LVS: ``fb`` lacks an rhigh end).
+   Fix: the stack reaches TopMetal1. The slip is kept as the planted fault
+   ``tests/faults/csa_feedback_via.patch``, which the lvs check of
+   ``signoff/csa.toml`` catches.

@@ -60,16 +60,3 @@ C {sg13g2_pr/cap_cmim.sym} 620 560 0 0 {name=CL model=cap_cmim w=18u l=18u m=1 s
 C {lab_pin.sym} 620 530 0 0 {name=p31 lab=out}
 C {lab_pin.sym} 620 590 0 0 {name=p32 lab=vss}
 T {0.5 pf, phase margin at cdet 0} 665 595 0 0 0.2 0.2 {}
-T {wire loads} 2260 130 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 200 0 0 {name=C12 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2300 170 0 0 {name=p73 lab=in}
-C {lab_pin.sym} 2300 230 0 0 {name=p74 lab=vss}
-T {input routing} 2345 235 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 380 0 0 {name=C13 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2300 350 0 0 {name=p75 lab=fold}
-C {lab_pin.sym} 2300 410 0 0 {name=p76 lab=vss}
-T {fold routing} 2345 415 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 560 0 0 {name=C14 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2300 530 0 0 {name=p77 lab=out}
-C {lab_pin.sym} 2300 590 0 0 {name=p78 lab=vss}
-T {output routing} 2345 595 0 0 0.2 0.2 {}

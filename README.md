@@ -19,7 +19,7 @@ The range pin switches a resistor and a capacitor of the first integrator togeth
 
 ## Results
 
-Every figure below is from the schematic netlists, simulated in ngspice by the sign-off run of this commit (`make check`, which runs `signoff run signoff/ishape.toml`). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -20 C, bcs passives).
+Every figure below is from the schematic netlists, simulated in ngspice by the sign-off run made before the csa was drawn (`make check`, which runs `signoff run signoff/ishape.toml`). Since then every bench simulates the extracted csa, and the whole sign-off has not been run on it again. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -20 C, bcs passives).
 
 | figure | unit | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -47,6 +47,8 @@ Each phase margin is the least over a detector capacitance of 0 and 33 pF and bo
 
 The stretch rows are printed but gate nothing: ENC reaches 1500 e only at ss_cold (1369 e), and the low-gain INL is 0.20% or less against its 0.5% stretch. The real-number model is not built yet, so its row stands open in `signoff/pending` with the other parts still to come.
 
+The csa is drawn (`layout/csa.tcl`, picture in `doc/csa_layout.png`), and its own sign-off, `signoff run signoff/csa.toml`, passes: 16,451 um², 1700 fF of wiring, no DRC violation, LVS match, and a CSA phase margin of 59.4 degrees at least with the shaper as load. With the extracted csa, `noise` at ff_cold and 85 C gives 1863 e rms and `channel` at tt 102.3 mV (`signoff sim`, see `doc/design_notes.rst`).
+
 ## Ports
 
 | port | direction | description |
@@ -61,7 +63,7 @@ The stretch rows are printed but gate nothing: ENC reaches 1500 e only at ss_col
 
 ## Use
 
-The project needs ngspice, xschem, Tcl with tcltest, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items in `signoff/pending`.
+The project needs ngspice, xschem, Magic, Tcl with tcltest, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items in `signoff/pending`.
 
 Build the netlists and run the main job, the `channel` bench at tt:
 
@@ -71,7 +73,12 @@ Run the measurement tests and the whole sign-off, as CI does:
 
     make check
 
-`.ci/run` installs what the machine lacks and calls `make check`.
+`.ci/run` installs what the machine lacks and calls `make check`, which also signs off the drawn csa.
+
+Build the csa's GDS from its script, and its picture with KLayout:
+
+    make layout
+    make picture
 
 ## Files
 
@@ -82,5 +89,7 @@ Run the measurement tests and the whole sign-off, as CI does:
 | `bench/` | ngspice testbenches, one for each group of rows |
 | `measure/` | `linearity.tcl`, the fit of gain and INL |
 | `tests/` | tcltest tests of the measurement, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the design review and the design notes |
+| `layout/` | `csa.tcl`, the Magic script of the drawn csa, and `picture.py`, which draws `doc/csa_layout.png` |
+| `signoff/` | the sign-off configurations of the channel and of the drawn csa, the locked limits and the open items |
+| `doc/` | the design review, the design notes and the csa's picture, written by `make picture` |
+| `tests/faults/` | planted faults, each a patch that a sign-off check must catch |
