@@ -11,7 +11,16 @@ CELLS = bias csa csa_bias opamp buffer shaper_rc track_hold
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG = signoff/ishape.toml
 
-.PHONY: all netlists layout picture test check channel signoff clean
+RECORD = tclsh verify/record.tcl
+NETLIST_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice bench || echo ' with uncommitted changes to the circuits or benches')
+
+CROSSINGS = ss_bcs_cold_3v0 ss_bcs_cold_3v6 ff_bcs_hot_3v0 ff_bcs_hot_3v6 tt_hot_3v0 tt_wcs tt_bcs sf_cold_3v0 fs_cold_3v0
+CROSSING_BENCHES = channel pulse stability noise
+CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(corner).%.log))
+
+MISMATCH_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+.PHONY: all netlists layout picture test check channel signoff crossings mismatch clean
 
 all: netlists
 
@@ -49,6 +58,35 @@ channel: netlists layout
 signoff: netlists layout
 	signoff run $(CONFIG)
 	signoff run signoff/csa.toml
+
+# outside CI, two runs at a time. Every run goes ahead when another fails, and the
+# target fails once all have ended.
+crossings: netlists layout
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j 2 -O $(CROSSING_RUNS) || status=1; \
+	{ echo "Made by \`\`make crossings\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
+	  $(RECORD) crossings $(CROSSING_RUNS); } > build/crossings/record.rst || status=1; \
+	cat build/crossings/record.rst; exit $$status
+
+build/crossings/%.log:
+	@signoff sim verify/crossings.toml $(patsubst .%,%,$(suffix $*)) --corner $(basename $*) -j 1 \
+		--out build/crossings/$* > $@ 2>&1; status=$$?; cat $@; exit $$status
+
+# outside CI, sample N with seed N
+mismatch: netlists layout
+	rm -rf build/mismatch
+	@mkdir -p build/mismatch
+	@status=0; \
+	signoff sim $(CONFIG) baseline --samples 30 --corner $(MISMATCH_CORNERS) -j 2 --out build/mismatch/baseline || status=1; \
+	signoff sim $(CONFIG) channel --samples 10 --corner tt,ff_cold -j 2 --out build/mismatch/channel || status=1; \
+	signoff sim $(CONFIG) pulse --samples 10 --corner tt,ss_hot -j 2 --out build/mismatch/pulse || status=1; \
+	{ echo "Made by \`\`make mismatch\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
+	  $(RECORD) mismatch build/mismatch/baseline/spec/baseline $(MISMATCH_CORNERS) baseline_mv \
+		build/mismatch/channel/spec/channel tt,ff_cold held_mv \
+		build/mismatch/pulse/spec/pulse tt,ss_hot peaking_hg_ns,peaking_lg_ns; } > build/mismatch/record.rst || status=1; \
+	cat build/mismatch/record.rst; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,158 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set script [file join $here .. verify record.tcl]
+source $script
+
+proc log {name} {
+    return [file join $::here cases crossings $name]
+}
+
+set samples [file join $here cases samples]
+
+customMatch close {apply {{expected actual} {
+    if {[llength $expected] != [llength $actual]} {return 0}
+    foreach e $expected a $actual {
+        if {abs($e - $a) > 1e-6} {return 0}
+    }
+    return 1
+}}}
+
+proc figures {values} {
+    set result [record::statistics $values]
+    return [lmap key {count mean sigma least greatest} {dict get $result $key}]
+}
+
+test crossings-table-1 {two crossings, a missed row marked, limits as the tables write them} -body {
+    lindex [record::crossings [list [log ss_bcs_cold_3v0.pulse.log] [log ss_bcs_cold_3v0.stability.log] \
+        [log tt_hot_3v0.pulse.log] [log tt_hot_3v0.stability.log]]] 0
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - row
+     - unit
+     - limit
+     - ss_bcs_cold_3v0
+     - tt_hot_3v0
+   * - ``peaking_high``
+     - ns
+     - 18 to 35
+     - 21.6
+     - 35.2, missed
+   * - ``peaking_low``
+     - ns
+     - 18 to 35
+     - 21.91
+     - 36.2, missed
+   * - ``peaking_match``
+     - %
+     - 10 at most
+     - 1.453
+     - 2.841
+   * - ``pm_csa``
+     - deg
+     - 55 at least
+     - 79.31
+     - 78.5
+}
+
+test crossings-order-1 {the columns follow the order of the logs} -body {
+    set text [lindex [record::crossings [list [log tt_hot_3v0.pulse.log] [log ss_bcs_cold_3v0.pulse.log]]] 0]
+    lrange [split $text \n] 6 12
+} -result {{     - tt_hot_3v0} {     - ss_bcs_cold_3v0} {   * - ``peaking_high``} {     - ns} {     - 18 to 35} {     - 35.2, missed} {     - 21.6}}
+
+test crossings-empty-1 {a bench that did not run leaves no figure, which the command reports} -body {
+    lindex [record::crossings [list [log ss_bcs_cold_3v0.pulse.log] [log ss_bcs_cold_3v0.stability.log] \
+        [log tt_hot_3v0.pulse.log]]] 1
+} -result {{pm_csa at tt_hot_3v0}}
+
+test crossings-empty-2 {a run that was not measured fails the command} -body {
+    exec tclsh $script crossings [log ss_bcs_cold_3v0.pulse.log] [log fs_cold_3v0.channel.log]
+} -returnCodes error -match glob -result {*not measured*no figure for*function at fs_cold_3v0}
+
+test crossings-garbled-1 {a garbled number fails} -body {
+    record::crossings [list [log tt_wcs.pulse.log]]
+} -returnCodes error -match glob -result {unreadable number in *tt_wcs.pulse.log*}
+
+test crossings-garbled-2 {a log with no row, as after a crash, fails} -body {
+    record::crossings [list [log tt_bcs.channel.log]]
+} -returnCodes error -match glob -result {no row in *}
+
+test crossings-garbled-3 {a run at another corner than the log's name fails} -body {
+    record::crossings [list [log sf_cold_3v0.pulse.log]]
+} -returnCodes error -match glob -result {*holds a run at tt, not at sf_cold_3v0}
+
+test crossings-garbled-4 {several values for one row in one log fail} -body {
+    record::crossings [list [log ff_bcs_hot_3v0.stability.log]]
+} -returnCodes error -match glob -result {more than one value*}
+
+test crossings-missing-1 {a missing log fails} -body {
+    exec tclsh $script crossings [log no_such.pulse.log]
+} -returnCodes error -match glob -result {*no such file*}
+
+test crossings-missing-2 {no log at all fails} -body {
+    exec tclsh $script crossings
+} -returnCodes error -match glob -result {*no logs*}
+
+test mismatch-statistics-1 {mean, sigma over n - 1 and extremes, greatest last} -body {
+    figures [record::samples $samples tt held_mv]
+} -match close -result {4 101 2.1602469 99 104}
+
+test mismatch-statistics-2 {the same values with the greatest first} -body {
+    figures [record::samples $samples ff_cold held_mv]
+} -match close -result {4 101 2.1602469 99 104}
+
+test mismatch-statistics-3 {a single outlier far below} -body {
+    figures {10 10 10 2}
+} -match close -result {4 8 4 2 10}
+
+test mismatch-table-1 {one line for each figure and corner} -body {
+    record::mismatch [list $samples tt,ff_cold held_mv]
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - samples
+     - mean
+     - sigma
+     - least
+     - greatest
+   * - ``held_mv``
+     - tt
+     - 4
+     - 101
+     - 2.16
+     - 99
+     - 104
+   * - ``held_mv``
+     - ff_cold
+     - 4
+     - 101
+     - 2.16
+     - 99
+     - 104
+}
+
+test mismatch-garbled-1 {a garbled number fails} -body {
+    exec tclsh $script mismatch $samples garbled held_mv
+} -returnCodes error -match glob -result {*unreadable number for held_mv*garbled_sample_2*}
+
+test mismatch-missing-1 {a sample without the figure fails} -body {
+    record::samples $samples dropped held_mv
+} -returnCodes error -match glob -result {*dropped_sample_2/run.log prints held_mv 0 times}
+
+test mismatch-missing-2 {one sample is too few} -body {
+    record::samples $samples lone held_mv
+} -returnCodes error -match glob -result {fewer than two samples*}
+
+test mismatch-missing-3 {a corner that was not run fails} -body {
+    exec tclsh $script mismatch $samples ss_hot held_mv
+} -returnCodes error -match glob -result {*fewer than two samples of held_mv at ss_hot*}
+
+test mismatch-usage-1 {an incomplete group fails} -body {
+    exec tclsh $script mismatch $samples tt
+} -returnCodes error -match glob -result {*FOLDER CORNERS FIGURES*}
+
+cleanupTests

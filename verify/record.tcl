@@ -1,0 +1,238 @@
+#!/usr/bin/env tclsh
+
+namespace eval record {}
+
+proc record::slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc record::number {text} {
+    return [string is double -strict $text]
+}
+
+# signoff sim prints a row as
+#   row NAME, STATUS: VALUE UNIT (LIMITS) at WHERE
+#   row NAME, not measured: REASON
+proc record::rows {path} {
+    set found {}
+    foreach line [split [slurp $path] \n] {
+        if {![string match "row *" $line]} continue
+        if {![regexp {^row ([\w.+-]+), ([a-z ]+): (.*)$} $line -> name status detail]} {
+            error "unreadable row line in $path: $line"
+        }
+        if {$status eq "not measured"} {
+            lappend found [dict create name $name status $status value "" unit "" limits "" where ""]
+            continue
+        }
+        regsub { on the schematic$} $status {} status
+        if {$status ni {met missed measured}} {
+            error "unknown status in $path: $line"
+        }
+        if {![regexp {^(\S+)(.*) \(([^()]*)\) at ([^;]+)(;.*)?$} $detail -> value unit limits where spread]} {
+            error "unreadable row line in $path: $line"
+        }
+        if {![number $value]} {
+            error "unreadable number in $path: $line"
+        }
+        if {$spread ne ""} {
+            error "more than one value for a row in $path: $line"
+        }
+        lappend found [dict create name $name status $status value $value \
+            unit [string trim $unit] limits $limits where [string trim $where]]
+    }
+    return $found
+}
+
+# "at least 85, at most 115" as the tables write it
+proc record::limit {text} {
+    set least ""
+    set most ""
+    foreach part [split $text ,] {
+        set part [string trim $part]
+        if {[regexp {^at least (\S+)$} $part -> least]} continue
+        if {[regexp {^at most (\S+)$} $part -> most]} continue
+        if {$part eq "no limit"} continue
+        error "unreadable limit: $text"
+    }
+    if {$least ne "" && $most ne ""} {return "$least to $most"}
+    if {$least ne ""} {return "$least at least"}
+    if {$most ne ""} {return "$most at most"}
+    return "none"
+}
+
+proc record::table {header lines} {
+    set text ".. list-table::\n   :header-rows: 1\n\n"
+    foreach line [linsert $lines 0 $header] {
+        set first 1
+        foreach cell $line {
+            append text [string trimright "[expr {$first ? {   * -} : {     -}}] $cell"] "\n"
+            set first 0
+        }
+    }
+    return $text
+}
+
+# One log a run, named CROSSING.BENCH.log. The crossing is taken from the name, so
+# that a run that measured nothing still shows in its column.
+proc record::crossings {paths} {
+    if {[llength $paths] == 0} {
+        error "no logs"
+    }
+    set corners {}
+    set names {}
+    set cells [dict create]
+    foreach path $paths {
+        set corner [lindex [split [file tail $path] .] 0]
+        set rows [rows $path]
+        if {[llength $rows] == 0} {
+            error "no row in $path"
+        }
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+        foreach row $rows {
+            set name [dict get $row name]
+            set where [dict get $row where]
+            if {$where ne "" && [lindex [split $where] 0] ne $corner} {
+                error "$path holds a run at $where, not at $corner"
+            }
+            if {[dict exists $cells $name $corner]} {
+                error "row $name twice at $corner"
+            }
+            if {$name ni $names} {
+                lappend names $name
+                dict set units $name [dict get $row unit]
+                dict set limits $name ""
+            }
+            if {[dict get $row status] eq "not measured"} {
+                dict set cells $name $corner "not measured"
+                continue
+            }
+            dict set limits $name [limit [dict get $row limits]]
+            set cell [format %.4g [dict get $row value]]
+            if {[dict get $row status] eq "missed"} {
+                append cell ", missed"
+            }
+            dict set cells $name $corner $cell
+        }
+    }
+    set lines {}
+    set empty {}
+    foreach name $names {
+        set line [list "``$name``" [dict get $units $name] [dict get $limits $name]]
+        foreach corner $corners {
+            if {[dict exists $cells $name $corner]} {
+                set cell [dict get $cells $name $corner]
+            } else {
+                set cell "no figure"
+            }
+            if {$cell in {"no figure" "not measured"}} {
+                lappend empty "$name at $corner"
+            }
+            lappend line $cell
+        }
+        lappend lines $line
+    }
+    return [list [table [list row unit limit {*}$corners] $lines] $empty]
+}
+
+# the figure as ngspice printed it in each sample's run.log, in sample order
+proc record::samples {folder corner figure} {
+    set numbered {}
+    foreach path [glob -nocomplain -directory $folder -- ${corner}_sample_*/run.log] {
+        if {![regexp {_sample_([0-9]+)$} [file tail [file dirname $path]] -> sample]} {
+            error "no sample number in $path"
+        }
+        set values {}
+        foreach line [split [slurp $path] \n] {
+            if {[regexp "^\\s*$figure\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+                lappend values $value
+            }
+        }
+        if {[llength $values] != 1} {
+            error "$path prints $figure [llength $values] times"
+        }
+        if {![number [lindex $values 0]]} {
+            error "unreadable number for $figure in $path"
+        }
+        lappend numbered [list $sample [lindex $values 0]]
+    }
+    if {[llength $numbered] < 2} {
+        error "fewer than two samples of $figure at $corner under $folder"
+    }
+    return [lmap pair [lsort -integer -index 0 $numbered] {lindex $pair 1}]
+}
+
+# sigma with n - 1, as for a sample
+proc record::statistics {values} {
+    set count [llength $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    set least [lindex $values 0]
+    set greatest $least
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+        set least [expr {min($least, $value)}]
+        set greatest [expr {max($greatest, $value)}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    return [dict create count $count mean $mean sigma $sigma least $least greatest $greatest]
+}
+
+# groups of three words: the runs folder of a bench, its corners and its figures,
+# each list with commas
+proc record::mismatch {groups} {
+    if {[llength $groups] == 0 || [llength $groups] % 3} {
+        error "mismatch takes FOLDER CORNERS FIGURES, once or more"
+    }
+    set lines {}
+    foreach {folder corners figures} $groups {
+        foreach figure [split $figures ,] {
+            foreach corner [split $corners ,] {
+                set result [statistics [samples $folder $corner $figure]]
+                set line [list "``$figure``" $corner [dict get $result count]]
+                foreach key {mean sigma least greatest} {
+                    lappend line [format %.4g [dict get $result $key]]
+                }
+                lappend lines $line
+            }
+        }
+    }
+    return [table {figure corner samples mean sigma least greatest} $lines]
+}
+
+proc record::main {arguments} {
+    set words [lassign $arguments what]
+    switch -- $what {
+        crossings {
+            lassign [crossings $words] text empty
+            puts -nonewline $text
+            if {[llength $empty] > 0} {
+                puts stderr "record: no figure for [join $empty {, }]"
+                return 1
+            }
+        }
+        mismatch {
+            puts -nonewline [mismatch $words]
+        }
+        default {
+            error "usage: record.tcl crossings LOG... | mismatch FOLDER CORNERS FIGURES..."
+        }
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {record::main $argv} status]} {
+        puts stderr "record: $status"
+        exit 1
+    }
+    exit $status
+}
