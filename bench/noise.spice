@@ -16,7 +16,7 @@ meas tran vpeak min v(out) from=50n to=263n
 meas tran charge integ i(vstep) from=0 to=200n
 let store[0] = (vbase - vpeak) * 1.602177e-19 / (-charge)
 
-* output noise, with each device's share below
+* output noise, with every noise component of each device for measure/noise_shares.tcl
 noise v(out) vstep dec 20 10k 2g 1
 let per_electron = store[0]
 let enc_e = onoise_total / per_electron

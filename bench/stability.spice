@@ -1,29 +1,11 @@
 * stability: loop gain of the csa, a1, a2 and a3 by Tian's method, at cdet and range
 
+.include ../spice/ishape.spice
 .include fixture.spice
 .param cdet=33p range=0 qfc=0
 
-* the channel and shaper levels again, each loop opened at a probe pair (y drives the amplifier, x returns)
-.subckt shaper_loops in out range vref iref1 iref2 a1_y a1_x a2_y a2_x vdd vss
-xrc in a1_x out1 a2_x out range vdd vss shaper_rc
-xa1 vref a1_y out1 iref1 vdd vss opamp
-xa2 vref a2_y out iref2 vdd vss opamp
-.ends shaper_loops
-
-.subckt ishape_loops in out hold range powerdown ibias csa_x a1_y a1_x a2_y a2_x a3_y vdd vss
-xbias ibias powerdown iref_csa iref_a1 iref_a2 iref_a3 vref vdd vss bias
-xcsa_bias iref_csa nsink pload ncas vdd vss csa_bias
-xcsa in csa_x csa_out nsink pload ncas vdd vss csa
-xshaper csa_out shaped range vref iref_a1 iref_a2 a1_y a1_x a2_y a2_x vdd vss shaper_loops
-xhold shaped hold held vdd vss track_hold
-xbuffer held a3_y out iref_a3 vdd vss buffer
-xwire1 csa_out vss cparasitic c=40f
-xwire2 shaped vss cparasitic c=40f
-xwire3 out vss cparasitic c=60f
-xwire4 vref vss cparasitic c=100f
-.ends ishape_loops
-
-xchannel in out hold range powerdown ibias csa_x a1_y a1_x a2_y a2_x a3_y vdd 0 ishape_loops
+* the product's core with each loop opened at a probe pair (y drives the amplifier, x returns)
+xchannel in csa_x a1_y a1_x a2_y a2_x a3_y out held hold range powerdown ibias vdd 0 ishape_core
 
 * probes: a series source from x to y and a current into x
 vprobe_csa in csa_x dc 0 ac 0

@@ -49,14 +49,17 @@ Departures from the plan
      - 0.5 pF. A stability run of the ``csa`` alone (with Cf of 2 pF) gave 78
        degrees at cdet = 0 without any load and 88 degrees with 2 pF, so the
        folding node's pole is not near crossover, and 2 pF cost 5 ns of CSA rise
-       time. The channel's ``pm_csa`` is 73.3 degrees or more (sign-off run).
+       time. The channel's ``pm_csa`` is 75.2 degrees or more (sign-off run).
    * - CSA cascode current
      - 0.3 to 0.6 mA
      - 0.3 mA, so that the load's degeneration gets 0.3 V of its small headroom
    * - buffer input
      - PMOS pair
-     - complementary pairs into a folded cascode, because a PMOS pair does not reach
-       2.2 V at 3.0 V
+     - a PMOS pair into an NMOS mirror, as planned. The first cut had complementary
+       pairs into a folded cascode for an input range to 2.2 V at 3.0 V, but the
+       held signal never rises above the baseline (1.56 to 1.61 V at 3.0 V,
+       ``baseline`` at ss_cold, ss_hot and ff_hot), and the PMOS pair follows within
+       1 mV up to 2.06 V at ss_cold (block run). See the buffer's failure below.
    * - hold switch dummies
      - half size
      - NMOS dummy half of the switch, PMOS dummy 0.55 of it. Exactly half left the
@@ -64,7 +67,7 @@ Departures from the plan
        run).
    * - time constants
      - near 8 ns each
-     - τd near 11 ns, τ1 and τ2 near 6 ns, set from the loaded chain for 25.2 ns at
+     - τd near 11 ns, τ1 and τ2 near 6 ns, set from the loaded chain for 25.6 ns at
        tt (sign-off run)
 
 Design failures
@@ -124,7 +127,7 @@ High-gain INL of 1.3% at ss_hot
    output compressing by 3.7% at 200 fC while the CSA stayed linear): the smaller
    Cf raised A1's swing by a quarter, and A1's input pair, in
    weak inversion for gm, compresses once its loop gain falls in the shaper's band.
-   Fix: Rf1 from 31 to 24.6 kΩ and Rf2 up to keep the gain. The INL is 0.20%
+   Fix: Rf1 from 31 to 24.6 kΩ and Rf2 up to keep the gain. The INL is 0.09%
    (sign-off run).
 
 Linearity sweep beyond full scale
@@ -172,7 +175,145 @@ Slow hold phase
 Buffer cascode headroom
    Cause: at the ends of the input range a cascode of the buffer sat at its
    saturation voltage, and a wider bias diode starved the mirror at 0.6 V. Fix: the
-   diode at 1.5 um (block runs).
+   diode at 1.5 um (block runs). That folded cascode was later replaced, see below.
+
+Buffer slewing, pair handover and kickback onto Ch
+   Cause (hand runs of the ``channel`` deck tracking 200 fC in high gain and 1600 fC
+   in low gain at tt, and of the ``linearity`` deck at ff_cold with temp 85): the
+   fastest falling edge of a full-scale pulse is about 0.09 V/ns. On a falling
+   input the folded cascode could drive only the 100 uA of one top current source
+   into 1.3 pF of Cc (77 V/us), so the buffer slewed, with out up to 146 mV above Ch
+   at tt and 166 mV at ff, 85 C. The slewing ended near the bottom of the pulse,
+   close to 0.8 V, where the NMOS pair's tail also left saturation, so the loop
+   recovered on the PMOS pair alone while the cascode bias lines were still 70 to
+   120 mV off. Against a linear model of the buffer's lag (two poles fitted to each
+   run) the tracked out departed by 29 mV near 0.81 V in high gain and by 27 mV
+   near 0.80 V in low gain. At ff, 85 C this recovery fell on the hold edge, and the
+   gates of the input pairs (290 fF for each PMOS and 100 fF for each NMOS device)
+   took charge from Ch as the pairs rebalanced. Relative to 0.4 fC, the hold and the
+   buffer moved the held value by -2.7 mV at 130 fC, -2.9 mV at 170 fC and +0.5 mV
+   at 200 fC, and the high-gain INL read 1.10%.
+   Fix: a PMOS pair of 40u/0.5u (58 fF of gate each) with a 180 uA tail into an NMOS
+   mirror, the class-A output stage kept, and Cc reduced to 0.8 pF. The slew rate is
+   230 V/us in both directions, the pair's overdrive of 0.24 V keeps it linear at
+   the tracking error of the fastest edge, and there is neither a handover nor a
+   cascode bias line. The tracked out now stays within 3.2 mV (high gain) and
+   2.0 mV (low gain) of the linear model, and the hold and the buffer move the held
+   value by -0.2, -0.7 and -0.8 mV at 130, 170 and 200 fC (the same hand runs). The
+   DC gain falls from 97 dB to 63 to 68 dB, for a follower error that varies by 0.3
+   to 0.5 mV over the signal range at each corner (block runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - figure
+     - folded cascode
+     - PMOS pair
+     - run
+   * - INL, high gain, ff_cold at 85 C
+     - 1.10%
+     - 0.82%
+     - ``linearity`` at ff_cold with ``--at temp=85``
+   * - INL, low gain, ff_cold at 85 C
+     - 0.15%
+     - 0.06%
+     - the same
+   * - INL, high gain and low gain, tt
+     - 0.20%, 0.17%
+     - 0.22%, 0.17%
+     - ``linearity`` at tt
+   * - held amplitude for 20 fC, tt
+     - 99.83 mV
+     - 99.48 mV
+     - ``channel`` at tt
+   * - held amplitude change with the strobe, tt
+     - -0.25%/ns
+     - -0.13%/ns
+     - ``channel`` at tt
+   * - ``pm_buffer``, least over the corners
+     - 64.5 deg (ff_cold)
+     - 73.0 deg (ff_cold)
+     - ``stability`` at all five corners
+   * - ``pm_buffer``, ff_cold at 85 C
+     - not run
+     - 68.7 deg
+     - ``stability`` at ff_cold with ``--at temp=85``
+   * - buffer crossover, tt
+     - 140 MHz
+     - 118 MHz
+     - ``stability`` at tt
+   * - power, tt
+     - 16.15 mW
+     - 15.68 mW
+     - ``power`` at tt
+   * - ENC, ff_cold at 85 C and ss_hot
+     - 1940 e, 1722 e
+     - 1937 e, 1721 e
+     - ``noise`` at each corner
+
+Every run in the table is a bench at a corner on the schematic netlists. The
+figures of the folded cascode come from the same benches run before the change, or
+on a copy with the earlier ``buffer`` cell. The remaining high-gain INL at ff, 85 C
+is the shaper's own. With an ideal follower in place of the buffer and a fixed
+300 Ω and 1.5 pF in place of the hold switch (a hand run of the ``linearity``
+sequence on a copy), the A2 output at the hold instant alone reads 0.83%, with
+residuals of -7.0 mV at 130 fC and +8.6 mV at 200 fC. A1's output peak bends in
+step (+1.8 mV at 130 fC, -1.8 mV at 200 fC), while the CSA output stays within
+0.2 mV of a line.
+
+Stability bench on its own copy of the top level
+   Cause: ``bench/stability.spice`` restated the top level and the shaper
+   (``ishape_loops``, ``shaper_loops``) to open the loops, so a change to
+   ``spice/ishape.spice`` did not reach the margins. Fix: ``spice/ishape_core.spice``
+   holds every block of the channel with both ends of each loop as ports,
+   ``spice/ishape.spice`` closes each loop by passing one node twice, and the
+   ``stability`` bench instantiates ``ishape_core`` with its probes between the
+   ends. The margins at tt were the same to the last printed digit before and after
+   (``stability`` at tt), and 1 pF added to out inside the core moved ``pm_buffer``
+   at tt from 71.6 to 65.0 degrees (``stability`` at tt on a copy).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - loop
+     - amplifier end
+     - network end
+   * - CSA
+     - ``in``
+     - ``fb``
+   * - A1
+     - ``inn1``
+     - ``sum1``
+   * - A2
+     - ``inn2``
+     - ``sum2``
+   * - buffer
+     - ``inn3``
+     - ``out``
+
+The core also brings out ``held``, the hold capacitor, on which the benches time
+the peak.
+
+Noise shares read from one line of each device
+   Cause: for the kit's compiled models (PSP MOS and r3_cmc resistors) ngspice
+   prints after ``.noise`` one line for each noise component of a device and one
+   more line with no component in its name. That line is not the device's total
+   (it repeats another value, and for the buffer's devices it read tens of volts),
+   and the shares quoted at first were read from it. Fix: ``measure/noise_shares.tcl``
+   runs after every ``noise`` run, sums the powers of each device's components,
+   fails unless they add up to ``onoise_total`` within 1%, and prints the largest
+   shares as plain lines in ``post.log`` beside ``run.log``. It splits a name at the
+   model's inner instance (``nsg13_hv_pmos``, ``nsg13_hv_nmos``, ``nr1``, ``r1``)
+   because ``xcsa`` is a prefix of ``xcsa_bias``. In the runs of this commit the
+   components add up to 100.00% of the total. The shares quoted for circuits that
+   have since changed (the gate resistance of one large input device, the op-amps'
+   bias line before its filter, the CSA's bias lines before theirs) were read the
+   old way and cannot be rerun. At ff, 85 C the op-amps' bias lines, tails and
+   output sources now give 0.43% of the noise power (A1's tail 0.33%), the
+   ``csa_bias`` cell 0.62% with no device over 0.21%, and ``bias`` 0.81% (``noise``
+   at ff_cold with ``--at temp=85``).
 
 Gain-bandwidth read as the unity-gain frequency
    Cause: with the zero resistor above 1/gm2 the open-loop gain flattens above
@@ -187,13 +328,38 @@ ENC figure of the first noise run missing
    analysis, which lives in the constant plot.
 
 Open behaviour of the op-amps
-   The buffer overshoots by 17 to 22% on rising steps of 0.5 to 1 V, because its
-   class-A output device cuts off while slewing. It still settles to 0.1% within
-   25 ns (block runs), and the held value is read 1 us after the hold edge, so it
+   The buffer overshoots by 6 to 27% on rising steps of 0.5 and 1 V at tt, ff_cold
+   and ss_hot, because its NMOS output device cuts off while the 400 uA source
+   charges the load, and not on falling steps. It still settles to 0.1% within
+   24 ns (block runs), and the held value is read 1 us after the hold edge, so it
    is left as it is. The ``opamp`` cell has only 18 to 34 degrees as a plain follower
    with 0.5 to 2 pF on its output (block runs). It is stable in both integrators,
    where its own input capacitance keeps the feedback factor under one, and it
    must not be reused as a follower.
+
+Poly resistor warnings
+----------------------
+
+Every run of ``channel`` at tt prints, for most rppd and rhigh resistors (among them
+the zero resistors of the op-amps and the buffer, R2 and Rf2 of the shaper, and R2,
+R4 and Rf of the CSA), the warning of the r3_cmc model that V(i1,c) or V(i2,c) is
+greater than specified by vmax. In r3_cmc, vmax is the largest voltage of either
+end of the body with respect to the control node (the body terminal), and it serves
+only to print this warning. The kit's cards for rppd, rhigh and rsil leave it at the
+model's default of 9.9e9 V. The process specification rates these resistors for
+current density (1.2 mA/um for rppd and 0.6 mA/um for rhigh, 11 years at 105 C) and
+gives no voltage rating. A hand run of one rppd and one rhigh with the body at 0 V
+printed no warning with both ends at 3.6 V, 1 kV or 1 GV, and printed it at 20 GV.
+
+In the channel the warnings appear only while ngspice solves the initial operating
+point, before its gmin stepping converges (117 lines before each transient of
+``channel`` at tt), so they come from the iterates, and none is printed once the
+solution is found. In the converged operating points of the five corners (hand runs
+of the ``stability`` decks, whose operating point prints no warning) no end of a
+resistor is more than vdd from its body, the largest being the resistors tied to
+vdd (3.6 V at ff_cold). Every body is tied to vss, the substrate under the field
+oxide on which the resistors lie, so no body is moved. The largest current density
+is 0.19 mA/um, in R2 of the CSA (1.9 mA in 10 um at tt).
 
 ENC attempts
 ------------
@@ -202,7 +368,9 @@ The first channel gave 2676 e rms at tt (``noise`` at tt, bench at a corner),
 against 2000 e at every corner, and after the first fixes the row
 ``enc_fast_hot`` (ff, 3.6 V, 85 C with bcs passives) missed at 2228 e (sign-off
 run). The attempts are listed in order. The input device stayed the
-largest single source (about 60% of the noise power at the end, sign-off run).
+largest single source, with 63.7% of the noise power at ff, 85 C and 61.0% at
+ss_hot (``noise`` at each corner on the netlists of this commit, shares from
+``measure/noise_shares.tcl``).
 Every figure in the table is from the schematic netlists.
 
 .. list-table::
@@ -246,10 +414,12 @@ Every figure in the table is from the schematic netlists.
 With the later fixes for INL and margin the row read 1980 e. The sink's
 degeneration was then raised from 0.58 to 0.7 V (its reference and cascode bias
 resistors with it), which left the low-gain INL at ss_cold at 0.14% (hand run of
-``linearity``). The sign-off run now gives 1727 e at ss_hot and 1958 e in
-``enc_fast_hot``. That margin of 2% is thin, since extraction of the CSA will add
-capacitance at the input. The next sources to attack are R1 and A1's input pair,
-each near 7% of the noise power at ff, 85 C.
+``linearity``). The sign-off run now gives 1721 e at ss_hot and 1937 e in
+``enc_fast_hot``. That margin of 3% is thin, since extraction of the CSA will add
+capacitance at the input. The next sources to attack are R1 (6.6% of the noise
+power at ff, 85 C and 9.5% at ss_hot), the sink degeneration R2 of the CSA (6.5%
+and 5.4%) and A1's input pair (5.5% and 5.4%), from ``noise`` at ff_cold with
+``--at temp=85`` and at ss_hot. These shares will move as the noise is tuned.
 
 Layout of the CSA
 -----------------

@@ -43,14 +43,16 @@ of ``signoff/ishape.toml``. Where a run still misses its row, the row stands in
      - serious
      - Sink and load are degenerated with rppd, A1's input pair has 4 mS or more,
        and every term has its share of an 1800 e budget at ss_hot.
-     - ``noise`` at ss_hot, with each device's share in its log
+     - ``noise`` at ss_hot, with each device's share printed by
+       ``measure/noise_shares.tcl``
    * - R4
      - A mirror from the 20 uA reference multiplies the reference device's noise by
        its ratio, for 7300 e with a ratio of 80.
      - serious
      - The gate lines of the sink and the load are filtered by rppd and cap_cmim
        below 100 kHz inside ``csa``.
-     - ``noise`` at tt, with the bias devices' shares in its log, and the wake-up
+     - ``noise`` at tt, with the bias devices' shares printed by
+       ``measure/noise_shares.tcl``, and the wake-up
        time from power-down printed by ``power``
    * - R5
      - At zero detector capacitance the CSA's feedback factor is about 0.2 and the

@@ -19,33 +19,33 @@ The range pin switches a resistor and a capacitor of the first integrator togeth
 
 ## Results
 
-Every figure below is from the schematic netlists, simulated in ngspice by the sign-off run made before the csa was drawn (`make check`, which runs `signoff run signoff/ishape.toml`). Since then every bench simulates the extracted csa, and the whole sign-off has not been run on it again. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives) and ff_cold (3.6 V, -20 C, bcs passives).
+Every figure below is from the schematic netlists, simulated in ngspice by the sign-off run of this commit (`make check`, which runs `signoff run signoff/ishape.toml`). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives).
 
-| figure | unit | limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| held amplitude, 20 fC, high gain | mV | 85 to 115 | 100.2 | 94.1 | 90.7 | 110.8 |
-| ENC at 33 pF, high gain | e rms | 2000 at most | 1609 | 1369 | 1727 | 1531 |
-| gain, high gain | mV/fC | 4.25 to 5.75 | 5.023 | 4.717 | 4.534 | 5.525 |
-| gain, low gain | mV/fC | 0.531 to 0.719 | 0.6063 | 0.5755 | 0.5644 | 0.6558 |
-| peaking time, high gain | ns | 18 to 35 | 25.2 | 28.0 | 31.0 | 20.6 |
-| peaking time, low gain | ns | 18 to 35 | 25.7 | 29.1 | 31.7 | 20.9 |
-| peaking difference of the ranges | % | 10 at most | 1.9 | 4.0 | 2.4 | 1.5 |
-| INL, high gain | % of range | 1 at most | 0.13 | 0.17 | 0.20 | 0.15 |
-| INL, low gain | % of range | 1 at most | 0.12 | 0.14 | 0.15 | 0.19 |
-| phase margin, CSA | deg | 55 at least | 76.2 | 73.3 | 75.4 | 77.8 |
-| phase margin, first integrator | deg | 55 at least | 66.9 | 68.6 | 67.9 | 64.5 |
-| phase margin, second integrator | deg | 55 at least | 74.0 | 80.5 | 77.5 | 70.6 |
-| phase margin, buffer | deg | 55 at least | 71.6 | 77.8 | 77.0 | 64.5 |
+| figure | unit | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| held amplitude, 20 fC, high gain | mV | 85 to 115 | 99.5 | 93.6 | 90.7 | 109.5 | 91.3 |
+| ENC at 33 pF, high gain | e rms | 2000 at most | 1602 | 1363 | 1721 | 1522 | 1706 |
+| gain, high gain | mV/fC | 4.25 to 5.75 | 4.985 | 4.695 | 4.522 | 5.480 | 4.541 |
+| gain, low gain | mV/fC | 0.531 to 0.719 | 0.6013 | 0.5725 | 0.5608 | 0.6499 | 0.5568 |
+| peaking time, high gain | ns | 18 to 35 | 25.6 | 28.4 | 31.4 | 21.0 | 30.8 |
+| peaking time, low gain | ns | 18 to 35 | 26.1 | 29.5 | 32.1 | 21.3 | 31.5 |
+| peaking difference of the ranges | % | 10 at most | 2.1 | 4.0 | 2.1 | 1.3 | 2.2 |
+| INL, high gain | % of range | 1 at most | 0.22 | 0.23 | 0.09 | 0.15 | 0.25 |
+| INL, low gain | % of range | 1 at most | 0.17 | 0.14 | 0.18 | 0.12 | 0.09 |
+| phase margin, CSA | deg | 55 at least | 78.3 | 75.2 | 76.6 | 80.3 | 78.3 |
+| phase margin, first integrator | deg | 55 at least | 66.9 | 68.6 | 67.9 | 64.4 | 70.0 |
+| phase margin, second integrator | deg | 55 at least | 75.1 | 81.3 | 78.3 | 72.1 | 77.6 |
+| phase margin, buffer | deg | 55 at least | 76.9 | 84.0 | 79.3 | 73.0 | 79.7 |
 
 Each phase margin is the least over a detector capacitance of 0 and 33 pF and both ranges. ENC is estimated from `.noise`. Three more figures come from the same run:
 
 | figure | value | limit | where |
 |---|---|---|---|
-| ENC at 33 pF, high gain, ff at 3.6 V and 85 C with bcs passives | 1958 e rms | 2000 at most | the ff_cold corner run at 85 C |
-| untrimmed output baseline sigma, high gain | 9.8 mV | 40 at most | tt, 30 fixed-seed mismatch samples |
-| power from the supply and the bias input | 16.6 mW | 20 at most | tt |
+| ENC at 33 pF, high gain, ff at 3.6 V and 85 C with bcs passives | 1937 e rms | 2000 at most | the ff_cold corner run at 85 C |
+| untrimmed output baseline sigma, high gain | 8.8 mV | 40 at most | tt, 30 fixed-seed mismatch samples |
+| power from the supply and the bias input | 15.7 mW | 20 at most | tt |
 
-The stretch rows are printed but gate nothing: ENC reaches 1500 e only at ss_cold (1369 e), and the low-gain INL is 0.20% or less against its 0.5% stretch. The real-number model is not built yet, so its row stands open in `signoff/pending` with the other parts still to come.
+The stretch rows are printed but gate nothing: ENC reaches 1500 e only at ss_cold (1363 e), and the low-gain INL is 0.18% or less against its 0.5% stretch. The real-number model is not built yet, so its row stands open in `signoff/pending` with the other parts still to come.
 
 The csa is drawn (`layout/csa.tcl`, picture in `doc/csa_layout.png`), and its own sign-off, `signoff run signoff/csa.toml`, passes: 16,451 um², 1700 fF of wiring, no DRC violation, LVS match, and a CSA phase margin of 59.4 degrees at least with the shaper as load. With the extracted csa, `noise` at ff_cold and 85 C gives 1863 e rms and `channel` at tt 102.3 mV (`signoff sim`, see `doc/design_notes.rst`).
 
@@ -85,9 +85,9 @@ Build the csa's GDS from its script, and its picture with KLayout:
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: `bias`, `csa`, `opamp`, `buffer`, `shaper_rc`, `track_hold` |
-| `spice/` | the levels above them: `shaper.spice`, `ishape.spice` |
+| `spice/` | the levels above them: `shaper.spice`, `ishape_core.spice` (every block, with both ends of each loop as ports) and `ishape.spice` (the loops closed) |
 | `bench/` | ngspice testbenches, one for each group of rows |
-| `measure/` | `linearity.tcl`, the fit of gain and INL |
+| `measure/` | `linearity.tcl`, the fit of gain and INL, and `noise_shares.tcl`, each device's share of the output noise |
 | `tests/` | tcltest tests of the measurement, with their inputs in `tests/cases/` |
 | `layout/` | `csa.tcl`, the Magic script of the drawn csa, and `picture.py`, which draws `doc/csa_layout.png` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn csa, the locked limits and the open items |
