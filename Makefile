@@ -40,7 +40,17 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-layout: $(LAYOUTS)
+# Magic's netlist has one instance a finger; fingers in parallel are merged into one
+# instance with m, which the channel benches simulate several times faster
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
+	signoff extract signoff/csa.toml $*
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+build/merged/%.spice: build/extracted/%.spice layout/merge.tcl
+	@mkdir -p $(@D)
+	tclsh layout/merge.tcl $< $@
+
+layout: $(LAYOUTS) $(LAYOUTS:build/layout/%.gds=build/merged/%.spice)
 
 picture: doc/csa_layout.png
 
