@@ -20,7 +20,7 @@ CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossin
 
 MISMATCH_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all netlists layout picture test check channel signoff crossings mismatch clean
+.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage clean
 
 all: netlists
 
@@ -97,6 +97,20 @@ mismatch: netlists layout
 		build/mismatch/channel/spec/channel tt,ff_cold held_mv \
 		build/mismatch/pulse/spec/pulse tt,ss_hot peaking_hg_ns,peaking_lg_ns; } > build/mismatch/record.rst || status=1; \
 	cat build/mismatch/record.rst; exit $$status
+
+# outside CI: pad leakage in both directions, positive into in, at tt and at the
+# corners where each direction costs most (ff_hot for current drawn out, ss_cold for
+# current pushed in)
+LEAKAGE = -300n,-100n,-30n,0,30n,100n,300n
+leakage: netlists layout
+	rm -rf build/leakage
+	@mkdir -p build/leakage
+	@status=0; \
+	for bench in channel linearity; do \
+		signoff sim $(CONFIG) $$bench --corner tt,ff_hot,ss_cold --at ileak=$(LEAKAGE) -j 4 \
+			--out build/leakage/$$bench > build/leakage/$$bench.log 2>&1 || status=1; \
+		grep -E "^$$bench " build/leakage/$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -3,8 +3,10 @@ Design review
 
 The plan of the channel was reviewed before any circuit was drawn. Each case was
 worked by hand from the specification and the plan alone, and a second reading of
-the plan later added two cases (S1 and S2). The figures in the failing cases are
-those hand estimates, not simulations. Each finding is listed with
+the plan later added two cases (S1 and S2). The figures in those failing cases are
+hand estimates, not simulations. Eight more cases (L1 to L8) were found later by
+running the first channel, on its schematic netlists, with the project's benches
+or decks like them, and their figures are from those runs. Each finding is listed with
 the case that failed, its fix and the run that covers it. The runs named are benches
 of ``signoff/ishape.toml``. Where a run still misses its row, the row stands in
 ``signoff/pending`` with its figure.
@@ -94,8 +96,11 @@ of ``signoff/ishape.toml``. Where a run still misses its row, the row stands in
        extracted input device, put CI's time at risk.
      - minor
      - At most eight transient analyses a range.
-     - ``linearity`` (eight a range); the time of a whole run after extraction is
-       still to be read
+     - ``linearity`` (eight a range). With the drawn csa as Magic extracts it, one
+       instance a finger, ``channel`` ran 7.5 times slower, so the channel benches
+       simulate the extraction with parallel fingers merged (``layout/merge.tcl``),
+       and a whole ``signoff run signoff/ishape.toml`` takes under 3 minutes on 8
+       cores
    * - R11
      - The gain spread was budgeted as ±10% for Cf, while the cap_cmim corners move
        it by -9.1% and +11.1%.
@@ -120,3 +125,73 @@ of ``signoff/ishape.toml``. Where a run still misses its row, the row stands in
      - ``linearity`` finds the small-signal peak time in one track run and holds
        all seven charges at that instant, fitting the held voltages at ``out``.
      - ``linearity`` at every corner
+   * - L1
+     - The CSA output rests Vsg of the input device under vdd, 0.50 V at ff and
+       85 C. The load's degeneration took 0.3 V of it, and the load (600 um, L 2 um,
+       0.3 mA, vdsat 0.24 V) fell into triode, so charge was lost to the pad: 81.6 mV
+       held for 20 fC at ff, 3.0 V, 85 C with wcs passives, and 0.96% high-gain INL at
+       ff, 3.6 V, 85 C with bcs passives.
+     - serious
+     - The load carries 0.15 mA in weak inversion (1200 um, L 1 um, vdsat 0.14 V) with
+       the same 1 kΩ degeneration, so its noise is unchanged and it keeps 0.34 V at
+       ff, 85 C. The fifth corner ``ff_hot`` runs every row there, and the project
+       row ``inl_high_fast_hot`` keeps the high-gain INL at ff, 3.6 V, 85 C with bcs
+       passives.
+     - ``channel`` and ``linearity`` at ``ff_hot``; ``inl_high_fast_hot``
+   * - L2
+     - ENC at ff, 3.6 V, 85 C with bcs passives read 1958 e on the schematic and rose
+       35 e for each pF at the input, so extracted wiring would have failed the row.
+     - serious
+     - R1 from 2.5 to 1 kΩ with the differentiator and A1's gain kept, and a 5%
+       longer integrator time constant, for 1803 e on the schematic and 1725 e with
+       the extracted csa. The input net carries 547 fF of wiring.
+     - ``enc_fast_hot``
+   * - L3
+     - Detector leakage moves the CSA output by Rf times the current. With the load
+       of L1 short of headroom, 100 nA drawn out of ``in`` cost 5% of the high-gain
+       amplitude at tt and 15 nA cost 5% at ff, 3.0 V, 85 C, where 50 nA pushed in
+       raised it 10%.
+     - minor
+     - Fixed with L1. The leakage tolerated in each direction is recorded in the
+       verification record. Compensation is not built.
+     - ``make leakage`` (outside CI)
+   * - L4
+     - The noise bench's per-device lines were read as device totals, while the kit's
+       compiled models print one line a noise component and one more line that
+       repeats another value.
+     - minor
+     - ``measure/noise_shares.tcl`` sums each device's components, skips the
+       repeated line and fails unless the sum equals the total within 1%.
+     - ``noise`` at every corner (``post.log``)
+   * - L5
+     - The benches held at the peak of the tracked ``out``, which lags the hold
+       capacitor by the buffer. Holding 2 ns earlier gave 1.3% more at tt.
+     - minor
+     - The hold instant is the peak on the hold capacitor, and ``channel`` prints
+       the held amplitude 2 ns either side and its slope against the strobe time.
+     - ``channel`` and ``linearity`` at every corner
+   * - L6
+     - The buffer's output kinked by about 20 mV near 0.78 V while it tracked a
+       falling full-scale pulse at tt, and at ff, 3.6 V, 85 C its input stage kicked
+       the hold capacitor, for 1.1% high-gain INL.
+     - serious
+     - The buffer slewed at 77 V/us against edges of 0.09 V/ns. It is now a PMOS pair
+       into a mirror with 0.8 pF of compensation, 230 V/us both ways, with no
+       input-pair handover.
+     - ``linearity`` at every corner and ``inl_high_fast_hot``
+   * - L7
+     - The stability bench restated the top level and the shaper, so a change of
+       ``spice/ishape.spice`` (such as the drawn csa) did not reach it.
+     - serious
+     - ``spice/ishape_core.spice`` takes both ends of every loop as ports.
+       ``spice/ishape.spice`` closes the loops and the stability bench opens them on
+       the same netlist.
+     - ``stability`` at every corner
+   * - L8
+     - Every run printed warnings that a resistor's voltage to its body exceeds the
+       model's ``vmax``.
+     - minor
+     - None needed. The kit leaves ``vmax`` at its 9.9e9 V default and the warnings
+       come from Newton iterates before the operating point converges. Converged,
+       no resistor end is more than vdd from its body.
+     - ``channel`` at tt (its log)

@@ -12,37 +12,37 @@ C {ipin.sym} -200 240 0 0 {name=p6 lab=pload}
 C {ipin.sym} -200 280 0 0 {name=p79 lab=ncas}
 C {iopin.sym} -200 160 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 200 0 0 {name=p5 lab=vss}
-T {m1 is 125 instances of 5 fingers, because the model puts one gate contact and one bulk network on each instance} 240 -120 0 0 0.2 0.2 {}
-T {with all fingers in one instance the gate and bulk resistance tripled the simulated noise of m1} 240 -95 0 0 0.2 0.2 {}
+T {every transistor is drawn and simulated as single fingers, because the model puts one gate contact and one bulk network on each instance} 240 -120 0 0 0.2 0.2 {}
+T {with all fingers of m1 in one instance the gate and bulk resistance tripled its simulated noise} 240 -95 0 0 0.2 0.2 {}
 T {input stage} 160 -170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.4u w=40u ng=5 m=125 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.4u w=25u ng=1 m=200 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=p7 lab=fold}
 C {lab_pin.sym} 180 0 0 0 {name=p8 lab=in}
 C {lab_pin.sym} 220 -30 0 0 {name=p9 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=p10 lab=vdd}
-T {1.8 ma, cgg near 4.5 pf, the enc minimum over width at 33 pf} 245 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 180 0 0 {name=M2 l=1u w=490u ng=98 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5000 um, 1.8 ma, cgg near 4.5 pf, the enc minimum over width at 33 pf, 25 um fingers for gate resistance} 245 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 180 0 0 {name=M2 l=1u w=5u ng=1 m=98 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 150 0 0 {name=p11 lab=fold}
 C {lab_pin.sym} 180 180 0 0 {name=p12 lab=nsink}
 C {lab_pin.sym} 220 210 0 0 {name=p13 lab=nsrc}
 C {lab_pin.sym} 220 180 0 0 {name=p14 lab=vss}
-T {98 x m5, 1.95 ma} 245 215 0 0 0.2 0.2 {}
+T {490 um, 98 x m5, 1.95 ma} 245 215 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 360 0 0 {name=R2 w=10u l=13.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 330 0 0 {name=p15 lab=nsrc}
 C {lab_pin.sym} 200 390 0 0 {name=p16 lab=vss}
 T {357 ohm, 0.7 v drop for low sink noise} 245 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 540 0 0 {name=M3 l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 540 0 0 {name=M3 l=0.45u w=10u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 510 0 0 {name=p17 lab=out}
 C {lab_pin.sym} 180 540 0 0 {name=p18 lab=ncas}
 C {lab_pin.sym} 220 570 0 0 {name=p19 lab=fold}
 C {lab_pin.sym} 220 540 0 0 {name=p20 lab=vss}
-T {low vdsat, small capacitance on fold} 245 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 720 0 0 {name=M4 l=1u w=1200u ng=120 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {200 um, low vdsat, small capacitance on fold} 245 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 720 0 0 {name=M4 l=1u w=10u ng=1 m=120 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 690 0 0 {name=p21 lab=psrc}
 C {lab_pin.sym} 180 720 0 0 {name=p22 lab=pload}
 C {lab_pin.sym} 220 750 0 0 {name=p23 lab=out}
 C {lab_pin.sym} 220 720 0 0 {name=p24 lab=vdd}
-T {7.5 x m7, 0.15 ma in weak inversion, 0.14 v vdsat} 245 755 0 0 0.2 0.2 {}
+T {1200 um, 7.5 x m7, 0.15 ma in weak inversion, 0.14 v vdsat} 245 755 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 900 0 0 {name=R4 w=5u l=18.98u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 870 0 0 {name=p25 lab=vdd}
 C {lab_pin.sym} 200 930 0 0 {name=p26 lab=psrc}

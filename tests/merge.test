@@ -1,0 +1,57 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. layout merge.tcl]
+
+proc case {name} {
+    return [file join $::here cases merge $name]
+}
+
+proc merged {name} {
+    set output [makeFile {} merged.spice]
+    merge::file [case $name] $output
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    return [lrange [split [string trim $text] \n] 1 end]
+}
+
+proc devices {lines} {
+    return [lsearch -all -inline -regexp $lines {^X}]
+}
+
+test merge-fingers-1 {four alternating fingers become one instance, junctions summed by net} -body {
+    lindex [merged fingers.spice] 2
+} -result {X0 vdd g a vdd sg13_hv_pmos ad=4.5e-12 pd=2.25e-05 as=2e-12 ps=1e-05 w=10u l=0.4u pre_layout=0 m=4}
+
+test merge-fingers-2 {a finger on a continuation line joins its group, a wider one stays apart} -body {
+    lrange [devices [merged fingers.spice]] 1 2
+} -result {{X4 b g vss vss sg13_hv_nmos ad=1e-12 pd=5e-06 as=1e-12 ps=5e-06 w=5u l=1u pre_layout=0 m=2} {X6 b g vss vss sg13_hv_nmos ad=1e-12 pd=5e-06 as=1e-12 ps=5e-06 w=10u l=1u pre_layout=0 m=1}}
+
+test merge-fingers-3 {resistors, wiring and the subcircuit lines pass unchanged} -body {
+    set lines [merged fingers.spice]
+    list [lindex $lines 1] [lindex $lines end-2] [lindex $lines end-1] [lindex $lines end]
+} -result {{.subckt cell a b g vdd vss} {X7 a b vss rppd l=10u w=1u} {Cw0 a b 1.5e-15} {.ends cell}}
+
+test merge-order-1 {the reverse order gives the same count and the same junction on each net} -body {
+    lindex [merged reversed.spice] 2
+} -result {X3 a g vdd vdd sg13_hv_pmos ad=2e-12 pd=1e-05 as=4.5e-12 ps=2.25e-05 w=10u l=0.4u pre_layout=0 m=4}
+
+test merge-gates-1 {fingers on different gates are not merged} -body {
+    llength [devices [merged gates.spice]]
+} -result 2
+
+test merge-garbled-1 {a parameter without a value fails} -body {
+    merged garbled.spice
+} -returnCodes error -match glob -result {not a parameter: w10u}
+
+test merge-cut-1 {a netlist without its subcircuit fails} -body {
+    merged no_subckt.spice
+} -returnCodes error -match glob -result {*holds no subcircuit}
+
+test merge-missing-1 {a missing netlist fails, and the command exits non-zero} -body {
+    exec tclsh [file join $here .. layout merge.tcl] [case no_such.spice] [makeFile {} out.spice]
+} -returnCodes error -match glob -result {merge: couldn't open*}
+
+cleanupTests
