@@ -12,7 +12,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG = signoff/ishape.toml
 
 RECORD = tclsh verify/record.tcl
-NETLIST_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice bench || echo ' with uncommitted changes to the circuits or benches')
+NETLIST_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice bench layout || echo ' with uncommitted changes to the circuits or benches')
 
 CROSSINGS = ss_bcs_cold_3v0 ss_bcs_cold_3v6 ff_bcs_hot_3v0 ff_bcs_hot_3v6 tt_hot_3v0 tt_wcs tt_bcs sf_cold_3v0 fs_cold_3v0
 CROSSING_BENCHES = channel pulse stability noise

@@ -2,10 +2,13 @@ Design notes
 ============
 
 These notes keep what went wrong while the channel was built, why, and what was
-changed. Figures are from the schematic netlists, except in the section on the
-layout of the CSA, where each figure names its netlist. A figure marked *sign-off run*
-comes from ``signoff run signoff/ishape.toml`` on the netlists of the same commit,
-and one marked *bench at a corner* from ``signoff sim signoff/ishape.toml BENCH
+changed. Each note gives the figures of the runs made when the failure was met, and
+later changes have moved many of them, so the figures of the present design are
+those of the README and of the verification record. Figures are from the schematic
+netlists up to the section on the drawn CSA, and from the extracted csa with the
+rest schematic after it, where each figure names its netlist. A figure marked
+*sign-off run* comes from ``signoff run signoff/ishape.toml`` on the netlists of its
+time, and one marked *bench at a corner* from ``signoff sim signoff/ishape.toml BENCH
 --corner CORNER``. Figures marked *hand run* come from the same bench decks run by
 ngspice on a copy of the netlist with the one change named, outside the sign-off.
 Figures marked *block run* come from a testbench of that cell alone, with the loads
@@ -32,12 +35,12 @@ Departures from the plan
      - built, and why
    * - CSA input device
      - one device, 1.3 mA, L 0.4 to 0.5 um, 6 to 11 pF
-     - 125 instances of 5 fingers (5000 um), L 0.4 um, 1.8 mA, about 4.5 pF. The
-       kit's model puts one gate contact and one bulk network on each instance, so
-       875 fingers in one instance tripled the simulated noise of the device
-       (block run). The current rose to the plan's 1.8 mA because the ``noise``
-       bench showed the need (see below), and the width is the ENC minimum over
-       4000 to 8000 um (hand runs of ``noise`` at ff, 85 C).
+     - 200 single fingers of 25 um (5000 um), L 0.4 um, 1.8 mA, about 4.5 pF, in the
+       schematic as in the layout. The kit's model puts one gate contact and one
+       bulk network on each instance, so 875 fingers in one instance tripled the
+       simulated noise of the device (block run). The current rose to the plan's
+       1.8 mA because the ``noise`` bench showed the need (see below), and the width
+       is the ENC minimum over 4000 to 8000 um (hand runs of ``noise`` at ff, 85 C).
    * - Cf and Rf
      - 2 pF of cap_cmim, 1 to 2 MΩ of rhigh
      - 1.6 pF and 1.25 MΩ. The smaller Cf lowers the weight of every noise source
@@ -52,7 +55,22 @@ Departures from the plan
        time. The channel's ``pm_csa`` is 75.2 degrees or more (sign-off run).
    * - CSA cascode current
      - 0.3 to 0.6 mA
-     - 0.3 mA, so that the load's degeneration gets 0.3 V of its small headroom
+     - 0.15 mA, with the load in weak inversion. The load's noise is set by its
+       1 kΩ degeneration, so half the current halves the drop and leaves the load
+       0.34 V at ff, 3.0 V, 85 C (see the load's failure below). The CSA margin is
+       65.6 degrees or more with the drawn csa (sign-off run of
+       ``signoff/csa.toml``).
+   * - R1 against the CSA output resistance
+     - at least five times, near 5 to 6 kΩ
+     - 1 kΩ, about equal to it, for noise (ENC attempts 10 to 12). The spread that
+       the plan guarded against stays inside the rows: high gain 4.54 to
+       5.41 mV/fC and peaking 20.6 to 31.0 ns over the five corners (sign-off run,
+       extracted csa).
+   * - op-amp current
+     - 1.0 mA for each of A1 and A2
+     - 1.3 mA each, 0.5 mA in the tail and 0.8 mA in the output stage, because A1
+       must source the pole-zero current of a low-gain full scale into a 1 kΩ R1.
+       A2 shares the cell. Power is 18.0 mW at tt (sign-off run).
    * - buffer input
      - PMOS pair
      - a PMOS pair into an NMOS mirror, as planned. The first cut had complementary
@@ -67,8 +85,8 @@ Departures from the plan
        run).
    * - time constants
      - near 8 ns each
-     - τd near 11 ns, τ1 and τ2 near 6 ns, set from the loaded chain for 25.6 ns at
-       tt (sign-off run)
+     - τd near 13 ns, τ1 and τ2 near 6.5 ns, set from the loaded chain for 25.2 ns
+       at tt (sign-off run, extracted csa)
 
 Design failures
 ---------------
@@ -260,7 +278,9 @@ is the shaper's own. With an ideal follower in place of the buffer and a fixed
 sequence on a copy), the A2 output at the hold instant alone reads 0.83%, with
 residuals of -7.0 mV at 130 fC and +8.6 mV at 200 fC. A1's output peak bends in
 step (+1.8 mV at 130 fC, -1.8 mV at 200 fC), while the CSA output stays within
-0.2 mV of a line.
+0.2 mV of a line. With the op-amp's output stage at 0.8 mA and R1 at 1 kΩ (ENC
+attempt 12) the row ``inl_high_fast_hot`` reads 0.52% (sign-off run, extracted
+csa).
 
 Stability bench on its own copy of the top level
    Cause: ``bench/stability.spice`` restated the top level and the shaper
@@ -315,6 +335,58 @@ Noise shares read from one line of each device
    ``csa_bias`` cell 0.62% with no device over 0.21%, and ``bias`` 0.81% (``noise``
    at ff_cold with ``--at temp=85``).
 
+CSA load out of headroom when fast and hot
+   Cause: the CSA output rests Vsg of the input device under vdd, 0.50 V at ff and
+   85 C. The load (600 um, L 2 um, 0.3 mA) sat 0.25 V above its threshold with a
+   vdsat of 0.24 V, and its 1 kΩ degeneration took 0.32 V, which left it 0.19 V, so
+   it ran in triode (gds 0.47 mS) and charge was lost to the pad. The held amplitude
+   for 20 fC was 81.6 mV at ff, 3.0 V, 85 C with wcs passives (bench at a corner,
+   ``ff_hot``). Fix: the load at 1200 um, L 1 um and 0.15 mA, in weak inversion
+   (vdsat 0.14 V), with its 1 kΩ kept, so its noise is unchanged and its drop
+   halves. It has 0.34 V at ``ff_hot`` (gds 5.5 uS), and the held amplitude there
+   read 90.8 mV (bench at a corner). The sink follows at 1.95 mA.
+
+A1 out of current at a low-gain full scale
+   Cause: with R1 at 1 kΩ (ENC attempt 12) a 1600 fC step of the CSA output drives
+   about 0.45 mA through Cd and R1 into A1's summing node. A1's output stage sourced
+   only its 0.46 mA bias, so its summing node swung 281 mV at 1600 fC and the
+   low-gain INL read 1.41% at ff_cold (bench at a corner, and a hand run of the
+   ``linearity`` deck printing each stage). Fix: the op-amp's output source from
+   230 to 400 um (0.8 mA) with the NMOS output device scaled to keep its current
+   density, for 0.21% (bench at a corner). A2 shares the cell, and power rose from
+   16.6 to 18.5 mW at tt (``power`` at tt, bench at a corner).
+
+Low-gain swing at ss_cold after the ranges were matched again
+   Cause: with Cx trimmed alone after the change of R1, the low-gain gain rose 10%
+   to 0.69 mV/fC at ss_cold, and a full scale took the output to 0.54 V, for 0.95%
+   INL (hand run of ``linearity`` at ss_cold). Fix: Rx and Cx trimmed together, so
+   the ratio of the ranges stays near eight and the ranges peak within 1% (hand runs
+   of ``pulse`` and ``linearity`` at tt, ss_hot, ss_cold and ff_cold).
+
+Hold instant taken on the tracked output
+   Cause: the benches held at the peak of ``out``, which lags the hold capacitor by
+   the buffer, 1.6 ns for a small pulse and 0.1 ns for a large one at ff, 3.6 V,
+   85 C (hand run of the ``pulse`` deck printing each stage), so the hold instant
+   moved with the buffer's delay. Fix: ``channel`` and ``linearity`` take the peak
+   on ``held``. ``channel`` also holds 2 ns early and 2 ns late and prints the
+   amplitude's slope against the strobe time. At tt the held amplitude is 99.2 mV
+   at the peak, 98.4 mV 2 ns early and 97.6 mV 2 ns late, a slope of -0.18%/ns, and
+   at ff_cold -0.20%/ns, so the hold instant sits within a nanosecond of the best
+   one (sign-off run, extracted csa).
+
+Benches 7.5 times slower on the extracted csa
+   Cause: Magic extracts one instance a finger, 438 transistors in all, and
+   ``channel`` at tt took 3 min 39 s against 29 s on the schematic, so a whole
+   sign-off run would no longer fit CI (``signoff sim``, one thread). Fix:
+   ``layout/merge.tcl`` merges the fingers that are in parallel (same model, gate,
+   bulk, drain and source in either order, w and l) into one instance with m, with
+   each junction summed on the net that it sits on, and ``signoff/ishape.toml``
+   names that netlist as the csa's ``extracted``, so signoff checks it against the
+   schematic and Magic's capacitance. The kit scales each instance's mismatch by
+   1/sqrt(m), so the array keeps its spread. ENC at ff, 3.6 V, 85 C read 1727.72 e
+   merged and 1727.71 e unmerged (``noise`` at ff_cold with ``--at temp=85``), and
+   a whole ``make check`` takes 2 min 49 s on 8 cores.
+
 Gain-bandwidth read as the unity-gain frequency
    Cause: with the zero resistor above 1/gm2 the open-loop gain flattens above
    1/(Rz·Cc) and crosses unity past 1 GHz, a false figure. Fix: the op-amps' GBW is
@@ -367,11 +439,10 @@ ENC attempts
 The first channel gave 2676 e rms at tt (``noise`` at tt, bench at a corner),
 against 2000 e at every corner, and after the first fixes the row
 ``enc_fast_hot`` (ff, 3.6 V, 85 C with bcs passives) missed at 2228 e (sign-off
-run). The attempts are listed in order. The input device stayed the
-largest single source, with 63.7% of the noise power at ff, 85 C and 61.0% at
-ss_hot (``noise`` at each corner on the netlists of this commit, shares from
-``measure/noise_shares.tcl``).
-Every figure in the table is from the schematic netlists.
+run). The attempts are listed in order. Attempts 7 to 13 were made to bring that row
+to about 1850 e on the schematic before the csa was drawn, because the extracted
+wiring of the input was expected to add about 35 e for each pF. Every figure in the
+table is from the schematic netlists but the last.
 
 .. list-table::
    :header-rows: 1
@@ -410,16 +481,63 @@ Every figure in the table is from the schematic netlists.
        match
      - 1920 e in ``enc_fast_hot``
      - ``noise``, hand run at ff, 85 C
+   * - 7
+     - CSA load at 0.15 mA in weak inversion and the sink at 1.95 mA (the load's
+       failure above)
+     - 1940 e in ``enc_fast_hot``
+     - ``noise`` at ff_cold, 85 C
+   * - 8
+     - A1 and A2 tails from 0.5 to 0.8 mA. The op-amps' delay fell, so peaking fell
+       1.4 ns and the ranges moved 6% apart. Not kept.
+     - 1955 e
+     - ``noise``, hand run at ff, 85 C
+   * - 9
+     - every capacitor of the shaper 5% larger
+     - 1901 e, peaking 1 ns longer at ss_hot
+     - ``noise`` and ``pulse``, hand runs
+   * - 10
+     - R1 from 2.5 to 1.2 kΩ with Cd raised to keep τd, so A1's gain rose 1.6
+       times, and then 1.25 times with Rf1 lowered to match. A1's input pair
+       compressed at a high-gain full scale, for 6.3% and then 1.2% INL at ss_hot.
+       Not kept.
+     - 1823 e, then 1868 e
+     - ``noise`` and ``linearity``, hand runs
+   * - 11
+     - R1 at 1.2 and then 1 kΩ with A1's gain kept (Rf1, Ci1, Rx and Cx scaled) and
+       Rpz scaled with Cd, so that Rpz·Cd still equals Rf·Cf
+     - 1877 e, then 1863 e
+     - ``noise``, hand runs at ff, 85 C
+   * - 12
+     - attempt 11 at 1 kΩ with every time constant 5% longer, the gain set again by
+       R2, and Rx and Cx trimmed for the low-gain ratio and the range match. The
+       op-amp's output stage then rose to 0.8 mA (the failure of A1 above).
+     - 1821 e, then 1803 e
+     - ``noise``, hand run, then ``noise`` at ff_cold, 85 C
+   * - 13
+     - the drawn csa, its extraction in place of the schematic, the gain centred
+       by R2 (3.6% lower)
+     - 1729 e
+     - sign-off run, extracted csa
 
-With the later fixes for INL and margin the row read 1980 e. The sink's
-degeneration was then raised from 0.58 to 0.7 V (its reference and cascode bias
-resistors with it), which left the low-gain INL at ss_cold at 0.14% (hand run of
-``linearity``). The sign-off run now gives 1721 e at ss_hot and 1937 e in
-``enc_fast_hot``. That margin of 3% is thin, since extraction of the CSA will add
-capacitance at the input. The next sources to attack are R1 (6.6% of the noise
-power at ff, 85 C and 9.5% at ss_hot), the sink degeneration R2 of the CSA (6.5%
-and 5.4%) and A1's input pair (5.5% and 5.4%), from ``noise`` at ff_cold with
-``--at temp=85`` and at ss_hot. These shares will move as the noise is tuned.
+Between attempts 6 and 7 the later fixes for INL and margin took the row to
+1980 e, and the sink's degeneration was raised from 0.58 to 0.7 V (its reference
+and cascode bias resistors with it), for 1958 e.
+
+Attempts 10 to 12 were the ones that worked: R1's thermal noise is in series with
+the CSA's output, so its share falls with R1 whatever Cd is. With the extracted csa
+the input device gives 70.0% of the noise power at ff, 85 C and 68.2% at ss_hot.
+The next shares are the CSA's sink degeneration R2 (7.0% and 6.1%), R1 (3.0% and
+4.5%), Rf1 (2.7% and 3.3%), the CSA's load degeneration R4 (2.7% and 2.3%) and A1's
+input pair (4.5% and 4.8% for its two devices), from ``measure/noise_shares.tcl``
+in the sign-off run. In the extracted netlist the input device is ``x0``, R2
+``x368``, R4 ``x138``, the sink ``x4`` and the load ``x1``. The extracted input
+net carries 547 fF of wiring, yet the extracted ENC is lower than the schematic's
+(1729 e against 1796 e for the schematic with the same single fingers, ``noise``
+at ff_cold with ``--at temp=85`` and ``--schematic``), because the extracted
+transistors run with ``pre_layout=0``, which shortens the model's gate overlap and
+so lowers the capacitance at the input. The CSA's margin falls with it, from 80.3
+to 68.8 degrees at ss_cold with cdet = 0 (``stability`` at ss_cold, schematic and
+extracted).
 
 Layout of the CSA
 -----------------
@@ -440,8 +558,11 @@ it. Every port is labelled on metal in the top cell.
 The configuration ``signoff/csa.toml`` judges the drawn cell alone. Its stability
 bench ``bench/csa_stability.spice`` opens the CSA loop between ``fb`` and ``in`` and
 loads the CSA with the shaper, at a detector capacitance of 0 and 33 pF, in both
-ranges. In ``signoff/ishape.toml`` the csa has its layout key, so every bench of the
-channel simulates its extracted netlist. The figures of the drawn cell are these.
+ranges. In ``signoff/ishape.toml`` the csa has its layout key and, as its
+``extracted`` netlist, Magic's extraction with parallel fingers merged, so every
+bench of the channel simulates the drawn csa. The figures of the drawn cell are
+these. The first were made when the cell was first drawn, on the shaper of that
+time, and the last five rows are from the sign-off runs of the present commit.
 
 .. list-table::
    :header-rows: 1
@@ -462,23 +583,26 @@ channel simulates its extracted netlist. The figures of the drawn cell are these
      - the same run
    * - extracted devices
      - 320 sg13_hv_pmos, 118 sg13_hv_nmos, 5 rhigh, 2 rppd, 5 cap_cmim, one finger
-       to each transistor
-     - ``signoff extract signoff/csa.toml``
-   * - CSA phase margin, least of the corners
-     - 59.5 degrees high gain, 59.4 degrees low gain (ss_cold, cdet 0)
-     - sign-off run of ``signoff/csa.toml``, extracted
-   * - ENC at ff, 3.6 V, 85 C, bcs passives
-     - 1863 e rms (1940 e rms on the schematic)
-     - ``signoff sim signoff/ishape.toml noise --corner ff_cold --at temp=85``
-   * - held amplitude for 20 fC at tt
-     - 102.3 mV (99.8 mV on the schematic)
-     - ``signoff sim signoff/ishape.toml channel --corner tt``
-   * - time of those two runs
+       to each transistor, merged into four transistors with m for the channel
+     - ``signoff extract signoff/csa.toml`` and ``layout/merge.tcl``
+   * - time of ``noise`` and ``channel`` at first
      - 18 s and 3 min 39 s (3 s and 29 s on the schematic)
-     - the same runs, one ngspice thread each
-   * - ``pm_csa`` of the channel at ss_cold
-     - 62.2 degrees (73.3 degrees in the sign-off run on the schematic)
-     - ``signoff sim signoff/ishape.toml stability --corner ss_cold``
+     - ``signoff sim``, one ngspice thread each, unmerged
+   * - CSA phase margin, least of the corners
+     - 65.6 degrees high gain, 66.0 degrees low gain (ss_cold, cdet 0)
+     - sign-off run of ``signoff/csa.toml``, extracted
+   * - ``pm_csa`` of the channel, least of the corners
+     - 68.8 degrees (ss_cold, cdet 0, high gain)
+     - sign-off run, extracted csa
+   * - ENC at ff, 3.6 V, 85 C, bcs passives
+     - 1729 e rms (1796 e rms on the schematic)
+     - sign-off run, extracted csa, and ``noise`` with ``--schematic``
+   * - held amplitude for 20 fC at tt
+     - 99.2 mV
+     - sign-off run, extracted csa
+   * - time of a whole ``make check``
+     - 2 min 49 s on 8 cores
+     - ``make check``
 
 Each finger of the extracted netlist is a device of its own, and the kit's model
 gives each its own gate contact and bulk network, so the width of a finger trades
@@ -486,13 +610,16 @@ noise against simulation time. Hand runs of ``noise`` at ff_cold, 85 C, on a cop
 of the schematic csa with the input device as single-finger devices in the
 extracted form (``pre_layout=0``), gave 1832 e with 8 um fingers, 1844 e with
 20 um, 1850 e with 25 um and 1874 e with 40 um. 25 um keeps the input device at 200
-devices. The sink, cascode and load add 238 more, one a finger.
+devices. The sink, cascode and load add 238 more, one a finger. The schematic now
+has the same single fingers (``m`` of one-finger instances), so that it and the
+extraction model the gates alike.
 
 Of the wiring capacitance, ``in`` has 373 fF to ``vdd`` and 172 fF to ``fold``. The
 extracted devices run with ``pre_layout=0``, which shortens the model's gate overlap
 (by 24 nm in sg13_hv_pmos). The ENC and the margin at cdet = 0 both fell, as they
 do for less capacitance at the input: the margin went from 77.3 to 62.4 degrees at
-tt (``stability`` of ``signoff/csa.toml`` at tt, schematic and extracted). Hand runs
+tt with the shaper of that time (``stability`` of ``signoff/csa.toml`` at tt,
+schematic and extracted). Hand runs
 of that bench at tt with the wiring capacitance of one net taken out of the
 extracted netlist gave 54.7 degrees without that of ``in``, 61.2 without ``fold``
 and 61.8 without ``out``, so the margin is set at the input and not at the folded

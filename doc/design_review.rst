@@ -143,8 +143,8 @@ of ``signoff/ishape.toml``. Where a run still misses its row, the row stands in
        35 e for each pF at the input, so extracted wiring would have failed the row.
      - serious
      - R1 from 2.5 to 1 kΩ with the differentiator and A1's gain kept, and a 5%
-       longer integrator time constant, for 1803 e on the schematic and 1725 e with
-       the extracted csa. The input net carries 547 fF of wiring.
+       longer time constant, for 1796 e on the schematic and 1729 e with the
+       extracted csa. The input net carries 547 fF of wiring.
      - ``enc_fast_hot``
    * - L3
      - Detector leakage moves the CSA output by Rf times the current. With the load

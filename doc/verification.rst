@@ -2,12 +2,13 @@ Verification
 ============
 
 The channel is signed off at the five corners of ``signoff/ishape.limits.toml`` by
-``make check``. Two records are kept beside it and are made outside CI: runs at the
-crossings of the supply, temperature, device and passive ranges that those five
-corners miss (``make crossings``), and fixed-seed mismatch runs at the corners
-(``make mismatch``). Every figure here is from the schematic netlists, simulated in
-ngspice through ``signoff sim``. Neither target is a sign-off, and neither changes
-what ``make check`` judges.
+``make check``. Three records are kept beside it and are made outside CI: runs at
+the crossings of the supply, temperature, device and passive ranges that those five
+corners miss (``make crossings``), fixed-seed mismatch runs at the corners
+(``make mismatch``) and runs with detector leakage (``make leakage``). Every
+figure here is simulated in ngspice through ``signoff sim``, with the extracted csa
+(its parallel fingers merged) and the other cells as schematics. None of these
+targets is a sign-off, and none changes what ``make check`` judges.
 
 Crossings
 ---------
@@ -85,12 +86,13 @@ terminal and to ``build/crossings/CROSSING.BENCH.log``. A run that fails or miss
 row does not stop the others, and the target fails once all have ended.
 
 The stability rows run at one condition, a detector capacitance of 0 in low gain.
-At the five corners (``signoff sim signoff/ishape.toml stability`` at each, commit
-86bac2c) that condition gave the least margin of the first integrator, within
-0.05 degree of the least for the second integrator and the buffer, and within
-1 degree of the least for the CSA, whose least is at 0 pF in high gain.
+At the five corners that condition gives the least margin of the first integrator
+and is within 0.4 degree of the least for the second integrator and the buffer.
+The CSA's least is at 0 pF in high gain, which the crossings do not run; at the
+five corners it lies 0.8 to 2.2 degrees under the low-gain figure (sign-off run of
+commit 9e8c3af).
 
-Made by ``make crossings`` on the schematic netlists of commit 86bac2c.
+Made by ``make crossings`` on the netlists of commit 9e8c3af.
 
 .. list-table::
    :header-rows: 1
@@ -110,120 +112,120 @@ Made by ``make crossings`` on the schematic netlists of commit 86bac2c.
    * - ``function``
      - mV
      - 85 to 115
-     - 108.7
-     - 108.9
-     - 105.4
-     - 105.6
-     - 97.74
-     - 92.92
-     - 107.4
+     - 106.1
+     - 106.3
+     - 101.3
      - 101.6
-     - 101
+     - 96.08
+     - 94.34
+     - 104.2
+     - 101.8
+     - 101.2
    * - ``peaking_high``
      - ns
      - 18 to 35
-     - 21.6
-     - 21.4
-     - 23.8
-     - 23.4
-     - 27.4
-     - 29.2
-     - 22.4
-     - 24.6
-     - 24.6
+     - 21.2
+     - 21
+     - 23
+     - 22.8
+     - 26.8
+     - 28.8
+     - 21.8
+     - 24.2
+     - 24.4
    * - ``peaking_low``
      - ns
      - 18 to 35
-     - 21.91
-     - 21.71
-     - 23.52
-     - 23.13
-     - 27.72
-     - 30.12
-     - 22.33
-     - 25.31
-     - 25.31
+     - 21.2
+     - 20.8
+     - 22.6
+     - 22.2
+     - 26.6
+     - 28.6
+     - 21.6
+     - 24.2
+     - 24.2
    * - ``peaking_match``
      - %
      - 10 at most
-     - 1.453
-     - 1.449
-     - 1.189
-     - 1.143
-     - 1.163
-     - 3.159
-     - 0.3136
-     - 2.866
-     - 2.873
+     - 0
+     - 0.9524
+     - 1.739
+     - 2.632
+     - 0.7463
+     - 0.6944
+     - 0.9174
+     - 0
+     - 0.8197
    * - ``pm_csa``
      - deg
      - 55 at least
-     - 79.31
-     - 79.57
-     - 83.22
-     - 83.4
-     - 79.81
-     - 77.23
-     - 81.21
-     - 78.46
-     - 77.51
+     - 74.95
+     - 75.29
+     - 79.68
+     - 79.93
+     - 75.38
+     - 71.55
+     - 77.21
+     - 72.83
+     - 72.18
    * - ``pm_integrator1``
      - deg
      - 55 at least
-     - 61.12
-     - 62.8
-     - 61.35
-     - 62.59
-     - 64.72
-     - 70.66
-     - 62.44
-     - 65.96
-     - 66.81
+     - 68.39
+     - 69.6
+     - 70.36
+     - 71.42
+     - 73.94
+     - 74.58
+     - 70.47
+     - 70.54
+     - 70.91
    * - ``pm_integrator2``
      - deg
      - 55 at least
-     - 71.54
-     - 70.22
-     - 68.8
-     - 68.29
-     - 73.07
-     - 77.95
-     - 69.81
-     - 75.34
-     - 75.88
+     - 82.73
+     - 82.12
+     - 80.25
+     - 80.14
+     - 84.63
+     - 90.25
+     - 81.46
+     - 87.19
+     - 87.58
    * - ``pm_buffer``
      - deg
      - 55 at least
-     - 66.29
-     - 65.89
-     - 62.47
-     - 62.52
-     - 70.19
-     - 76.98
-     - 64.68
-     - 71.92
-     - 72.04
+     - 72.49
+     - 72.79
+     - 68.64
+     - 68.89
+     - 74.27
+     - 82.51
+     - 71.08
+     - 78.28
+     - 79.19
    * - ``enc``
      - e rms
      - 2000 at most
-     - 1543
-     - 1544
-     - 1942
-     - 1940
-     - 1817
-     - 1520
-     - 1719
-     - 1432
-     - 1440
+     - 1382
+     - 1384
+     - 1729
+     - 1729
+     - 1623
+     - 1352
+     - 1536
+     - 1276
+     - 1286
 
 Every row was met at every crossing. The least margins are the ENC at
-``ff_bcs_hot_3v0`` (1942 e against 2000 e), the first integrator's margin at
-``ss_bcs_cold_3v0`` (61.1 degrees against 55) and the buffer's margin at
-``ff_bcs_hot_3v0`` (62.5 degrees). The ENC at ff, 85 C with bcs passives is 1942 e at
-3.0 V and 1940 e at 3.6 V, so the low end of the supply comes as close to the limit
-as the condition of ``enc_fast_hot``. The held amplitude is lowest at ``tt_wcs``
-(92.9 mV), where the larger Cf of wcs capacitance lowers the gain, and highest with
-bcs passives (108.9 mV at ``ss_bcs_cold_3v6``).
+``ff_bcs_hot_3v0`` and ``ff_bcs_hot_3v6`` (1729 e against 2000 e, the same at both
+ends of the supply, as in the row ``enc_fast_hot``), the first integrator's margin
+at ``ss_bcs_cold_3v0`` (68.4 degrees against 55) and the buffer's margin at
+``ff_bcs_hot_3v0`` (68.6 degrees). The held amplitude is lowest at ``tt_wcs``
+(94.3 mV), where the larger Cf of wcs capacitance lowers the gain, and highest at
+``ss_bcs_cold_3v6`` (106.3 mV). Peaking stays within 20.8 to 28.8 ns, with the
+ranges within 2.7% of each other.
 
 Mismatch
 --------
@@ -254,19 +256,17 @@ ngspice seed N.
      - tt, ss_hot
 
 The held amplitude is run at ff_cold because there it comes nearest its limits at
-the five corners (109.9 mV against 115 mV, where ss_hot gives 91.0 mV against 85 mV),
-and because its strobe slope is the steepest there (-0.44 %/ns), so a shift of the
-peak with mismatch costs the most amplitude. The peaking times are run at ss_hot,
-where both ranges peak latest (31.4 and 32.3 ns against 35 ns). The low-gain figure
-there is the least margin of any peaking row at the five corners (``signoff sim
-signoff/ishape.toml channel`` and ``pulse`` at the five corners, commit 86bac2c).
+the five corners (108.0 mV against 115 mV, where ss_hot gives 91.1 mV against
+85 mV). The peaking times are run at ss_hot, where both ranges peak latest (31.0 and
+30.8 ns against 35 ns), the least margin of any peaking row at the five corners
+(sign-off run of commit 9e8c3af).
 
 The row ``baseline_sigma`` judges the spread of ``baseline_mv`` at each of the five
 corners. ``channel`` and ``pulse`` have no row with samples, so their samples are
 recorded and not judged, while their nominal rows are judged at the same corners.
 Sigma is taken over N - 1.
 
-Made by ``make mismatch`` on the schematic netlists of commit 86bac2c.
+Made by ``make mismatch`` on the netlists of commit 9e8c3af.
 
 .. list-table::
    :header-rows: 1
@@ -281,116 +281,220 @@ Made by ``make mismatch`` on the schematic netlists of commit 86bac2c.
    * - ``baseline_mv``
      - tt
      - 30
-     - 1759
-     - 9.794
-     - 1738
-     - 1776
+     - 1769
+     - 10.68
+     - 1748
+     - 1793
    * - ``baseline_mv``
      - ss_cold
      - 30
-     - 1562
-     - 8.352
-     - 1545
-     - 1576
+     - 1568
+     - 9.166
+     - 1550
+     - 1589
    * - ``baseline_mv``
      - ss_hot
      - 30
-     - 1594
-     - 7.361
-     - 1580
-     - 1607
+     - 1603
+     - 8.284
+     - 1586
+     - 1621
    * - ``baseline_mv``
      - ff_cold
      - 30
-     - 1937
-     - 12.22
-     - 1909
-     - 1959
+     - 1949
+     - 13.15
+     - 1924
+     - 1979
    * - ``baseline_mv``
      - ff_hot
      - 30
-     - 1608
-     - 11.08
-     - 1583
-     - 1628
+     - 1618
+     - 12
+     - 1594
+     - 1646
    * - ``held_mv``
      - tt
      - 10
-     - 99.5
-     - 0.4221
-     - 99.04
-     - 100.4
+     - 99.18
+     - 0.3954
+     - 98.51
+     - 99.74
    * - ``held_mv``
      - ff_cold
      - 10
-     - 109.6
-     - 0.4724
-     - 109.1
-     - 110.7
+     - 108
+     - 0.4216
+     - 107.3
+     - 108.6
    * - ``peaking_hg_ns``
      - tt
      - 10
-     - 25.62
+     - 25.18
      - 0.1135
+     - 25
      - 25.4
-     - 25.8
    * - ``peaking_hg_ns``
      - ss_hot
      - 10
-     - 31.44
-     - 0.1265
+     - 30.98
+     - 0.1135
+     - 30.8
      - 31.2
-     - 31.6
    * - ``peaking_lg_ns``
      - tt
      - 10
-     - 26.11
-     - 0.1482
-     - 25.93
-     - 26.33
+     - 24.9
+     - 0.1054
+     - 24.8
+     - 25
    * - ``peaking_lg_ns``
      - ss_hot
      - 10
-     - 32.23
-     - 0.1574
-     - 32.07
-     - 32.47
+     - 30.76
+     - 0.1265
+     - 30.6
+     - 31
 
-The baseline sigma is 12.2 mV at most (ff_cold), against 40 mV. Every held
+The baseline sigma is 13.2 mV at most (ff_cold), against 40 mV. Every held
 amplitude sample lies within 85 to 115 mV, and every peaking sample within 18 to
 35 ns. The peaking times move on the 0.2 ns grid of the ``pulse`` bench's time step
-(the high-gain samples at tt take only 25.4, 25.6 and 25.8 ns), so their sigma says
+(the high-gain samples at tt take only 25.0, 25.2 and 25.4 ns), so their sigma says
 only that mismatch moves the peak by about one step or less.
+
+Leakage
+-------
+
+A p-on-n pad's reverse current flows into ``in`` and through Rf to the CSA output,
+so it moves the output down by Rf times the current, and a current drawn out of
+``in`` moves it up towards the load's headroom. ``make leakage`` runs ``channel``
+and ``linearity`` with a bench source ``ipad`` at the pad (positive into ``in``)
+at tt, at ``ff_hot``, where the output sits closest to vdd, and at ``ss_cold``,
+where the low-gain full scale comes nearest the bottom of the CSA's swing. The
+values of 30, 100 and 300 nA each way come from ``make leakage`` and those of
+200 nA from ``signoff sim signoff/ishape.toml channel --corner tt,ff_hot,ss_cold
+--at ileak=-200n,200n`` and ``linearity --corner ff_hot,ss_cold --at
+ileak=-200n,200n``, all on the netlists of commit d0dc003 with the extracted csa.
+Compensation of the leakage is not built.
+
+.. list-table:: Held amplitude for 20 fC in high gain (mV) and low-gain INL (% of range)
+   :header-rows: 1
+
+   * - leakage into ``in``
+     - tt, held
+     - tt, INL
+     - ff_hot, held
+     - ff_hot, INL
+     - ss_cold, held
+     - ss_cold, INL
+   * - -300 nA
+     - 91.35
+     - 0.16
+     - 51.78
+     - 4.24
+     - 74.13
+     - 0.81
+   * - -200 nA
+     - 99.02
+     - not run
+     - 75.73
+     - 0.66
+     - 95.63
+     - 0.12
+   * - -100 nA
+     - 99.18
+     - 0.22
+     - 91.89
+     - 0.10
+     - 95.73
+     - 0.12
+   * - -30 nA
+     - 99.21
+     - 0.16
+     - 92.21
+     - 0.07
+     - 95.74
+     - 0.07
+   * - 0
+     - 99.21
+     - 0.17
+     - 92.23
+     - 0.14
+     - 95.74
+     - 0.12
+   * - 30 nA
+     - 99.21
+     - 0.15
+     - 92.25
+     - 0.15
+     - 95.75
+     - 0.08
+   * - 100 nA
+     - 99.22
+     - 0.16
+     - 92.26
+     - 0.15
+     - 95.74
+     - 0.10
+   * - 200 nA
+     - 99.21
+     - not run
+     - 92.26
+     - 0.16
+     - 95.73
+     - 0.47
+   * - 300 nA
+     - 99.21
+     - 0.16
+     - 92.25
+     - 0.16
+     - 95.71
+     - 2.41
+
+Taking as tolerated a leakage that moves the held amplitude by 5% or less and
+keeps the low-gain INL within 1%, the channel tolerates 100 nA drawn out of ``in``
+at ``ff_hot`` (200 nA costs 17.9% of the amplitude there) and 200 nA at tt and
+``ss_cold``. It tolerates 200 nA pushed into ``in`` at ``ss_cold``, where 300 nA
+takes the low-gain INL to 2.41%, and 300 nA or more at tt and ``ff_hot``. Before
+the CSA's load was moved into weak inversion, 15 nA drawn out already cost 5% at
+ff, 3.0 V, 85 C. The high-gain INL stays under 0.4% wherever the amplitude holds,
+and reads 1.14% at ``ff_hot`` with 200 nA drawn out.
 
 Planted faults
 --------------
 
-Each fault is a patch under ``tests/faults/`` that ``signoff run signoff/ishape.toml
---only faults`` applies to a copy of the project before it rebuilds the netlists with
-``make netlists`` and simulates the named row.
+Each fault is a patch under ``tests/faults/`` that the faults check of its
+configuration applies to a copy of the project before it rebuilds what the patch
+touches and runs the check that must catch it.
 
 .. list-table::
    :header-rows: 1
 
    * - fault
-     - cell
+     - configuration
      - slip
-     - row
+     - caught by
      - clean
      - with the fault
    * - ``hold_switch_phase``
-     - ``track_hold``
-     - The gates of the NMOS hold switch M1 and its dummy M3 are swapped, so the
-       NMOS half conducts in hold and the held voltage follows the shaper back to
-       its baseline.
+     - ``signoff/ishape.toml``
+     - In ``track_hold`` the gates of the NMOS hold switch M1 and its dummy M3 are
+       swapped, so the NMOS half conducts in hold and the held voltage follows the
+       shaper back to its baseline.
      - ``function_typical``
-     - 99.83 mV
-     - 0.023 mV
+     - 99.21 mV
+     - 0.021 mV
+   * - ``csa_feedback_via``
+     - ``signoff/csa.toml``
+     - In ``layout/csa.tcl`` the via stack from the last part of Rf stops at Metal5,
+       one TopVia1 short of the top plate of Cf.
+     - lvs
+     - match
+     - ``fb`` lacks an rhigh end
 
-The clean figure is from ``signoff sim signoff/ishape.toml channel`` at tt and the
-faulted one from the faults check, both at commit 86bac2c. The tracked amplitude
-with the fault is 98.9 mV (99.3 mV clean), because the PMOS half still tracks, so
-the slip shows only in hold.
+Both figures of each fault are from the sign-off run of commit 9e8c3af
+(``make check``). With ``hold_switch_phase`` the tracked amplitude stays at 98.8 mV
+(99.3 mV clean), because the PMOS half still tracks, so the slip shows only in hold.
 
 Records
 -------
@@ -398,7 +502,7 @@ Records
 Both targets print their table with the line that names the command and the commit,
 and leave it in ``build/crossings/record.rst`` and ``build/mismatch/record.rst``. The
 tables above are those files. The commit line says so when ``xschem/``, ``spice/``
-or ``bench/`` differ from the commit. ``verify/record.tcl`` formats them, the
+``bench/`` or ``layout/`` differ from the commit. ``verify/record.tcl`` formats them, the
 crossings from the row lines that ``signoff sim`` prints and the mismatch from the
 figure that ngspice prints in each sample's ``run.log``. It fails on a missing or
 unreadable input, and a crossing with no figure is written as such and fails the

@@ -19,35 +19,39 @@ The range pin switches a resistor and a capacitor of the first integrator togeth
 
 ## Results
 
-Every figure below is from the schematic netlists, simulated in ngspice by the sign-off run of this commit (`make check`, which runs `signoff run signoff/ishape.toml`). The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (3.0 V, 85 C, wcs passives).
+The csa is drawn and every channel bench simulates its extracted netlist, with the other cells (bias, csa_bias, op-amps, buffer, shaper network and track-and-hold) as schematics. Every figure below comes from the sign-off run of this commit (`make check`, which runs `signoff run signoff/ishape.toml` and `signoff run signoff/csa.toml`) in ngspice. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (ff devices, 3.0 V, 85 C, wcs passives).
 
 | figure | unit | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| held amplitude, 20 fC, high gain | mV | 85 to 115 | 99.5 | 93.6 | 90.7 | 109.5 | 91.3 |
-| ENC at 33 pF, high gain | e rms | 2000 at most | 1602 | 1363 | 1721 | 1522 | 1706 |
-| gain, high gain | mV/fC | 4.25 to 5.75 | 4.985 | 4.695 | 4.522 | 5.480 | 4.541 |
-| gain, low gain | mV/fC | 0.531 to 0.719 | 0.6013 | 0.5725 | 0.5608 | 0.6499 | 0.5568 |
-| peaking time, high gain | ns | 18 to 35 | 25.6 | 28.4 | 31.4 | 21.0 | 30.8 |
-| peaking time, low gain | ns | 18 to 35 | 26.1 | 29.5 | 32.1 | 21.3 | 31.5 |
-| peaking difference of the ranges | % | 10 at most | 2.1 | 4.0 | 2.1 | 1.3 | 2.2 |
-| INL, high gain | % of range | 1 at most | 0.22 | 0.23 | 0.09 | 0.15 | 0.25 |
-| INL, low gain | % of range | 1 at most | 0.17 | 0.14 | 0.18 | 0.12 | 0.09 |
-| phase margin, CSA | deg | 55 at least | 78.3 | 75.2 | 76.6 | 80.3 | 78.3 |
-| phase margin, first integrator | deg | 55 at least | 66.9 | 68.6 | 67.9 | 64.4 | 70.0 |
-| phase margin, second integrator | deg | 55 at least | 75.1 | 81.3 | 78.3 | 72.1 | 77.6 |
-| phase margin, buffer | deg | 55 at least | 76.9 | 84.0 | 79.3 | 73.0 | 79.7 |
+| held amplitude, 20 fC, high gain | mV | 85 to 115 | 99.2 | 95.7 | 91.1 | 108.0 | 92.2 |
+| ENC at 33 pF, high gain | e rms | 2000 at most | 1433 | 1217 | 1539 | 1361 | 1519 |
+| gain, high gain | mV/fC | 4.25 to 5.75 | 4.962 | 4.788 | 4.544 | 5.406 | 4.592 |
+| gain, low gain | mV/fC | 0.531 to 0.719 | 0.6048 | 0.5920 | 0.5713 | 0.6444 | 0.5662 |
+| peaking time, high gain | ns | 18 to 35 | 25.2 | 28.2 | 31.0 | 20.6 | 30.2 |
+| peaking time, low gain | ns | 18 to 35 | 25.0 | 28.0 | 30.8 | 20.2 | 29.8 |
+| peaking difference of the ranges | % | 10 at most | 0.8 | 0.7 | 0.6 | 1.9 | 1.3 |
+| INL, high gain | % of range | 1 at most | 0.01 | 0.01 | 0.19 | 0.04 | 0.32 |
+| INL, low gain | % of range | 1 at most | 0.17 | 0.12 | 0.12 | 0.21 | 0.14 |
+| phase margin, CSA | deg | 55 at least | 72.3 | 68.8 | 70.7 | 74.3 | 72.1 |
+| phase margin, first integrator | deg | 55 at least | 73.7 | 70.4 | 76.6 | 69.9 | 77.3 |
+| phase margin, second integrator | deg | 55 at least | 85.9 | 92.3 | 89.1 | 82.6 | 88.6 |
+| phase margin, buffer | deg | 55 at least | 77.0 | 84.1 | 79.4 | 73.2 | 79.8 |
 
-Each phase margin is the least over a detector capacitance of 0 and 33 pF and both ranges. ENC is estimated from `.noise`. Three more figures come from the same run:
+Each phase margin is the least over a detector capacitance of 0 and 33 pF and both ranges. ENC is estimated from `.noise`. More figures from the same run:
 
 | figure | value | limit | where |
 |---|---|---|---|
-| ENC at 33 pF, high gain, ff at 3.6 V and 85 C with bcs passives | 1937 e rms | 2000 at most | the ff_cold corner run at 85 C |
-| untrimmed output baseline sigma, high gain | 8.8 mV | 40 at most | tt, 30 fixed-seed mismatch samples |
-| power from the supply and the bias input | 15.7 mW | 20 at most | tt |
+| ENC at 33 pF, high gain, ff at 3.6 V and 85 C with bcs passives | 1729 e rms | 2000 at most | the ff_cold corner run at 85 C |
+| INL, high gain, ff at 3.6 V and 85 C with bcs passives | 0.52% of range | 1 at most | the ff_cold corner run at 85 C |
+| untrimmed output baseline sigma, high gain | 10.7 mV | 40 at most | tt, 30 fixed-seed mismatch samples |
+| power from the supply and the bias input | 18.0 mW | 20 at most | tt |
+| CSA phase margin, the drawn csa alone with the shaper as its load | 65.6 degrees | 55 at least | ss_cold, cdet = 0, `signoff/csa.toml` |
+| area of the drawn csa | 16,451 um² | reported | `signoff/csa.toml` |
+| wiring capacitance of the drawn csa | 1700 fF | reported | `signoff/csa.toml` (547 fF of it on `in`) |
 
-The stretch rows are printed but gate nothing: ENC reaches 1500 e only at ss_cold (1363 e), and the low-gain INL is 0.18% or less against its 0.5% stretch. The real-number model is not built yet, so its row stands open in `signoff/pending` with the other parts still to come.
+The stretch rows are printed but gate nothing. ENC reaches 1500 e at tt, ss_cold and ff_cold and misses it at ss_hot (1539 e) and ff_hot (1519 e). The low-gain INL is 0.21% or less against its 0.5% stretch. The real-number model is not built yet, so its row stands open in `signoff/pending` with the other parts still to come. The drawn csa passes DRC with no violation and matches its schematic in LVS, and its layout is pictured below. Runs outside CI at the crossings of the ranges, over mismatch at every corner and with detector leakage are recorded in the Verification document, sections Crossings, Mismatch and Leakage.
 
-The csa is drawn (`layout/csa.tcl`, picture in `doc/csa_layout.png`), and its own sign-off, `signoff run signoff/csa.toml`, passes: 16,451 um², 1700 fF of wiring, no DRC violation, LVS match, and a CSA phase margin of 59.4 degrees at least with the shaper as load. With the extracted csa, `noise` at ff_cold and 85 C gives 1863 e rms and `channel` at tt 102.3 mV (`signoff sim`, see `doc/design_notes.rst`).
+![csa layout](doc/csa_layout.png)
 
 ## Ports
 
@@ -75,21 +79,28 @@ Run the measurement tests and the whole sign-off, as CI does:
 
 `.ci/run` installs what the machine lacks and calls `make check`, which also signs off the drawn csa.
 
-Build the csa's GDS from its script, and its picture with KLayout:
+Build the csa's GDS from its script, its extracted netlist with parallel fingers merged, and its picture with KLayout:
 
     make layout
     make picture
+
+Runs outside CI, whose results are kept in the Verification document:
+
+    make crossings
+    make mismatch
+    make leakage
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: `bias`, `csa`, `opamp`, `buffer`, `shaper_rc`, `track_hold` |
+| `xschem/` | leaf cells: `bias`, `csa`, `csa_bias`, `opamp`, `buffer`, `shaper_rc`, `track_hold` |
 | `spice/` | the levels above them: `shaper.spice`, `ishape_core.spice` (every block, with both ends of each loop as ports) and `ishape.spice` (the loops closed) |
 | `bench/` | ngspice testbenches, one for each group of rows |
 | `measure/` | `linearity.tcl`, the fit of gain and INL, and `noise_shares.tcl`, each device's share of the output noise |
-| `tests/` | tcltest tests of the measurement, with their inputs in `tests/cases/` |
-| `layout/` | `csa.tcl`, the Magic script of the drawn csa, and `picture.py`, which draws `doc/csa_layout.png` |
+| `tests/` | tcltest tests of the measurements, the netlist merge and the record formatter, with their inputs in `tests/cases/` |
+| `layout/` | `csa.tcl`, the Magic script of the drawn csa, `merge.tcl`, which merges its extracted fingers, and `picture.py`, which draws `doc/csa_layout.png` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn csa, the locked limits and the open items |
-| `doc/` | the design review, the design notes and the csa's picture, written by `make picture` |
+| `verify/` | the configuration of the crossings and `record.tcl`, which formats the records of the runs outside CI |
+| `doc/` | the design review, the design notes, the verification record and the csa's picture, written by `make picture` |
 | `tests/faults/` | planted faults, each a patch that a sign-off check must catch |
