@@ -625,6 +625,60 @@ extracted netlist gave 54.7 degrees without that of ``in``, 61.2 without ``fold`
 and 61.8 without ``out``, so the margin is set at the input and not at the folded
 node.
 
+The extracted csa and its schematic are compared below, each figure from a run of
+every bench at the five corners: the sign-off run of commit 9e8c3af for the
+extracted csa, and ``signoff sim signoff/ishape.toml BENCH --schematic`` on the same
+netlists for the schematic. The extraction raises the gain by about 4% and lowers
+the ENC by about 4%, as less capacitance at the input does, and it lowers the CSA's
+margin by 10 to 13 degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - figure, extracted / schematic
+     - unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - held amplitude, 20 fC
+     - mV
+     - 99.2 / 95.4
+     - 95.7 / 92.9
+     - 91.1 / 88.1
+     - 108.0 / 103.1
+     - 92.2 / 88.8
+   * - gain, high gain
+     - mV/fC
+     - 4.96 / 4.78
+     - 4.79 / 4.65
+     - 4.54 / 4.40
+     - 5.41 / 5.18
+     - 4.59 / 4.43
+   * - ENC at 33 pF
+     - e rms
+     - 1433 / 1487
+     - 1217 / 1261
+     - 1539 / 1592
+     - 1361 / 1416
+     - 1519 / 1577
+   * - peaking, high gain
+     - ns
+     - 25.2 / 25.8
+     - 28.2 / 28.6
+     - 31.0 / 31.6
+     - 20.6 / 21.0
+     - 30.2 / 31.0
+   * - ``pm_csa``, least
+     - deg
+     - 72.3 / 84.3
+     - 68.8 / 80.3
+     - 70.7 / 81.7
+     - 74.3 / 87.1
+     - 72.1 / 84.1
+
 Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD (7/0).
 The script writes those shapes, each equal to the device's pSD, into a GDS cell of
 its own and reads it back with ``gds readonly``, so that Magic copies it into the
