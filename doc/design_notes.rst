@@ -361,7 +361,17 @@ Low-gain swing at ss_cold after the ranges were matched again
    to 0.69 mV/fC at ss_cold, and a full scale took the output to 0.54 V, for 0.95%
    INL (hand run of ``linearity`` at ss_cold). Fix: Rx and Cx trimmed together, so
    the ratio of the ranges stays near eight and the ranges peak within 1% (hand runs
-   of ``pulse`` and ``linearity`` at tt, ss_hot, ss_cold and ff_cold).
+   of ``pulse`` and ``linearity`` at tt, ss_hot, ss_cold and ff_cold). With the
+   smaller Rx the range switches were widened 1.5 times, so that they stay a small
+   part of it: the Rx switch is 310 Ω and the Cx switch 78 Ω at ss, 3.0 V, 85 C,
+   which puts Rsw·Cx near 0.32 ns (block run of the two switches at 1.5 V).
+
+Layout fault no longer built
+   Cause: the planted layout fault rebuilt the csa with ``make layout``, which now
+   also extracts and merges the netlist, and the extraction of the faulted layout
+   failed, so the build failed and signoff counted no catch (``signoff run
+   signoff/csa.toml``). Fix: the fault builds only the GDS
+   (``make build/layout/csa.gds``), and lvs catches it.
 
 Hold instant taken on the tracked output
    Cause: the benches held at the peak of ``out``, which lags the hold capacitor by
