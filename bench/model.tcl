@@ -1,0 +1,147 @@
+#!/usr/bin/env tclsh
+# Command bench of the model. It runs the block decks at the corner that signoff
+# gives, fits the model's parameters, runs the model's testbench in Icarus and
+# holds the model's high-gain peak for 20 fC against the channel's own.
+
+set root [pwd]
+source [file join $root model fit.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        puts stderr "model: $name is not set, so there is no corner to run at"
+        exit 1
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+
+set mismatch_samples 10
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A bench deck keeps its title line first, then takes the corner's header and
+# cells, and its own includes are made absolute because it runs in another folder.
+proc compose {deck header_text} {
+    global root netlist
+    set lines [split [string trimright [slurp [file join $root bench $deck]]] "\n"]
+    set out [list [lindex $lines 0] [string trimright $header_text] ".include $netlist"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file normalize [file join $root bench $path]]"
+        }
+        lappend out $line
+    }
+    return "[join $out \n]\n"
+}
+
+# ngspice can end well after an error or a failed measure, so its log is read too
+proc simulate {name deck {header_text ""}} {
+    global dir header
+    if {$header_text eq ""} {
+        set header_text [slurp $header]
+    }
+    set folder [file join $dir $name]
+    file delete -force $folder
+    file mkdir $folder
+    spit [file join $folder run.sp] [compose $deck $header_text]
+    set log [file join $folder run.log]
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
+        fail "ngspice stopped on $deck in $folder: $message"
+    }
+    foreach line [split [slurp $log] "\n"] {
+        if {[regexp -nocase {\merror\M|out of interval|meas\S*\s.*failed|timestep too small} $line]} {
+            fail "$deck in $folder: $line"
+        }
+    }
+    return $folder
+}
+
+# the corner's libraries with their mismatch sections, and a seed of their own
+proc mismatch_header {seed} {
+    global header
+    set changed 0
+    set out {}
+    foreach line [split [slurp $header] "\n"] {
+        if {[regexp {^(\.lib\s+\S*corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\S+)\s*$} $line -> head kind section]} {
+            set line "$head${section}_mismatch"
+            incr changed
+        } elseif {[regsub {seed=\d+} $line "seed=$seed" line]} {
+            incr changed
+        }
+        lappend out $line
+    }
+    if {$changed != 6} {
+        fail "the corner's header does not have the five libraries and the seed that a mismatch run needs"
+    }
+    return [join $out \n]
+}
+
+# block runs
+set frontend [simulate frontend model_frontend.spice]
+set hold [simulate hold model_hold.spice]
+set noise [simulate noise model_noise.spice]
+set spread {}
+for {set seed 1} {$seed <= $mismatch_samples} {incr seed} {
+    lappend spread [file join [simulate spread_$seed model_spread.spice [mismatch_header $seed]] spread.txt]
+}
+
+# fit
+if {[catch {
+    fit::write [file join $dir ishape.params] [fit::all \
+        [file join $frontend frontend.txt] [file join $frontend pulse_hg.txt] [file join $frontend pulse_lg.txt] \
+        [file join $hold hold.txt] [file join $noise noise.txt] $spread]
+} message]} {
+    fail "fit: $message"
+}
+puts [string trimright [slurp [file join $dir ishape.params]]]
+
+# model testbench in Icarus
+set build [file join $dir icarus]
+file mkdir $build
+if {[catch {exec iverilog -g2012 -Wall -o [file join $build ishape_tb.vvp] \
+        [file join $root model ishape.sv] [file join $root model ishape_tb.sv] 2>@1} message]} {
+    fail "iverilog: $message"
+}
+if {[catch {exec vvp -n [file join $build ishape_tb.vvp] +ishape_params=[file join $dir ishape.params] \
+        > [file join $build ishape_tb.log] 2>@1} message]} {
+    fail "the model's testbench stopped: $message"
+}
+set model_log [slurp [file join $build ishape_tb.log]]
+puts [string trimright $model_log]
+if {![regexp {(?n)^testbench: (\d+) checks, (\d+) failed$} $model_log -> checks failures] || $checks == 0} {
+    fail "the model's testbench gave no verdict"
+}
+if {$failures > 0} {
+    fail "the model's testbench failed $failures of $checks checks"
+}
+if {![regexp {(?n)^model_held_mv = (\S+)$} $model_log -> model_mv] || ![string is double -strict $model_mv]} {
+    fail "the model's testbench printed no held amplitude"
+}
+
+# channel on transistors, 20 fC in high gain held at its peak
+set channel [simulate channel channel.spice]
+if {![regexp {(?n)^held_mv\s*=\s*(\S+)} [slurp [file join $channel run.log]] -> transistor_mv]
+        || ![string is double -strict $transistor_mv] || $transistor_mv <= 0} {
+    fail "the channel run printed no held amplitude"
+}
+
+puts "transistor_held_mv = $transistor_mv"
+puts "model_held_mv = $model_mv"
+puts "peak_error_pct = [format %.4g [expr {100.0 * abs($model_mv - $transistor_mv) / $transistor_mv}]]"

@@ -1,0 +1,191 @@
+`timescale 1ns / 1ps
+
+// Real-number model of one Ishape channel. The parameters are read at time zero
+// from the file named by the plusarg +ishape_params, which the fit writes.
+module ishape #(
+    parameter integer SEED = 1,
+    parameter bit NOISE = 1,
+    parameter bit SPREAD = 1,
+    parameter real STEP_NS = 0.1
+) (
+    input  real  charge_fc,
+    input  logic hit,
+    input  logic range,
+    input  logic hold,
+    output real  out
+);
+    localparam real electron_fc = 1.602177e-4;
+    localparam integer hits_kept = 64;
+
+    // per range, 0 high gain and 1 low gain
+    real gain_v_per_fc[2];
+    real baseline_v[2];
+    real peaking_s[2];
+    real delay_s[2];
+    real order[2];
+    real enc_e[2];
+    real spread_v[2];
+
+    real buffer_gain;
+    real buffer_offset_v;
+    real buffer_tau_s;
+    real track_tau_s;
+    real pedestal_v;
+    real pedestal_slope;
+    real pedestal_reference_v;
+    real droop_v_per_s;
+
+    real hit_time_s[hits_kept];
+    real hit_charge_fc[hits_kept];
+    integer hit_count = 0;
+
+    integer seed = SEED;
+    real baseline_draw_v[2];
+    real held_v;
+    real last_s;
+    bit holding = 0;
+    bit ready = 0;
+    bit started = 0;
+
+    string params_path;
+
+    function automatic real param(input string name);
+        integer file;
+        integer count;
+        string key;
+        real value;
+        file = $fopen(params_path, "r");
+        if (file == 0) $fatal(1, "ishape: cannot open %s", params_path);
+        while (!$feof(file)) begin
+            count = $fscanf(file, "%s %f\n", key, value);
+            if (count == 2 && key == name) begin
+                $fclose(file);
+                return value;
+            end
+            if (count != 2) void'($fgets(key, file));
+        end
+        $fclose(file);
+        $fatal(1, "ishape: %s has no %s", params_path, name);
+        return 0.0;
+    endfunction
+
+    // standard normal draw, Box-Muller on the instance's own seed
+    function automatic real gaussian();
+        real first;
+        real second;
+        first = (($random(seed) & 32'h7fffffff) + 1.0) / 2147483649.0;
+        second = (($random(seed) & 32'h7fffffff) + 1.0) / 2147483649.0;
+        return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+    endfunction
+
+    function automatic integer selected();
+        if (range === 1'b0) return 0;
+        if (range === 1'b1) return 1;
+        $fatal(1, "ishape: range is %b at %0t", range, $realtime);
+        return 0;
+    endfunction
+
+    // CR-RC² response of one range, u^n exp(n (1 - u)), peak 1 at the peaking time
+    function automatic real shape(input integer r, input real since_s);
+        real u;
+        u = (since_s - delay_s[r]) / (peaking_s[r] - delay_s[r]);
+        if (u <= 0.0) return 0.0;
+        return $exp(order[r] * ($ln(u) + 1.0 - u));
+    endfunction
+
+    function automatic real shaped(input real now_s);
+        integer r;
+        real level;
+        r = selected();
+        level = baseline_v[r];
+        for (int k = 0; k < hit_count && k < hits_kept; k++)
+            level += gain_v_per_fc[r] * hit_charge_fc[k] * shape(r, now_s - hit_time_s[k]);
+        return level;
+    endfunction
+
+    function automatic real pedestal(input real level);
+        return pedestal_v + pedestal_slope * (level - pedestal_reference_v);
+    endfunction
+
+    // the hold capacitor follows the shaper through the switch, or droops while held,
+    // and the buffer follows the hold capacitor
+    task automatic advance();
+        real now_s;
+        real elapsed;
+        integer r;
+        now_s = $realtime * 1e-9;
+        if (!ready) return;
+        r = selected();
+        if (!started) begin
+            held_v = baseline_v[r];
+            out = buffer_gain * held_v + buffer_offset_v + baseline_draw_v[r];
+            last_s = now_s;
+            started = 1;
+            return;
+        end
+        elapsed = now_s - last_s;
+        if (elapsed <= 0.0) return;
+        if (holding)
+            held_v += droop_v_per_s * elapsed;
+        else
+            held_v += (shaped(now_s) - held_v) * (1.0 - $exp(-elapsed / track_tau_s));
+        out += (buffer_gain * held_v + buffer_offset_v + baseline_draw_v[r] - out)
+               * (1.0 - $exp(-elapsed / buffer_tau_s));
+        last_s = now_s;
+    endtask
+
+    initial begin
+        // the first draws of nearby seeds lie close together, so a few are thrown away
+        repeat (8) void'($random(seed));
+        if (!$value$plusargs("ishape_params=%s", params_path))
+            $fatal(1, "ishape: no +ishape_params=FILE given");
+        foreach (gain_v_per_fc[r]) begin
+            string prefix;
+            prefix = r == 0 ? "hg_" : "lg_";
+            gain_v_per_fc[r] = param({prefix, "gain_v_per_fc"});
+            baseline_v[r] = param({prefix, "baseline_v"});
+            peaking_s[r] = param({prefix, "peaking_s"});
+            delay_s[r] = param({prefix, "delay_s"});
+            order[r] = param({prefix, "order"});
+            enc_e[r] = param({prefix, "enc_e"});
+            spread_v[r] = param({prefix, "spread_v"});
+            baseline_draw_v[r] = SPREAD ? spread_v[r] * gaussian() : 0.0;
+        end
+        buffer_gain = param("buffer_gain");
+        buffer_offset_v = param("buffer_offset_v");
+        buffer_tau_s = param("buffer_tau_s");
+        track_tau_s = param("track_tau_s");
+        pedestal_v = param("pedestal_v");
+        pedestal_slope = param("pedestal_slope");
+        pedestal_reference_v = param("pedestal_reference_v");
+        droop_v_per_s = param("droop_v_per_s");
+        ready = 1;
+    end
+
+    always #(STEP_NS) advance();
+
+    always @(posedge hit) begin
+        wait (ready);
+        advance();
+        hit_time_s[hit_count % hits_kept] = $realtime * 1e-9;
+        hit_charge_fc[hit_count % hits_kept] = charge_fc;
+        hit_count++;
+    end
+
+    // the pedestal and one noise draw land on the hold capacitor as the switch opens
+    always @(posedge hold) begin
+        integer r;
+        wait (ready);
+        advance();
+        r = selected();
+        held_v += pedestal(held_v);
+        if (NOISE) held_v += enc_e[r] * electron_fc * (gain_v_per_fc[r] < 0 ? -gain_v_per_fc[r] : gain_v_per_fc[r]) * gaussian();
+        holding = 1;
+    end
+
+    always @(negedge hold) begin
+        wait (ready);
+        advance();
+        holding = 0;
+    end
+endmodule
