@@ -12,7 +12,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIG = signoff/ishape.toml
 
 RECORD = tclsh verify/record.tcl
-NETLIST_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice bench layout || echo ' with uncommitted changes to the circuits or benches')
+NETLIST_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice bench layout model || echo ' with uncommitted changes to the circuits or benches')
 
 CROSSINGS = ss_bcs_cold_3v0 ss_bcs_cold_3v6 ff_bcs_hot_3v0 ff_bcs_hot_3v6 tt_hot_3v0 tt_wcs tt_bcs sf_cold_3v0 fs_cold_3v0
 CROSSING_BENCHES = channel pulse stability noise
@@ -20,7 +20,7 @@ CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossin
 
 MISMATCH_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage clean
+.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage model-records clean
 
 all: netlists
 
@@ -111,6 +111,20 @@ leakage: netlists layout
 			--out build/leakage/$$bench > build/leakage/$$bench.log 2>&1 || status=1; \
 		grep -E "^$$bench " build/leakage/$$bench.log; \
 	done; exit $$status
+
+# outside CI: the model, fitted by the model bench at tt, held at its peak for 100
+# charges a range with noise and for 200 hits at each of seven charges a range
+MODEL_FIT = build/model/fit/spec/model/tt
+model-records: netlists layout
+	rm -rf build/model
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner tt --out build/model/fit
+	@test -s $(MODEL_FIT)/ishape.params || { echo "the model bench wrote no parameters"; exit 1; }
+	iverilog -g2012 -Wall -o build/model/records.vvp model/ishape.sv model/records_tb.sv
+	vvp -n build/model/records.vvp +ishape_params=$(MODEL_FIT)/ishape.params +records=build/model
+	@{ echo "Made by \`\`make model-records\`\` with the model fitted at tt on the netlists of commit $(NETLIST_COMMIT)."; echo; \
+	  tclsh model/records.tcl build/model/held.txt build/model/resolution.txt; } > build/model/record.rst
+	@cat build/model/record.rst
 
 clean:
 	rm -rf build

@@ -187,9 +187,11 @@ proc fit::pulse {points charge_fc} {
     }
     lassign [halves $order] u_rising u_falling
     set delay [expr {$peaking - ($falling - $rising) / ($u_falling - $u_rising)}]
-    if {$delay < 0 || $delay >= $peaking} {
+    # a pulse with no delay fits a delay of rounding size either side of zero
+    if {$delay < -0.01 * $peaking || $delay >= $peaking} {
         error "the fitted delay [format %.3g $delay] s lies outside the peaking time"
     }
+    set delay [expr {max($delay, 0.0)}]
 
     return [dict create gain_v_per_fc [expr {$amplitude / $charge_fc}] baseline_v $baseline \
         peaking_s $peaking delay_s $delay order $order]

@@ -98,8 +98,12 @@ module ishape #(
         real level;
         r = selected();
         level = baseline_v[r];
-        for (int k = 0; k < hit_count && k < hits_kept; k++)
-            level += gain_v_per_fc[r] * hit_charge_fc[k] * shape(r, now_s - hit_time_s[k]);
+
+        // newest first, up to the hit whose pulse has died away
+        for (int k = hit_count - 1; k >= 0 && k >= hit_count - hits_kept; k--) begin
+            if (now_s - hit_time_s[k % hits_kept] > 50.0 * peaking_s[r]) break;
+            level += gain_v_per_fc[r] * hit_charge_fc[k % hits_kept] * shape(r, now_s - hit_time_s[k % hits_kept]);
+        end
         return level;
     endfunction
 
