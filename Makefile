@@ -20,7 +20,7 @@ CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossin
 
 MISMATCH_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage model-records clean
+.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage model-records enc-cdet clean
 
 all: netlists
 
@@ -125,6 +125,28 @@ model-records: netlists layout
 	@{ echo "Made by \`\`make model-records\`\` with the model fitted at tt on the netlists of commit $(NETLIST_COMMIT)."; echo; \
 	  tclsh model/records.tcl build/model/held.txt build/model/resolution.txt; } > build/model/record.rst
 	@cat build/model/record.rst
+
+# outside CI: ENC against detector capacitance, high gain at the five corners and low
+# gain at tt. signoff sim exits 1 here because the enc rows, whose limit holds at
+# 33 pF, miss at 42 and 52 pF, so a run counts as failed only when the record finds
+# a figure missing.
+ENC_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+ENC_CDET = 0,5p,10p,15p,22p,33p,42p,52p
+enc-cdet: netlists layout
+	rm -rf build/enc_cdet build/enc_cdet_low
+	@status=0; \
+	signoff sim $(CONFIG) noise --corner $(ENC_CORNERS) --at cdet=$(ENC_CDET) -j 2 \
+		--out build/enc_cdet > build/enc_cdet.log 2>&1; \
+	grep -E '^noise ' build/enc_cdet.log | sed 's/, inoise_total=.*//'; \
+	signoff sim verify/enc_low_gain.toml noise --corner tt_low_gain --at cdet=$(ENC_CDET) -j 2 \
+		--out build/enc_cdet_low > build/enc_cdet_low.log 2>&1 || status=1; \
+	grep -E '^noise ' build/enc_cdet_low.log | sed 's/, inoise_total=.*//'; \
+	{ echo "Made by \`\`make enc-cdet\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
+	  $(RECORD) enc enc build/enc_cdet/spec/values.csv enc_low_gain build/enc_cdet_low/spec/values.csv; } \
+		> build/enc_cdet/record.rst || status=1; \
+	$(RECORD) enc-data enc build/enc_cdet/spec/values.csv enc_low_gain build/enc_cdet_low/spec/values.csv \
+		> build/enc_cdet/enc.dat || status=1; \
+	cat build/enc_cdet/record.rst; exit $$status
 
 clean:
 	rm -rf build

@@ -2,10 +2,11 @@ Verification
 ============
 
 The channel is signed off at the five corners of ``signoff/ishape.limits.toml`` by
-``make check``. Three records are kept beside it and are made outside CI: runs at
+``make check``. Four records are kept beside it and are made outside CI: runs at
 the crossings of the supply, temperature, device and passive ranges that those five
 corners miss (``make crossings``), fixed-seed mismatch runs at the corners
-(``make mismatch``) and runs with detector leakage (``make leakage``). Every
+(``make mismatch``), runs with detector leakage (``make leakage``) and the ENC
+against detector capacitance (``make enc-cdet``). Every
 figure here is simulated in ngspice through ``signoff sim``, with the extracted csa
 (its parallel fingers merged) and the other cells as schematics. None of these
 targets is a sign-off, and none changes what ``make check`` judges.
@@ -507,3 +508,116 @@ crossings from the row lines that ``signoff sim`` prints and the mismatch from t
 figure that ngspice prints in each sample's ``run.log``. It fails on a missing or
 unreadable input, and a crossing with no figure is written as such and fails the
 target. Its tests are in ``tests/record.test``.
+
+ENC against detector capacitance
+--------------------------------
+
+``make enc-cdet`` runs the ``noise`` bench at detector capacitances of 0, 5, 10,
+15, 22, 33, 42 and 52 pF, in high gain at the five corners with ``signoff sim
+signoff/ishape.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
+cdet=0,5p,10p,15p,22p,33p,42p,52p -j 2 --out build/enc_cdet``, and in low gain at
+tt with the same sweep on ``verify/enc_low_gain.toml``. That configuration runs the
+unchanged bench at a corner of its own, ``tt_low_gain`` (tt, 3.3 V, 27 C), whose
+parameters set ``range`` to 1 and ``qfc`` to 160, so the peak per electron is taken
+from 160 fC in low gain. Its single row ``enc_low_gain`` is a stretch row with no
+limit, which prints the figure and judges nothing.
+
+Each ENC is the output noise of ``.noise`` over the tracked peak per electron of the
+same run, so it also carries the loss of signal with capacitance. For 20 fC in high
+gain at tt the tracked peak is 127.1 mV at 0 pF, 99.3 mV at 33 pF and 87.5 mV at
+52 pF. The slope is the least-squares line over the eight capacitances, fitted as in
+the linearity measurement.
+
+The high-gain run exits with a failure because the rows ``enc`` and
+``enc_stretch``, whose limits hold at 33 pF, are judged at every capacitance and miss
+at 42 and 52 pF. The target therefore takes the figures from ``spec/values.csv`` of
+each run and fails only when a capacitance has no figure at a corner. The row
+``enc_fast_hot`` makes the same run repeat every point at 85 C, and those runs are
+not tabulated. At ff, 3.6 V, 85 C with bcs passives, the condition of that row, the
+ENC is 1729 e at 33 pF and 2372 e at 52 pF.
+
+Made by ``make enc-cdet`` on the netlists of commit c0365c1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cdet (pF)
+     - ``tt``
+     - ``ss_cold``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ff_hot``
+     - ``tt_low_gain``
+   * - 0
+     - 612.9
+     - 563
+     - 689.9
+     - 550.8
+     - 690.7
+     - 2325
+   * - 5
+     - 702.7
+     - 631.4
+     - 780.4
+     - 642.5
+     - 779.1
+     - 2436
+   * - 10
+     - 816.1
+     - 719.2
+     - 896
+     - 756.7
+     - 891.6
+     - 2558
+   * - 15
+     - 942.6
+     - 819
+     - 1026
+     - 882.3
+     - 1018
+     - 2686
+   * - 22
+     - 1130
+     - 969.5
+     - 1221
+     - 1066
+     - 1209
+     - 2874
+   * - 33
+     - 1433
+     - 1217
+     - 1539
+     - 1361
+     - 1519
+     - 3195
+   * - 42
+     - 1682
+     - 1422
+     - 1800
+     - 1601
+     - 1775
+     - 3463
+   * - 52
+     - 1955
+     - 1649
+     - 2089
+     - 1865
+     - 2058
+     - 3766
+   * - slope (e/pF)
+     - 26.3
+     - 21.3
+     - 27.44
+     - 25.73
+     - 26.81
+     - 27.91
+
+At tt the ENC rises by 26.3 e/pF in high gain, from 613 e at 0 pF to 1955 e at
+52 pF, and by 27.9 e/pF in low gain, from 2325 e to 3766 e. The slopes at the other
+corners lie within 21.3 to 27.4 e/pF. The limit of 2000 e holds at 33 pF at every
+corner, and at 52 pF it is exceeded at ``ss_hot`` (2089 e) and ``ff_hot`` (2058 e).
+In low gain the ENC at 33 pF is 3195 e, 2.2 times that of high gain.
+
+The record is left in ``build/enc_cdet/record.rst`` with the plot's data in
+``build/enc_cdet/enc.dat``, both written by ``verify/record.tcl``, whose tests are in
+``tests/record.test``.

@@ -155,4 +155,100 @@ test mismatch-usage-1 {an incomplete group fails} -body {
     exec tclsh $script mismatch $samples tt
 } -returnCodes error -match glob -result {*FOLDER CORNERS FIGURES*}
 
+proc enc_case {name} {
+    return [file join $::here cases enc $name]
+}
+
+test enc-table-1 {capacitances sorted, one column a corner, the least-squares slope last} -body {
+    lindex [record::enc [list enc [enc_case high.csv] enc_low_gain [enc_case low.csv]]] 0
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - cdet (pF)
+     - ``tt``
+     - ``ss_hot``
+     - ``tt_low_gain``
+   * - 0
+     - 600
+     - 500
+     - 2000
+   * - 5
+     - 700
+     - 700
+     - 2050
+   * - 10
+     - 800
+     - 900
+     - 2100
+   * - slope (e/pF)
+     - 20
+     - 40
+     - 10.05
+}
+
+test enc-row-1 {only the named row is read, and other parameters name their own column} -body {
+    set grid [record::enc_grid [list enc_fast_hot [enc_case high.csv]]]
+    list [dict get $grid columns] [dict get $grid capacitances] [dict get $grid cells]
+} -result {{{tt temp=85}} 0 {{tt temp=85} {0 650}}}
+
+test enc-units-1 {capacitance with and without a prefix} -body {
+    lmap text {0.0 5p 5e-12 10000f 0.052n} {format %g [record::picofarads $text]}
+} -result {0 5 5 10 52}
+
+test enc-data-1 {plain columns for the plot} -body {
+    record::enc_data [list enc [enc_case high.csv] enc_low_gain [enc_case low.csv]]
+} -result {cdet_pf tt ss_hot tt_low_gain
+0 600 500 2000
+5 700 700 2050
+10 800 900 2100.5
+}
+
+test enc-gap-1 {a capacitance missing at one corner fails the command} -body {
+    exec tclsh $script enc enc [enc_case gap.csv]
+} -returnCodes error -match glob -result {*- no figure*no figure for ss_hot at 5 pF}
+
+test enc-gap-2 {and fails the plot data} -body {
+    exec tclsh $script enc-data enc [enc_case gap.csv]
+} -returnCodes error -match glob -result {*no figure for ss_hot at 5 pF}
+
+test enc-garbled-1 {a garbled number fails} -body {
+    exec tclsh $script enc enc [enc_case garbled.csv]
+} -returnCodes error -match glob -result {*unreadable number in *garbled.csv*}
+
+test enc-garbled-2 {a line with fields missing fails} -body {
+    record::enc [list enc [enc_case short.csv]]
+} -returnCodes error -match glob -result {unreadable line in *short.csv*}
+
+test enc-garbled-3 {a file without the header fails} -body {
+    record::enc [list enc [enc_case no_header.csv]]
+} -returnCodes error -match glob -result {unreadable header in *}
+
+test enc-garbled-4 {a value in another unit fails} -body {
+    record::enc [list enc [enc_case unit.csv]]
+} -returnCodes error -match glob -result {*is in ke rms, not e rms}
+
+test enc-garbled-5 {two values at one place fail} -body {
+    record::enc [list enc [enc_case twice.csv]]
+} -returnCodes error -match glob -result {two values at tt cdet=5}
+
+test enc-garbled-6 {a run without cdet fails} -body {
+    record::enc [list enc [enc_case no_cdet.csv]]
+} -returnCodes error -match glob -result {no cdet in *}
+
+test enc-missing-1 {an empty file fails} -body {
+    exec tclsh $script enc enc [enc_case empty.csv]
+} -returnCodes error -match glob -result {*unreadable header*}
+
+test enc-missing-2 {a missing file fails} -body {
+    exec tclsh $script enc enc [enc_case no_such.csv]
+} -returnCodes error -match glob -result {*no such file*}
+
+test enc-missing-3 {a row that the file lacks fails} -body {
+    exec tclsh $script enc enc_low_gain [enc_case high.csv]
+} -returnCodes error -match glob -result {*no row enc_low_gain in *}
+
+test enc-usage-1 {a row without its file fails} -body {
+    exec tclsh $script enc enc
+} -returnCodes error -match glob -result {*ROW VALUES_CSV*}
+
 cleanupTests

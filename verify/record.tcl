@@ -2,6 +2,8 @@
 
 namespace eval record {}
 
+source [file join [file dirname [file normalize [info script]]] .. measure linearity.tcl]
+
 proc record::slurp {path} {
     set channel [open $path]
     set text [read $channel]
@@ -208,6 +210,142 @@ proc record::mismatch {groups} {
     return [table {figure corner samples mean sigma least greatest} $lines]
 }
 
+# one row's values from the spec/values.csv that signoff sim leaves, as {where value unit}
+proc record::values {path row} {
+    set lines [split [string trim [slurp $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "unreadable header in $path"
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "unreadable line in $path: $line"
+        }
+        lassign $fields name where value unit
+        if {$name ne $row} continue
+        if {![number $value]} {
+            error "unreadable number in $path: $line"
+        }
+        lappend found [list $where $value $unit]
+    }
+    if {[llength $found] == 0} {
+        error "no row $row in $path"
+    }
+    return $found
+}
+
+proc record::picofarads {text} {
+    if {![regexp {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)([fpnu]?)$} $text -> mantissa - - prefix]} {
+        error "unreadable capacitance: $text"
+    }
+    return [expr {$mantissa * [dict get {f 1e-3 p 1.0 n 1e3 u 1e6 {} 1e12} $prefix]}]
+}
+
+# The column is the run's place less its cdet word, so that runs with other
+# parameters (the temp=85 runs of enc_fast_hot) stay apart.
+proc record::enc_grid {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "enc takes ROW VALUES_CSV, once or more"
+    }
+    set columns {}
+    set capacitances {}
+    set cells [dict create]
+    foreach {row path} $pairs {
+        foreach entry [values $path $row] {
+            lassign $entry where value unit
+            if {$unit ne "e rms"} {
+                error "row $row in $path is in $unit, not e rms"
+            }
+            set cdet ""
+            set rest {}
+            foreach word [split $where] {
+                if {[regexp {^cdet=(.*)$} $word -> text]} {
+                    set cdet [format %g [picofarads $text]]
+                } else {
+                    lappend rest $word
+                }
+            }
+            if {$cdet eq ""} {
+                error "no cdet in $path at $where"
+            }
+            set column [join $rest]
+            if {[dict exists $cells $column $cdet]} {
+                error "two values at $column cdet=$cdet"
+            }
+            dict set cells $column $cdet $value
+            if {$column ni $columns} {
+                lappend columns $column
+            }
+            if {$cdet ni $capacitances} {
+                lappend capacitances $cdet
+            }
+        }
+    }
+    set capacitances [lsort -real $capacitances]
+    set empty {}
+    foreach column $columns {
+        foreach cdet $capacitances {
+            if {![dict exists $cells $column $cdet]} {
+                lappend empty "$column at $cdet pF"
+            }
+        }
+    }
+    return [dict create columns $columns capacitances $capacitances cells $cells empty $empty]
+}
+
+# least-squares slope over the capacitances that have a value
+proc record::enc_slope {grid column} {
+    set points {}
+    foreach cdet [dict get $grid capacitances] {
+        if {[dict exists $grid cells $column $cdet]} {
+            lappend points [list $cdet [dict get $grid cells $column $cdet]]
+        }
+    }
+    if {[llength $points] < 3} {
+        return "no figure"
+    }
+    return [format %.4g [lindex [linearity::fit $points] 0]]
+}
+
+proc record::enc {pairs} {
+    set grid [enc_grid $pairs]
+    set columns [dict get $grid columns]
+    set lines {}
+    foreach cdet [dict get $grid capacitances] {
+        set line [list $cdet]
+        foreach column $columns {
+            if {[dict exists $grid cells $column $cdet]} {
+                lappend line [format %.4g [dict get $grid cells $column $cdet]]
+            } else {
+                lappend line "no figure"
+            }
+        }
+        lappend lines $line
+    }
+    lappend lines [list "slope (e/pF)" {*}[lmap column $columns {enc_slope $grid $column}]]
+    set header [list "cdet (pF)" {*}[lmap column $columns {string cat "``$column``"}]]
+    return [list [table $header $lines] [dict get $grid empty]]
+}
+
+# the same grid as plain columns for gnuplot, with a header line
+proc record::enc_data {pairs} {
+    set grid [enc_grid $pairs]
+    if {[llength [dict get $grid empty]] > 0} {
+        error "no figure for [join [dict get $grid empty] {, }]"
+    }
+    set columns [dict get $grid columns]
+    set text "cdet_pf [join [lmap column $columns {string map {{ } _} $column}]]\n"
+    foreach cdet [dict get $grid capacitances] {
+        set line [list $cdet]
+        foreach column $columns {
+            lappend line [dict get $grid cells $column $cdet]
+        }
+        append text [join $line] \n
+    }
+    return $text
+}
+
 proc record::main {arguments} {
     set words [lassign $arguments what]
     switch -- $what {
@@ -222,8 +360,19 @@ proc record::main {arguments} {
         mismatch {
             puts -nonewline [mismatch $words]
         }
+        enc {
+            lassign [enc $words] text empty
+            puts -nonewline $text
+            if {[llength $empty] > 0} {
+                puts stderr "record: no figure for [join $empty {, }]"
+                return 1
+            }
+        }
+        enc-data {
+            puts -nonewline [enc_data $words]
+        }
         default {
-            error "usage: record.tcl crossings LOG... | mismatch FOLDER CORNERS FIGURES..."
+            error "usage: record.tcl crossings LOG... | mismatch FOLDER CORNERS FIGURES... | enc ROW VALUES_CSV... | enc-data ROW VALUES_CSV..."
         }
     }
     return 0

@@ -89,6 +89,7 @@ Runs outside CI, whose results are kept in the Verification document:
     make crossings
     make mismatch
     make leakage
+    make enc-cdet
 
 ## Files
 
@@ -101,6 +102,6 @@ Runs outside CI, whose results are kept in the Verification document:
 | `tests/` | tcltest tests of the measurements, the netlist merge and the record formatter, with their inputs in `tests/cases/` |
 | `layout/` | `csa.tcl`, the Magic script of the drawn csa, `merge.tcl`, which merges its extracted fingers, and `picture.py`, which draws `doc/csa_layout.png` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn csa, the locked limits and the open items |
-| `verify/` | the configuration of the crossings and `record.tcl`, which formats the records of the runs outside CI |
+| `verify/` | the configurations of the crossings and of the low-gain noise run, and `record.tcl`, which formats the records of the runs outside CI |
 | `doc/` | the design review, the design notes, the verification record and the csa's picture, written by `make picture` |
 | `tests/faults/` | planted faults, each a patch that a sign-off check must catch |
