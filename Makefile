@@ -20,7 +20,7 @@ CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossin
 
 MISMATCH_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage model-records enc-cdet clean
+.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage model-records enc-cdet plots clean
 
 all: netlists
 
@@ -147,6 +147,25 @@ enc-cdet: netlists layout
 	$(RECORD) enc-data enc build/enc_cdet/spec/values.csv enc_low_gain build/enc_cdet_low/spec/values.csv \
 		> build/enc_cdet/enc.dat || status=1; \
 	cat build/enc_cdet/record.rst; exit $$status
+
+# datasheet plots, each labelled with its run and the netlists' commit
+PULSES_RUN = signoff sim verify/plots.toml pulses --corner tt -j 1 --out build/plots/pulses
+LINEARITY_RUN = signoff sim $(CONFIG) linearity --corner tt -j 2 --out build/plots/linearity
+plots: netlists layout picture
+	rm -rf build/plots
+	@mkdir -p build/plots
+	$(PULSES_RUN) > build/plots/pulses.log 2>&1 || { cat build/plots/pulses.log; exit 1; }
+	gnuplot -e "folder='build/plots/pulses/spec/pulses/tt'; png='doc/pulses.png'; \
+		run=\"make plots: $(PULSES_RUN), netlists of commit $(NETLIST_COMMIT)\"" plot/pulses.gp
+	$(LINEARITY_RUN) > build/plots/linearity.log 2>&1 || { cat build/plots/linearity.log; exit 1; }
+	tclsh verify/residuals.tcl build/plots/linearity/spec/linearity/tt/held.txt > build/plots/residuals.txt
+	gnuplot -e "data='build/plots/residuals.txt'; png='doc/linearity.png'; \
+		run=\"make plots: $(LINEARITY_RUN), netlists of commit $(NETLIST_COMMIT)\"" plot/linearity.gp
+	$(MAKE) --no-print-directory enc-cdet > build/plots/enc_cdet.log 2>&1 || { cat build/plots/enc_cdet.log; exit 1; }
+	gnuplot -e "data='build/enc_cdet/enc.dat'; png='doc/enc_cdet.png'; \
+		run=\"make enc-cdet (signoff sim noise on $(CONFIG) and verify/enc_low_gain.toml), netlists of commit $(NETLIST_COMMIT)\"" \
+		plot/enc_cdet.gp
+	@ls -l doc/*.png
 
 clean:
 	rm -rf build
