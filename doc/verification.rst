@@ -536,7 +536,7 @@ each run and fails only when a capacitance has no figure at a corner. The row
 not tabulated. At ff, 3.6 V, 85 C with bcs passives, the condition of that row, the
 ENC is 1729 e at 33 pF and 2372 e at 52 pF.
 
-Made by ``make enc-cdet`` on the netlists of commit c0365c1.
+Made by ``make enc-cdet`` on the netlists of commit ef8ee10.
 
 .. list-table::
    :header-rows: 1
@@ -617,6 +617,9 @@ At tt the ENC rises by 26.3 e/pF in high gain, from 613 e at 0 pF to 1955 e at
 corners lie within 21.3 to 27.4 e/pF. The limit of 2000 e holds at 33 pF at every
 corner, and at 52 pF it is exceeded at ``ss_hot`` (2089 e) and ``ff_hot`` (2058 e).
 In low gain the ENC at 33 pF is 3195 e, 2.2 times that of high gain.
+
+.. image:: enc_cdet.png
+   :alt: ENC against detector capacitance at the five corners and in low gain at tt
 
 The record is left in ``build/enc_cdet/record.rst`` with the plot's data in
 ``build/enc_cdet/enc.dat``, both written by ``verify/record.tcl``, whose tests are in

@@ -49,9 +49,23 @@ Each phase margin is the least over a detector capacitance of 0 and 33 pF and bo
 | area of the drawn csa | 16,451 um² | reported | `signoff/csa.toml` |
 | wiring capacitance of the drawn csa | 1700 fF | reported | `signoff/csa.toml` (547 fF of it on `in`) |
 
-The stretch rows are printed but gate nothing. ENC reaches 1500 e at tt, ss_cold and ff_cold and misses it at ss_hot (1539 e) and ff_hot (1519 e). The low-gain INL is 0.21% or less against its 0.5% stretch. The real-number model is not built yet, so its row stands open in `signoff/pending` with the other parts still to come. The drawn csa passes DRC with no violation and matches its schematic in LVS, and its layout is pictured below. Runs outside CI at the crossings of the ranges, over mismatch at every corner and with detector leakage are recorded in the Verification document, sections Crossings, Mismatch and Leakage.
+The stretch rows are printed but gate nothing. ENC reaches 1500 e at tt, ss_cold and ff_cold and misses it at ss_hot (1539 e) and ff_hot (1519 e). The low-gain INL is 0.21% or less against its 0.5% stretch. The real-number model is not built yet, so its row stands open in `signoff/pending` with the other parts still to come. The drawn csa passes DRC with no violation and matches its schematic in LVS, and its layout is pictured below. Runs outside CI at the crossings of the ranges, over mismatch at every corner, with detector leakage and over detector capacitance are recorded in the Verification document, sections Crossings, Mismatch, Leakage and ENC against detector capacitance.
 
 ![csa layout](doc/csa_layout.png)
+
+### Plots
+
+`make plots` writes the plots below, each labelled with its run and the commit of its netlists, from runs at tt outside the sign-off. The tracked pulses of both ranges peak about 25 ns after the hit. The low-gain pulse returns to its baseline more slowly: 60 ns after the hit it stands at 24% of its peak (160 fC) against 16% in high gain (20 fC), and at 100 ns at 1.9% against 0.5%. No row of the specification bounds the tail.
+
+![tracked pulses](doc/pulses.png)
+
+The linearity residuals are taken from the same least-squares line as the gain and INL rows, so the largest residual of each range is its INL (0.009% in high gain, 0.17% in low gain at full scale).
+
+![linearity residuals](doc/linearity.png)
+
+ENC against detector capacitance is recorded in the Verification document, section ENC against detector capacitance. At tt it rises by 26.3 e/pF in high gain.
+
+![ENC against detector capacitance](doc/enc_cdet.png)
 
 ## Ports
 
@@ -67,7 +81,7 @@ The stretch rows are printed but gate nothing. ENC reaches 1500 e at tt, ss_cold
 
 ## Use
 
-The project needs ngspice, xschem, Magic, Tcl with tcltest, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items in `signoff/pending`.
+The project needs ngspice, xschem, Magic, Tcl with tcltest, GNU make, gnuplot for the plots, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items in `signoff/pending`.
 
 Build the netlists and run the main job, the `channel` bench at tt:
 
@@ -91,6 +105,10 @@ Runs outside CI, whose results are kept in the Verification document:
     make leakage
     make enc-cdet
 
+Write the plots of `doc/` with gnuplot (Debian's `gnuplot-nox`) from their own runs at tt, after the csa's picture:
+
+    make plots
+
 ## Files
 
 | folder | contents |
@@ -102,6 +120,7 @@ Runs outside CI, whose results are kept in the Verification document:
 | `tests/` | tcltest tests of the measurements, the netlist merge and the record formatter, with their inputs in `tests/cases/` |
 | `layout/` | `csa.tcl`, the Magic script of the drawn csa, `merge.tcl`, which merges its extracted fingers, and `picture.py`, which draws `doc/csa_layout.png` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn csa, the locked limits and the open items |
-| `verify/` | the configurations of the crossings and of the low-gain noise run, and `record.tcl`, which formats the records of the runs outside CI |
-| `doc/` | the design review, the design notes, the verification record and the csa's picture, written by `make picture` |
+| `verify/` | the configurations of the crossings, of the low-gain noise run and of the pulse plot, `record.tcl`, which formats the records of the runs outside CI, and `residuals.tcl`, the linearity residuals for the plot |
+| `plot/` | the gnuplot scripts of `doc/pulses.png`, `doc/linearity.png` and `doc/enc_cdet.png` |
+| `doc/` | the design review, the design notes, the verification record, the csa's picture, written by `make picture`, and the plots, written by `make plots` |
 | `tests/faults/` | planted faults, each a patch that a sign-off check must catch |
