@@ -20,7 +20,7 @@ CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossin
 
 MISMATCH_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage model-records enc-cdet plots clean
+.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage model-records enc-cdet plots area clean
 
 all: netlists
 
@@ -166,6 +166,18 @@ plots: netlists layout picture
 		run=\"make enc-cdet (signoff sim noise on $(CONFIG) and verify/enc_low_gain.toml), netlists of commit $(NETLIST_COMMIT)\"" \
 		plot/enc_cdet.gp
 	@ls -l doc/*.png
+
+# outside CI: area of the channel, the drawn csa as its own sign-off configuration
+# measures it and the schematic cells estimated from their device areas
+AREA_LEVELS = spice/shaper.spice spice/ishape_core.spice spice/ishape.spice
+area: netlists layout
+	@mkdir -p build/area
+	@signoff run signoff/csa.toml --only lvs,pex,goals > build/area/csa.log 2>&1 || { cat build/area/csa.log; exit 1; }
+	@drawn=$$(sed -n 's/^figures:.*csa\.area_um2=\([0-9.]*\).*/\1/p' build/area/csa.log); \
+	test -n "$$drawn" || { echo "no csa.area_um2 in build/area/csa.log"; exit 1; }; \
+	echo "Made by make area on the netlists of commit $(NETLIST_COMMIT), the csa's area from"; \
+	echo "signoff run signoff/csa.toml --only lvs,pex,goals."; echo; \
+	tclsh verify/area.tcl ishape csa $$drawn $(NETLISTS) $(AREA_LEVELS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+.subckt bare a b vss
+R1 a b 1k
+.ends

@@ -1,0 +1,2 @@
+* a netlist cut short before its subcircuit
+XM1 a b vss vss sg13_hv_nmos w=10u l=1u ng=1 m=1

@@ -67,6 +67,23 @@ ENC against detector capacitance is recorded in the Verification document, secti
 
 ![ENC against detector capacitance](doc/enc_cdet.png)
 
+### Area estimate
+
+Only the csa is drawn, so `make area` estimates the other cells from their schematics. Each cell's device area sums the gate area of every MOS finger, w × l of each cap_cmim, and w × l of each rppd and rhigh with the kit's 0.86 um of contact heads. It is multiplied by 2.93, the drawn csa's 16,451 um² over its own device area of 5621 um². This is an estimate, not a layout figure, and the wiring between the blocks is not in it. The table was made by `make area` on the netlists of commit 8a76ffa.
+
+| cell | instances | device area (um²) | of it cap_cmim (um²) | area each (um²) | in the channel (um²) |
+|---|---|---|---|---|---|
+| csa | 1 | 5621 | 1387 | 16,451, drawn | 16,451 |
+| bias | 1 | 9397 | 8100 | 27,503 | 27,503 |
+| csa_bias | 1 | 34,561 | 33,293 | 101,154 | 101,154 |
+| opamp | 2 | 6622 | 4353 | 19,381 | 38,762 |
+| buffer | 1 | 1019 | 529 | 2982 | 2982 |
+| shaper_rc | 1 | 8073 | 7783 | 23,628 | 23,628 |
+| track_hold | 1 | 1034 | 999 | 3027 | 3027 |
+| channel | | | | | 213,507 |
+
+Capacitors are 88% of the device area outside the csa against a quarter of the csa's own, so the factor found on the csa may overstate the cells that are mostly cap_cmim.
+
 ## Ports
 
 | port | direction | description |
@@ -105,6 +122,10 @@ Runs outside CI, whose results are kept in the Verification document:
     make leakage
     make enc-cdet
 
+Estimate the channel's area from the drawn csa and the schematics of the other cells:
+
+    make area
+
 Write the plots of `doc/` with gnuplot (Debian's `gnuplot-nox`) from their own runs at tt, after the csa's picture:
 
     make plots
@@ -120,7 +141,7 @@ Write the plots of `doc/` with gnuplot (Debian's `gnuplot-nox`) from their own r
 | `tests/` | tcltest tests of the measurements, the netlist merge and the record formatter, with their inputs in `tests/cases/` |
 | `layout/` | `csa.tcl`, the Magic script of the drawn csa, `merge.tcl`, which merges its extracted fingers, and `picture.py`, which draws `doc/csa_layout.png` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn csa, the locked limits and the open items |
-| `verify/` | the configurations of the crossings, of the low-gain noise run and of the pulse plot, `record.tcl`, which formats the records of the runs outside CI, and `residuals.tcl`, the linearity residuals for the plot |
+| `verify/` | the configurations of the crossings, of the low-gain noise run and of the pulse plot, `record.tcl`, which formats the records of the runs outside CI, `residuals.tcl`, the linearity residuals for the plot, and `area.tcl`, the area estimate |
 | `plot/` | the gnuplot scripts of `doc/pulses.png`, `doc/linearity.png` and `doc/enc_cdet.png` |
 | `doc/` | the design review, the design notes, the verification record, the csa's picture, written by `make picture`, and the plots, written by `make plots` |
 | `tests/faults/` | planted faults, each a patch that a sign-off check must catch |
