@@ -525,7 +525,7 @@ limit, which prints the figure and judges nothing.
 Each ENC is the output noise of ``.noise`` over the tracked peak per electron of the
 same run, so it also carries the loss of signal with capacitance. For 20 fC in high
 gain at tt the tracked peak is 127.1 mV at 0 pF, 99.3 mV at 33 pF and 87.5 mV at
-52 pF. The slope is the least-squares line over the eight capacitances, fitted as in
+52 pF. The slope is that of the least-squares line over the eight capacitances, fitted as in
 the linearity measurement.
 
 The high-gain run exits with a failure because the rows ``enc`` and
@@ -614,7 +614,7 @@ Made by ``make enc-cdet`` on the netlists of commit ef8ee10.
 
 At tt the ENC rises by 26.3 e/pF in high gain, from 613 e at 0 pF to 1955 e at
 52 pF, and by 27.9 e/pF in low gain, from 2325 e to 3766 e. The slopes at the other
-corners lie within 21.3 to 27.4 e/pF. The limit of 2000 e holds at 33 pF at every
+corners lie within 21.3 to 27.4 e/pF. The limit of 2000 e applies at 33 pF and is met there at every
 corner, and at 52 pF it is exceeded at ``ss_hot`` (2089 e) and ``ff_hot`` (2058 e).
 In low gain the ENC at 33 pF is 3195 e, 2.2 times that of high gain.
 
