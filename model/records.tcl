@@ -63,8 +63,9 @@ proc records::report {held_path resolution_path} {
     set text [table {range charges {gain (mV/fC)} {INL (% of range)}} $lines]
 
     set lines {}
-    dict for {range points} [resolution $resolution_path] {
-        foreach point $points {
+    set resolution [resolution $resolution_path]
+    foreach range {hg lg} {
+        foreach point [dict get $resolution $range] {
             lassign $point charge mean sigma
             set electrons [expr {double($sigma) * $charge / $mean / $electron_fc}]
             lappend lines [list $range [format %.4g $charge] [format %.4g $mean] [format %.3g $sigma] \
