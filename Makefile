@@ -107,7 +107,7 @@ leakage: netlists layout
 	@mkdir -p build/leakage
 	@status=0; \
 	for bench in channel linearity; do \
-		signoff sim $(CONFIG) $$bench --corner tt,ff_hot,ss_cold --at ileak=$(LEAKAGE) -j 4 \
+		signoff sim $(CONFIG) $$bench --corner tt,ff_hot,ss_cold --at ileak=$(LEAKAGE) -j 2 \
 			--out build/leakage/$$bench > build/leakage/$$bench.log 2>&1 || status=1; \
 		grep -E "^$$bench " build/leakage/$$bench.log; \
 	done; exit $$status

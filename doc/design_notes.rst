@@ -708,3 +708,106 @@ Feedback node open
    Fix: the stack reaches TopMetal1. The slip is kept as the planted fault
    ``tests/faults/csa_feedback_via.patch``, which the lvs check of
    ``signoff/csa.toml`` catches.
+
+Real-number model
+-----------------
+
+``model/ishape.sv`` holds one channel as its equations: the sum of the CR-RC²
+responses of the hits, with the gain, peaking time, onset delay and order of each
+range, onto the baseline of the range; the hold capacitor following that through a
+first-order lag in track and drooping in hold; the pedestal and one Gaussian noise
+draw landing on it as the switch opens; and the buffer following it through a
+second lag, with its gain, offset and the channel's own baseline draw. The model
+steps every 0.1 ns. The shape is u^n exp(n (1 - u)), u being the time since the
+hit less the delay over the peaking time less the delay, whose peak is exactly 1.
+The fit takes the order from how much of the half-height width lies before the peak
+and the delay from that width, so a pulse of the shape is fitted exactly, and the
+textbook CR-RC² with equal time constants fits order 2 with no delay (tests in
+``tests/fit.test``).
+
+The model bench (``bench/model.tcl``) runs four decks at signoff's corner. The
+front end is taken at the shaper's output in a tracked run of the whole channel, so
+that the shaper sees the CSA's output resistance and the track-and-hold as its load.
+It is taken at mid scale, 100 fC in high gain and 800 fC in low gain, so that the
+model stands for the whole range and the comparison at 20 fC also weighs the
+channel's own non-linearity. The track-and-hold and its buffer run alone, driven from
+the bias cell's vref through 50 ohm with steps of -0.1 and -0.6 V, which give the
+buffer gain and offset, the pedestal and its slope with the level, the two lags and
+the droop. ``.noise`` at ``out`` in each range gives the ENC, and ten mismatch
+samples of the tracked output level (seeds 1 to 10, the corner's libraries with
+their mismatch sections) give the baseline spread of each range. The channel bench
+then gives the transistors' held amplitude for 20 fC in high gain.
+
+At tt the first fit met ``model_peak``: the model holds 99.20 mV against 99.21 mV
+on the transistors, an error of 0.009% (bench ``model`` at tt). The fitted peaking
+at the shaper's output is 23.2 ns in high gain and 23.1 ns in low gain, of orders
+2.57 and 1.81, against 25.2 and 25.0 ns at ``out``, so the two lags of the
+track-and-hold (0.58 and 1.73 ns) carry the rest. The fit's ENC is 1429 e in high
+gain, within 0.3% of the ``noise`` bench's 1433 e, and 3190 e in low gain. The
+spread of ten samples is 9.7 mV in high gain against 10.7 mV from the 30 samples of
+``baseline_sigma``. The bench takes 69 s at tt on one thread.
+
+Failures met while it was built:
+
+- Icarus Verilog 13 elaborates neither associative arrays with string keys nor a
+  ``case`` on a string, and its run stops with an operand width error on the latter.
+  The parameter file is read by a function that scans it for one name at a time,
+  and compares names with ``==``.
+- The first draws of ``$random`` from nearby seeds lie close together, so 64
+  channels of seeds 1 to 64 gave a baseline spread of 26.7 mV from a parameter
+  file of 10 mV. Each channel now throws away eight draws first, and the spread
+  came to 10.4 mV.
+- ngspice's ``echo`` keeps six significant digits, which left the pedestal with
+  three. The hold deck now takes the differences (spans, pedestal, droop, delays)
+  before it prints them.
+- Over 900 ns of hold the droop at tt was below the simulator's resolution (0 and
+  1 uV in the two runs). The hold run now lasts 10.4 us and the droop is taken over
+  9.9 us.
+- A hold at the low-gain peak was timed before that at the high-gain peak, and the
+  negative delay stalled the testbench after five of its checks. Each read now has
+  its own branch.
+
+The model was checked against four planted slips before one was chosen as the
+circuit fault that it must see. Each is a hand run of bench ``model`` at tt on a copy
+with the one change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slip
+     - model (mV)
+     - transistors (mV)
+     - ``peak_error_pct``
+     - what moved
+   * - op-amp tail M5 25 um for 250 um
+     - no fit
+     - not run
+     - not measured
+     - the pulse rings and peaks at 45 ns, outside the shape
+   * - op-amp output source M7 40 um for 400 um
+     - 105.81
+     - 104.16
+     - 1.58
+     - the low-gain fit at 800 fC peaks at 43.9 ns, because A1 can no longer
+       source the current of full scale
+   * - Rpz 10.449 um for 104.49 um
+     - 100.77
+     - 101.71
+     - 0.93
+     - the baseline spread rises from 9.7 to 37 mV
+   * - Ch 3.16 um wide for 31.6 um
+     - 97.39
+     - 99.09
+     - 1.71
+     - the pedestal grows, and differs between the 50 ohm source and A2
+   * - Ci2 193.7 um long for 19.37 um
+     - 32.62
+     - 32.59
+     - 0.11
+     - peaking 40.6 and 43.5 ns, gain 1.63 and 0.214 mV/fC
+
+No single slip moved the model against the transistors by 3%, because the model is
+refitted at each run and follows a slip of any block. The fault kept,
+``shaper_ci2_decimal``, is the last. It moves the model's peaking time and gain,
+and the row ``peaking_low`` of the short ``pulse`` bench catches it (45.2 ns at tt
+and 37.0 ns at ff_cold, against 35 ns, bench ``pulse`` at both corners on the copy).

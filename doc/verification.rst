@@ -492,10 +492,27 @@ touches and runs the check that must catch it.
      - lvs
      - match
      - ``fb`` lacks an rhigh end
+   * - ``shaper_ci2_decimal``
+     - ``signoff/ishape.toml``
+     - In ``shaper_rc`` the length of the second integrator capacitor Ci2 is typed
+       193.7 um for 19.37 um, so Ci2 is ten times too large.
+     - ``peaking_low``
+     - 20.2 to 30.8 ns
+     - 37.0 to 55.4 ns, outside at every corner
 
-Both figures of each fault are from the sign-off run of commit 9e8c3af
-(``make check``). With ``hold_switch_phase`` the tracked amplitude stays at 98.8 mV
+The figures of ``hold_switch_phase`` and ``csa_feedback_via`` are from the sign-off
+run of commit 9e8c3af (``make check``), and those of ``shaper_ci2_decimal`` from
+``signoff run signoff/ishape.toml`` on commit 848de82, whose circuits are those of
+9e8c3af. With ``hold_switch_phase`` the tracked amplitude stays at 98.8 mV
 (99.3 mV clean), because the PMOS half still tracks, so the slip shows only in hold.
+
+``shaper_ci2_decimal`` is the fault that the model must see. It slows the second
+integrator, and the model's fit follows it: in a run of the ``model`` bench at tt
+on a copy of the project with the patch applied, the fitted peaking time went from
+23.2 to 40.6 ns in high gain and from 23.1 to 43.5 ns in low gain, and the fitted
+gain in high gain from 4.97 to 1.63 mV/fC. The model's held amplitude for 20 fC was
+32.62 mV against 32.59 mV on the transistors, so ``model_peak`` stays met and the
+pulse bench's ``peaking_low`` is the row that fails.
 
 Records
 -------
@@ -508,6 +525,140 @@ crossings from the row lines that ``signoff sim`` prints and the mismatch from t
 figure that ngspice prints in each sample's ``run.log``. It fails on a missing or
 unreadable input, and a crossing with no figure is written as such and fails the
 target. Its tests are in ``tests/record.test``.
+
+Model records
+-------------
+
+Runs too long for CI use the real-number model. ``make model-records`` runs the
+``model`` bench at tt (``signoff sim signoff/ishape.toml model --corner tt --out
+build/model/fit``), which fits the model from its block runs, and then runs
+``model/records_tb.sv`` on that fit in Icarus Verilog. The testbench holds one
+channel a range, with noise and without baseline spread, at the peak time that a
+quiet channel gives for a tenth of full scale, and reads ``out`` 500 ns after each
+hold. Hits come every 1 us. It holds 100 charges evenly spaced up to full scale in
+each range, whose gain and INL ``measure/linearity.tcl`` fits as the ``linearity``
+bench's, and then 200 hits at each of seven charges a range, whose amplitude is
+taken against the held baseline of the quiet channel. ``model/records.tcl`` formats
+both tables (tests in ``tests/records.test``). The spread in electrons divides the
+rms by each point's own amplitude per fC.
+
+Made by ``make model-records`` with the model fitted at tt on the netlists of commit dfa100b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - range
+     - charges
+     - gain (mV/fC)
+     - INL (% of range)
+   * - hg
+     - 100
+     - 4.961
+     - 0.323
+   * - lg
+     - 100
+     - 0.6072
+     - 0.071
+
+.. list-table::
+   :header-rows: 1
+
+   * - range
+     - charge (fC)
+     - mean (mV)
+     - rms (mV)
+     - rms (e)
+     - rms (%)
+   * - lg
+     - 16
+     - 9.702
+     - 0.299
+     - 3076
+     - 3.08
+   * - lg
+     - 40
+     - 24.27
+     - 0.29
+     - 2980
+     - 1.19
+   * - lg
+     - 80
+     - 48.58
+     - 0.332
+     - 3415
+     - 0.684
+   * - lg
+     - 160
+     - 97.15
+     - 0.307
+     - 3155
+     - 0.316
+   * - lg
+     - 400
+     - 242.9
+     - 0.338
+     - 3478
+     - 0.139
+   * - lg
+     - 800
+     - 485.7
+     - 0.293
+     - 3013
+     - 0.0603
+   * - lg
+     - 1600
+     - 971.5
+     - 0.296
+     - 3047
+     - 0.0305
+   * - hg
+     - 2
+     - 9.998
+     - 1.14
+     - 1419
+     - 11.4
+   * - hg
+     - 5
+     - 24.88
+     - 1.15
+     - 1443
+     - 4.62
+   * - hg
+     - 10
+     - 49.53
+     - 1.09
+     - 1369
+     - 2.19
+   * - hg
+     - 20
+     - 99.26
+     - 1.23
+     - 1551
+     - 1.24
+   * - hg
+     - 50
+     - 247.9
+     - 1.19
+     - 1503
+     - 0.482
+   * - hg
+     - 100
+     - 496.1
+     - 1.16
+     - 1453
+     - 0.233
+   * - hg
+     - 200
+     - 992
+     - 1.09
+     - 1377
+     - 0.11
+
+The high-gain INL with noise, 0.32% of range, is that of 1.1 mV rms of noise
+against 1 V of range over 100 draws, since the model is linear. The rms in electrons
+stays near the fitted ENC (1429 e in high gain, 3190 e in low gain) at every charge,
+because the model's noise does not depend on the charge, and 200 hits set it to
+about 5%.
 
 ENC against detector capacitance
 --------------------------------
