@@ -502,7 +502,7 @@ touches and runs the check that must catch it.
 
 The figures of ``hold_switch_phase`` and ``csa_feedback_via`` are from the sign-off
 run of commit 9e8c3af (``make check``), and those of ``shaper_ci2_decimal`` from
-``signoff run signoff/ishape.toml`` on commit 848de82, whose circuits are those of
+``signoff run signoff/ishape.toml`` on commit 665d3dc, whose circuits are those of
 9e8c3af. With ``hold_switch_phase`` the tracked amplitude stays at 98.8 mV
 (99.3 mV clean), because the PMOS half still tracks, so the slip shows only in hold.
 

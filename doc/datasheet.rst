@@ -1,0 +1,657 @@
+Ishape charge readout channel
+=============================
+
+Ishape is a one-channel charge readout macro on IHP SG13G2, built from sg13_hv
+devices for a 3.0 to 3.6 V supply from -20 to 85 C. It reads the charge of a large
+DC-coupled silicon pad. A charge-sensitive amplifier (CSA) integrates the charge, a
+switched-gain CR-RC² shaper with about 25 ns peaking filters it, and a
+track-and-hold with its own buffer holds the peak for a 2 pF line. It has two
+ranges, 0.4 to 200 fC at 5 mV/fC (high gain) and 4 to 1600 fC at 0.625 mV/fC (low
+gain), and the output pulse is negative-going from its baseline. A real-number
+SystemVerilog model of the channel, fitted from block simulations, stands in for it
+in chip-level runs.
+
+::
+
+                 ibias    powerdown          range                hold
+                   |          |                |                    |
+                +--v----------v--+             |                    |
+                |      bias      |-- currents and vref to every block
+                +----------------+             |                    |
+    pad  +-----+    +---------+    +-----------v-----------+    +---v---------+
+    -----| in  |----|   csa   |----| pz | int1 (A1) | int2 |----| track_hold  |---- out
+    33 pF|  fb |----| Cf || Rf|    |    | range sw  |  (A2)|    | switch, Ch, |     2 pF
+         +-----+    +---------+    +-----------------------+    | buffer (A3) |
+                                                                +-------------+
+
+The CSA is a folded cascode with Cf = 1.6 pF and Rf = 1.25 Mohm in its feedback.
+A pole-zero network (Cd with Rpz) differentiates its output into the first
+integrator A1, and the second integrator A2 drives the hold switch. The range pin
+switches a resistor and a capacitor of A1's feedback together, so the gain changes
+eightfold while the peaking time stays put. The hold switch is complementary, with
+half-size dummies, onto a MIM hold capacitor, and the buffer A3 follows it at unity
+gain into the line.
+
+Operation
+---------
+
+With ``hold`` low the channel tracks, and ``out`` follows the shaped pulse. A hit
+peaks at ``out`` about 25 ns after the charge arrives (18 to 35 ns over the
+corners). Asserting ``hold`` at the peak holds the peak on the hold capacitor, and
+``out`` settles to it within a few ns and keeps it while ``hold`` stays high. The
+peak on the hold capacitor comes about 1.7 ns ahead of the peak at ``out``, because
+the buffer lags the capacitor. The held amplitude is the held level with a hit
+against the held level with none. Releasing ``hold`` returns the channel to track.
+
+``range`` and ``powerdown`` are static. ``powerdown`` high removes every bias
+current. The channel needs 20 uA into ``ibias`` from a source of 10 Mohm or more.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``in``
+     - input
+     - pad, DC-coupled, 33 pF of pad capacitance in every figure unless stated
+   * - ``out``
+     - output
+     - held or tracked voltage, negative-going from the baseline, for a 2 pF line
+   * - ``hold``
+     - input
+     - high holds, low tracks; 1 ns edges through 1 kohm in every figure
+   * - ``range``
+     - input
+     - static, low for high gain, high for low gain
+   * - ``powerdown``
+     - input
+     - static, high removes every bias current
+   * - ``ibias``
+     - input
+     - 20 uA into a diode-connected NMOS
+   * - ``vdd``, ``vss``
+     - supply
+     - 3.0 to 3.6 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - minimum
+     - typical
+     - maximum
+     - unit
+   * - supply ``vdd``
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - bias current into ``ibias``
+     -
+     - 20
+     -
+     - uA
+   * - detector capacitance at ``in``
+     - 0
+     - 33
+     - 33
+     - pF
+   * - load at ``out``
+     -
+     - 2
+     -
+     - pF
+   * - charge, high gain
+     - 0.4
+     -
+     - 200
+     - fC
+   * - charge, low gain
+     - 4
+     -
+     - 1600
+     - fC
+
+The figures below hold over these conditions. The five corners at which they are
+simulated are tt (3.3 V, 27 C), ss_cold (ss devices, 3.0 V, -20 C, wcs passives),
+ss_hot (ss, 3.0 V, 85 C, wcs passives), ff_cold (ff, 3.6 V, -20 C, bcs passives) and
+ff_hot (ff, 3.0 V, 85 C, wcs passives).
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical and maximum are over the five corners, and typical is tt. Every
+figure is simulated in ngspice with the drawn CSA's extracted netlist and the other
+cells (bias, CSA bias, op-amps, buffer, shaper network, track-and-hold) as
+schematics, unless it is marked as the model's. The runs are:
+
+- *sign-off*: ``signoff run signoff/ishape.toml`` on commit 665d3dc, the run that
+  ``make check`` makes;
+- *model bench*: ``signoff sim signoff/ishape.toml model --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/model_corners`` on commit
+  15899c9, which also simulates the transistors (``.noise`` in each range, ten
+  mismatch samples of the tracked level);
+- *model records*: ``make model-records`` on commit dfa100b, the model fitted at tt.
+
+The circuits are the same in every one of these commits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 9 9 9 10 23
+
+   * - parameter
+     - range
+     - minimum
+     - typical
+     - maximum
+     - unit
+     - run
+   * - charge gain
+     - high
+     - 4.544
+     - 4.962
+     - 5.406
+     - mV/fC
+     - sign-off, ``gain_high``
+   * - charge gain
+     - low
+     - 0.5662
+     - 0.6048
+     - 0.6444
+     - mV/fC
+     - sign-off, ``gain_low``
+   * - held amplitude for 20 fC
+     - high
+     - 91.12
+     - 99.21
+     - 107.98
+     - mV
+     - sign-off, ``function``
+   * - peaking time
+     - high
+     - 20.6
+     - 25.2
+     - 31.0
+     - ns
+     - sign-off, ``peaking_high``
+   * - peaking time
+     - low
+     - 20.2
+     - 25.0
+     - 30.8
+     - ns
+     - sign-off, ``peaking_low``
+   * - peaking difference of the ranges
+     - both
+     - 0.65
+     - 0.79
+     - 1.94
+     - %
+     - sign-off, ``peaking_match``
+   * - INL
+     - high
+     - 0.0086
+     - 0.0086
+     - 0.324
+     - % of range
+     - sign-off, ``inl_high``
+   * - INL
+     - low
+     - 0.115
+     - 0.172
+     - 0.212
+     - % of range
+     - sign-off, ``inl_low``
+   * - ENC at 33 pF
+     - high
+     - 1217
+     - 1433
+     - 1539
+     - e rms
+     - sign-off, ``enc``
+   * - ENC at 33 pF
+     - low
+     - 2836
+     - 3190
+     - 3509
+     - e rms
+     - model bench, ``.noise``
+   * - baseline at ``out``, no charge
+     - high
+     - 1.570
+     - 1.772
+     - 1.953
+     - V
+     - model bench, front end
+   * - baseline at ``out``, no charge
+     - low
+     - 1.509
+     - 1.666
+     - 1.820
+     - V
+     - model bench, front end
+   * - untrimmed baseline sigma, tt
+     - high
+     -
+     - 10.7
+     -
+     - mV
+     - sign-off, ``baseline_sigma``, 30 samples
+   * - untrimmed baseline sigma
+     - high
+     - 7.7
+     - 9.7
+     - 11.6
+     - mV
+     - model bench, 10 samples
+   * - untrimmed baseline sigma
+     - low
+     - 7.6
+     - 9.5
+     - 11.4
+     - mV
+     - model bench, 10 samples
+   * - hold pedestal at ``vref``
+     - both
+     - -0.37
+     - -0.22
+     - -0.04
+     - mV
+     - model bench, track-and-hold
+   * - phase margin, CSA
+     - both
+     - 68.8
+     - 72.3
+     - 74.3
+     - degrees
+     - sign-off, ``pm_csa``
+   * - phase margin, first integrator
+     - both
+     - 69.9
+     - 73.7
+     - 77.3
+     - degrees
+     - sign-off, ``pm_integrator1``
+   * - phase margin, second integrator
+     - both
+     - 82.6
+     - 85.9
+     - 92.3
+     - degrees
+     - sign-off, ``pm_integrator2``
+   * - phase margin, buffer
+     - both
+     - 73.2
+     - 77.0
+     - 84.1
+     - degrees
+     - sign-off, ``pm_buffer``
+   * - power, 3.3 V and 27 C
+     - high
+     -
+     - 17.99
+     -
+     - mW
+     - sign-off, ``power``
+   * - model's held peak for 20 fC against the transistors
+     - high
+     - 0.004
+     - 0.009
+     - 0.020
+     - %
+     - model bench, ``model_peak`` (tt in the sign-off)
+
+Each phase margin is the least over a detector capacitance of 0 and 33 pF and both
+ranges at its corner. The ENC is estimated from ``.noise``, because ngspice's devices
+are silent in transient. It is the output noise of the tracked channel over the
+tracked peak per electron. The baselines are those at the shaper's output in the
+model bench, which the buffer follows within 0.7 mV (its fitted offset and gain).
+Two rows are kept at ff, 3.6 V, 85 C with bcs passives, where the peaking is short
+while the devices are hot: there the ENC at 33 pF is 1729 e rms and the high-gain
+INL is 0.52% of range (sign-off, ``enc_fast_hot`` and ``inl_high_fast_hot``).
+
+The stretch goals of 1500 e rms of ENC and 0.5% of low-gain INL are printed by the
+sign-off but gate nothing. The ENC meets 1500 e at tt, ss_cold and ff_cold and
+misses it at ss_hot (1539 e) and ff_hot (1519 e), and the low-gain INL meets its
+stretch goal at every corner.
+
+ENC against detector capacitance
+--------------------------------
+
+The ENC rises by 26.3 e rms a pF in high gain at tt, from 613 e at no detector
+capacitance to 1955 e at 52 pF. Beyond the specified 33 pF it passes 2000 e at
+ss_hot (2089 e at 52 pF) and ff_hot (2058 e). Part of the rise is the loss of
+signal, since the tracked peak for 20 fC falls from 127.1 mV at 0 pF to 87.5 mV at
+52 pF. The figures are from ``make enc-cdet`` on commit ef8ee10 (section ENC against
+detector capacitance of the Verification document), which runs the ``noise`` bench at
+eight capacitances. The slopes are least-squares lines over 0 to 52 pF.
+
+.. list-table:: ENC (e rms)
+   :header-rows: 1
+
+   * - cdet (pF)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - tt, low gain
+   * - 0
+     - 613
+     - 563
+     - 690
+     - 551
+     - 691
+     - 2325
+   * - 10
+     - 816
+     - 719
+     - 896
+     - 757
+     - 892
+     - 2558
+   * - 22
+     - 1130
+     - 970
+     - 1221
+     - 1066
+     - 1209
+     - 2874
+   * - 33
+     - 1433
+     - 1217
+     - 1539
+     - 1361
+     - 1519
+     - 3195
+   * - 52
+     - 1955
+     - 1649
+     - 2089
+     - 1865
+     - 2058
+     - 3766
+   * - slope (e/pF)
+     - 26.3
+     - 21.3
+     - 27.4
+     - 25.7
+     - 26.8
+     - 27.9
+
+.. image:: enc_cdet.png
+
+Detector leakage
+----------------
+
+A pad's reverse current flows into ``in`` and through Rf, and so moves the CSA's
+output level. Leakage compensation is not built. A leakage is taken as tolerated
+when it moves the held amplitude for 20 fC in high gain by 5% or less and keeps the
+low-gain INL within 1% of range. From ``make leakage`` and named runs at ±200 nA on
+commit d0dc003 (section Leakage of the Verification document):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - drawn out of ``in``
+     - pushed into ``in``
+   * - tt
+     - 200 nA
+     - 300 nA
+   * - ss_cold
+     - 200 nA
+     - 200 nA (300 nA gives 2.41% low-gain INL)
+   * - ff_hot
+     - 100 nA (200 nA costs 17.9% of the amplitude)
+     - 300 nA
+
+Area
+----
+
+Only the CSA is drawn. The other cells are schematic, so their area is an estimate:
+the sum of each cell's device areas from the kit's instance parameters, times the
+ratio of the drawn CSA's area to its own device area (16,451 / 5621 = 2.93), from
+``make area`` on commit 596b844. The factor comes from a cell that is mostly
+transistors, while the other cells are mostly MIM capacitors (88% of their device
+area), so the estimate likely overstates them, csa_bias most. Wiring between the
+blocks is not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device area (um²)
+     - area (um²)
+     - source
+   * - csa
+     - 5621
+     - 16,451
+     - drawn, sign-off of ``signoff/csa.toml``
+   * - csa_bias
+     - 34,561
+     - 101,154
+     - estimate
+   * - bias
+     - 9397
+     - 27,503
+     - estimate
+   * - shaper_rc
+     - 8073
+     - 23,628
+     - estimate
+   * - opamp, two
+     - 13,244
+     - 38,762
+     - estimate
+   * - track_hold
+     - 1034
+     - 3027
+     - estimate
+   * - buffer
+     - 1019
+     - 2982
+     - estimate
+   * - channel
+     -
+     - 213,507
+     - drawn CSA and estimates
+
+.. image:: csa_layout.png
+
+Real-number model
+-----------------
+
+``model/ishape.sv`` is a real-number SystemVerilog model of the channel for
+chip-level runs in Icarus Verilog 13 (``iverilog -g2012``). It reads its parameters
+at time zero from the file named by the plusarg ``+ishape_params=FILE`` and stops
+with ``$fatal`` when the file or any parameter is missing. The file is written by
+the ``model`` bench of the sign-off, which fits it from block simulations at the
+bench's corner, into ``ishape.params`` of its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - type
+     - description
+   * - ``charge_fc``
+     - input real
+     - charge of the next hit, in fC, positive for the pad's charge
+   * - ``hit``
+     - input logic
+     - a rising edge is a hit of ``charge_fc`` at that time
+   * - ``range``
+     - input logic
+     - low for high gain, high for low gain; unknown stops the run
+   * - ``hold``
+     - input logic
+     - high holds, low tracks
+   * - ``out``
+     - output real
+     - held or tracked voltage at ``out``, in V
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - description
+   * - ``SEED``
+     - 1
+     - seed of the instance's own noise and baseline draws
+   * - ``NOISE``
+     - 1
+     - one Gaussian draw of the range's ENC lands on the hold capacitor at each hold
+   * - ``SPREAD``
+     - 1
+     - one Gaussian draw of the range's baseline sigma is added to ``out`` for the
+       instance's life
+   * - ``STEP_NS``
+     - 0.1
+     - time step of the tracked waveform, in ns
+
+Each hit adds the range's gain times its charge times u^n exp(n (1 - u)) to the
+shaper's baseline, u being the time since the hit less the onset delay over the
+peaking time less that delay, so that the response peaks at the peaking time with
+exactly the gain. The hold capacitor follows that sum through a first-order lag in
+track and drifts at the droop rate in hold, the pedestal (a value at vref and a
+slope with the level) lands on it as ``hold`` rises, and ``out`` follows it through
+a second lag with the buffer's gain and offset. Track-mode noise is not modelled,
+and neither is ``powerdown``. The fit takes the pulse of each range at mid scale
+(100 fC and 800 fC) from the shaper's output in a tracked run of the channel, the
+track-and-hold's gain, offset, pedestal, lags and droop from the track-and-hold
+with its buffer driven through 50 ohm, the ENC of each range from ``.noise`` at
+``out``, and the baseline sigma of each range from ten fixed-seed mismatch samples.
+
+The model's held amplitude for 20 fC in high gain agrees with the transistors'
+within 0.02% at every corner (model bench, ``peak_error_pct``), against the
+specification's 3% at tt. The fitted parameters at the five corners, from the same
+run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain at the shaper, high gain (mV/fC)
+     - 4.967
+     - 4.794
+     - 4.566
+     - 5.404
+     - 4.618
+   * - gain at the shaper, low gain (mV/fC)
+     - 0.6079
+     - 0.5942
+     - 0.5738
+     - 0.6483
+     - 0.5691
+   * - track lag (ns)
+     - 0.58
+     - 0.64
+     - 0.84
+     - 0.41
+     - 0.64
+   * - buffer lag (ns)
+     - 1.73
+     - 1.63
+     - 2.17
+     - 1.44
+     - 1.96
+   * - droop (V/s)
+     - 0
+     - 0
+     - 4.3
+     - 0.10
+     - 6.9
+   * - held amplitude, model (mV)
+     - 99.20
+     - 95.76
+     - 91.12
+     - 107.97
+     - 92.23
+   * - held amplitude, transistors (mV)
+     - 99.21
+     - 95.74
+     - 91.12
+     - 107.98
+     - 92.23
+
+The droop is taken over 9.9 us of hold, and the two zeros lie below the simulator's
+resolution of about 1 uV over that time.
+
+Runs too long for CI use the model (``make model-records``, section Model records of
+the Verification document). Over 100 charges a range with noise, held at the peak,
+the model gives 4.961 mV/fC with 0.32% of range INL in high gain and 0.6072 mV/fC
+with 0.07% in low gain. The INL here is set by the noise, since the model is linear.
+The rms spread of the held amplitude over 200 hits at each charge, against a
+noiseless held baseline, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - high gain (fC)
+     - rms (%)
+     - low gain (fC)
+     - rms (%)
+   * - 2
+     - 11.4
+     - 16
+     - 3.08
+   * - 5
+     - 4.62
+     - 40
+     - 1.19
+   * - 10
+     - 2.19
+     - 80
+     - 0.684
+   * - 20
+     - 1.24
+     - 160
+     - 0.316
+   * - 50
+     - 0.482
+     - 400
+     - 0.139
+   * - 100
+     - 0.233
+     - 800
+     - 0.0603
+   * - 200
+     - 0.110
+     - 1600
+     - 0.0305
+
+That is 1377 to 1551 e rms in high gain and 2980 to 3478 e rms in low gain. The
+model's noise does not depend on the charge, so these scatter about the fitted ENC
+(1429 and 3190 e rms) by the 5% rms that 200 hits leave.
+
+Plots
+-----
+
+The tracked pulses of both ranges at tt, from ``make plots`` (the run and commit are
+printed on each plot):
+
+.. image:: pulses.png
+
+The linearity residuals of both ranges at tt, from the ``linearity`` bench, whose
+largest residual is the INL:
+
+.. image:: linearity.png

@@ -45,44 +45,16 @@ Each phase margin is the least over a detector capacitance of 0 and 33 pF and bo
 | INL, high gain, ff at 3.6 V and 85 C with bcs passives | 0.52% of range | 1 at most | the ff_cold corner run at 85 C |
 | untrimmed output baseline sigma, high gain | 10.7 mV | 40 at most | tt, 30 fixed-seed mismatch samples |
 | power from the supply and the bias input | 18.0 mW | 20 at most | tt |
+| real-number model's held peak for 20 fC in high gain against the transistors | 0.009% (model 99.20 mV, transistors 99.21 mV) | 3 at most | tt, the model fitted at tt by the `model` bench |
 | CSA phase margin, the drawn csa alone with the shaper as its load | 65.6 degrees | 55 at least | ss_cold, cdet = 0, `signoff/csa.toml` |
 | area of the drawn csa | 16,451 um² | reported | `signoff/csa.toml` |
 | wiring capacitance of the drawn csa | 1700 fF | reported | `signoff/csa.toml` (547 fF of it on `in`) |
 
-The stretch rows are printed but gate nothing. ENC reaches 1500 e at tt, ss_cold and ff_cold and misses it at ss_hot (1539 e) and ff_hot (1519 e). The low-gain INL is 0.21% or less against its 0.5% stretch. The real-number model is not built yet, so its row stands open in `signoff/pending` with the other parts still to come. The drawn csa passes DRC with no violation and matches its schematic in LVS, and its layout is pictured below. Runs outside CI at the crossings of the ranges, over mismatch at every corner, with detector leakage and over detector capacitance are recorded in the Verification document, sections Crossings, Mismatch, Leakage and ENC against detector capacitance.
+The stretch rows are printed but gate nothing. ENC reaches 1500 e at tt, ss_cold and ff_cold and misses it at ss_hot (1539 e) and ff_hot (1519 e). The low-gain INL is 0.21% or less against its 0.5% stretch. The drawn csa passes DRC with no violation and matches its schematic in LVS, and its layout is pictured below. The three planted faults are caught.
+
+The datasheet, [Ishape charge readout channel](doc/datasheet.rst), tabulates both ranges over the five corners and gives the characteristics beyond the specification (ENC against detector capacitance, leakage, overload, pile-up, strobe timing, droop, supply, power-down, area) with the run of each figure, the real-number model and the plots. Runs outside CI are recorded in the Verification document.
 
 ![csa layout](doc/csa_layout.png)
-
-### Plots
-
-`make plots` writes the plots below, each labelled with its run and the commit of its netlists, from runs at tt outside the sign-off. The tracked pulses of both ranges peak about 25 ns after the hit. The low-gain pulse returns to its baseline more slowly: 60 ns after the hit it stands at 24% of its peak (160 fC) against 16% in high gain (20 fC), and at 100 ns at 1.9% against 0.5%. No row of the specification bounds the tail.
-
-![tracked pulses](doc/pulses.png)
-
-The linearity residuals are taken from the same least-squares line as the gain and INL rows, so the largest residual of each range is its INL (0.009% in high gain, 0.17% in low gain at full scale).
-
-![linearity residuals](doc/linearity.png)
-
-ENC against detector capacitance is recorded in the Verification document, section ENC against detector capacitance. At tt it rises by 26.3 e/pF in high gain.
-
-![ENC against detector capacitance](doc/enc_cdet.png)
-
-### Area estimate
-
-Only the csa is drawn, so `make area` estimates the other cells from their schematics. Each cell's device area sums the gate area of every MOS finger, w × l of each cap_cmim, and w × l of each rppd and rhigh with the kit's 0.86 um of contact heads. It is multiplied by 2.93, the drawn csa's 16,451 um² over its own device area of 5621 um². This is an estimate, not a layout figure, and the wiring between the blocks is not in it. The table was made by `make area` on the netlists of commit 8a76ffa.
-
-| cell | instances | device area (um²) | of it cap_cmim (um²) | area each (um²) | in the channel (um²) |
-|---|---|---|---|---|---|
-| csa | 1 | 5621 | 1387 | 16,451, drawn | 16,451 |
-| bias | 1 | 9397 | 8100 | 27,503 | 27,503 |
-| csa_bias | 1 | 34,561 | 33,293 | 101,154 | 101,154 |
-| opamp | 2 | 6622 | 4353 | 19,381 | 38,762 |
-| buffer | 1 | 1019 | 529 | 2982 | 2982 |
-| shaper_rc | 1 | 8073 | 7783 | 23,628 | 23,628 |
-| track_hold | 1 | 1034 | 999 | 3027 | 3027 |
-| channel | | | | | 213,507 |
-
-Capacitors are 88% of the device area outside the csa against a quarter of the csa's own, so the factor found on the csa may overstate the cells that are mostly cap_cmim.
 
 ## Ports
 
@@ -98,7 +70,7 @@ Capacitors are 88% of the device area outside the csa against a quarter of the c
 
 ## Use
 
-The project needs ngspice, xschem, Magic, Tcl with tcltest, GNU make, gnuplot for the plots, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items in `signoff/pending`.
+The project needs ngspice, xschem, Magic, Icarus Verilog 13, Tcl with tcltest, GNU make, gnuplot for the plots, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list of open items in `signoff/pending`.
 
 Build the netlists and run the main job, the `channel` bench at tt:
 
@@ -121,6 +93,8 @@ Runs outside CI, whose results are kept in the Verification document:
     make mismatch
     make leakage
     make enc-cdet
+    make model-records
+    make characterisation
 
 Estimate the channel's area from the drawn csa and the schematics of the other cells:
 
@@ -137,6 +111,7 @@ Write the plots of `doc/` with gnuplot (Debian's `gnuplot-nox`) from their own r
 | `xschem/` | leaf cells: `bias`, `csa`, `csa_bias`, `opamp`, `buffer`, `shaper_rc`, `track_hold` |
 | `spice/` | the levels above them: `shaper.spice`, `ishape_core.spice` (every block, with both ends of each loop as ports) and `ishape.spice` (the loops closed) |
 | `bench/` | ngspice testbenches, one for each group of rows |
+| `model/` | `ishape.sv`, the real-number SystemVerilog model, `fit.tcl`, the fit of its parameters, `ishape_tb.sv`, its self-checking testbench, and `records_tb.sv` with `records.tcl`, the long runs on the model |
 | `measure/` | `linearity.tcl`, the fit of gain and INL, and `noise_shares.tcl`, each device's share of the output noise |
 | `tests/` | tcltest tests of the measurements, the netlist merge and the record formatter, with their inputs in `tests/cases/` |
 | `layout/` | `csa.tcl`, the Magic script of the drawn csa, `merge.tcl`, which merges its extracted fingers, and `picture.py`, which draws `doc/csa_layout.png` |
