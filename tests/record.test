@@ -251,4 +251,84 @@ test enc-usage-1 {a row without its file fails} -body {
     exec tclsh $script enc enc
 } -returnCodes error -match glob -result {*ROW VALUES_CSV*}
 
+set figures [file join $here cases figures]
+
+proc runs {name} {
+    return [file join $::figures $name]
+}
+
+test figures-table-1 {two folders, one column a run in the order given, signs and digits kept} -body {
+    lindex [record::figures recovery_hg_us,probe_1us_hg_pct,probe_1us_lg_pct \
+        [list [runs corners] tt,ss_hot [runs hot] ff_cold_temp_85]] 0
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold_temp_85
+   * - ``recovery_hg_us``
+     - 0.4308
+     - 0.6123
+     - 0.3
+   * - ``probe_1us_hg_pct``
+     - 5.135
+     - 2.5
+     - 0.0001235
+   * - ``probe_1us_lg_pct``
+     - -54.28
+     - -61.5
+     - -40
+}
+
+test figures-order-1 {the same runs the other way round swap their columns} -body {
+    set text [lindex [record::figures recovery_lg_us [list [runs corners] ss_hot,tt]] 0]
+    lrange [split $text \n] 4 8
+} -result {{     - ss_hot} {     - tt} {   * - ``recovery_lg_us``} {     - 14.01} {     - 7.336}}
+
+test figures-empty-1 {a figure that the deck could not measure is written as such and listed} -body {
+    set result [record::figures recovery_lg_us [list [runs corners] tt [runs hot] ff_cold_temp_85]]
+    list [lindex [split [lindex $result 0] \n] end-1] [lindex $result 1]
+} -result {{     - not measured} {{recovery_lg_us at ff_cold_temp_85}}}
+
+test figures-empty-2 {a run that printed no figure fails the command} -body {
+    exec tclsh $script figures recovery_hg_us [runs corners] tt [runs broken] dropped
+} -returnCodes error -match glob -result {*no figure*no figure for recovery_hg_us at dropped}
+
+test figures-empty-3 {a figure that the deck could not measure fails the command} -body {
+    exec tclsh $script figures recovery_lg_us [runs hot] ff_cold_temp_85
+} -returnCodes error -match glob -result {*not measured*no figure for recovery_lg_us at ff_cold_temp_85}
+
+test figures-garbled-1 {a garbled number fails} -body {
+    record::figures recovery_hg_us [list [runs broken] garbled]
+} -returnCodes error -match glob -result {unreadable number for recovery_hg_us in *garbled*}
+
+test figures-garbled-2 {nan fails} -body {
+    record::figures recovery_hg_us [list [runs broken] nan]
+} -returnCodes error -match glob -result {unreadable number for recovery_hg_us in *nan*}
+
+test figures-garbled-3 {inf fails} -body {
+    record::figures recovery_hg_us [list [runs broken] refused]
+} -returnCodes error -match glob -result {unreadable number for recovery_hg_us in *refused*}
+
+test figures-garbled-4 {a figure printed twice in one run fails} -body {
+    record::figures recovery_hg_us [list [runs broken] twice]
+} -returnCodes error -match glob -result {*twice/run.log prints recovery_hg_us 2 times}
+
+test figures-missing-1 {a run that left no log fails} -body {
+    exec tclsh $script figures recovery_hg_us [runs corners] tt,ff_hot
+} -returnCodes error -match glob -result {*ff_hot/run.log*no such file*}
+
+test figures-missing-2 {a run named twice fails} -body {
+    record::figures recovery_hg_us [list [runs corners] tt [runs corners] tt]
+} -returnCodes error -result {run tt twice}
+
+test figures-usage-1 {a folder without its runs fails} -body {
+    exec tclsh $script figures recovery_hg_us [runs corners]
+} -returnCodes error -match glob -result {*FIGURES and then FOLDER RUNS*}
+
+test figures-usage-2 {no figures fail} -body {
+    record::figures {} [list [runs corners] tt]
+} -returnCodes error -match glob -result {*FIGURES and then FOLDER RUNS*}
+
 cleanupTests

@@ -141,6 +141,22 @@ proc record::crossings {paths} {
     return [list [table [list row unit limit {*}$corners] $lines] $empty]
 }
 
+# every value that ngspice printed under the name, as "name = number"
+proc record::printed {text figure} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$figure\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+# a plain decimal number, so that nan and inf are refused
+proc record::finite {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 # the figure as ngspice printed it in each sample's run.log, in sample order
 proc record::samples {folder corner figure} {
     set numbered {}
@@ -148,12 +164,7 @@ proc record::samples {folder corner figure} {
         if {![regexp {_sample_([0-9]+)$} [file tail [file dirname $path]] -> sample]} {
             error "no sample number in $path"
         }
-        set values {}
-        foreach line [split [slurp $path] \n] {
-            if {[regexp "^\\s*$figure\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
-                lappend values $value
-            }
-        }
+        set values [printed [slurp $path] $figure]
         if {[llength $values] != 1} {
             error "$path prints $figure [llength $values] times"
         }
@@ -346,6 +357,54 @@ proc record::enc_data {pairs} {
     return $text
 }
 
+# The figures, one line each, then pairs of a bench's runs folder and its runs, one
+# column a run. A deck that can't measure a figure prints "NAME not measured".
+proc record::figures {figures groups} {
+    if {$figures eq "" || [llength $groups] == 0 || [llength $groups] % 2} {
+        error "figures takes FIGURES and then FOLDER RUNS, once or more"
+    }
+    set runs {}
+    set texts [dict create]
+    foreach {folder names} $groups {
+        foreach run [split $names ,] {
+            if {[dict exists $texts $run]} {
+                error "run $run twice"
+            }
+            lappend runs $run
+            set path [file join $folder $run run.log]
+            dict set texts $run [slurp $path]
+            dict set paths $run $path
+        }
+    }
+    set lines {}
+    set empty {}
+    foreach figure [split $figures ,] {
+        set line [list "``$figure``"]
+        foreach run $runs {
+            set text [dict get $texts $run]
+            set values [printed $text $figure]
+            if {[llength $values] > 1} {
+                error "[dict get $paths $run] prints $figure [llength $values] times"
+            }
+            if {[llength $values] == 1} {
+                if {![finite [lindex $values 0]]} {
+                    error "unreadable number for $figure in [dict get $paths $run]"
+                }
+                lappend line [format %.4g [lindex $values 0]]
+                continue
+            }
+            if {[regexp -line "^\\s*$figure not measured" $text]} {
+                lappend line "not measured"
+            } else {
+                lappend line "no figure"
+            }
+            lappend empty "$figure at $run"
+        }
+        lappend lines $line
+    }
+    return [list [table [list figure {*}$runs] $lines] $empty]
+}
+
 proc record::main {arguments} {
     set words [lassign $arguments what]
     switch -- $what {
@@ -368,11 +427,19 @@ proc record::main {arguments} {
                 return 1
             }
         }
+        figures {
+            lassign [figures [lindex $words 0] [lrange $words 1 end]] text empty
+            puts -nonewline $text
+            if {[llength $empty] > 0} {
+                puts stderr "record: no figure for [join $empty {, }]"
+                return 1
+            }
+        }
         enc-data {
             puts -nonewline [enc_data $words]
         }
         default {
-            error "usage: record.tcl crossings LOG... | mismatch FOLDER CORNERS FIGURES... | enc ROW VALUES_CSV... | enc-data ROW VALUES_CSV..."
+            error "usage: record.tcl crossings LOG... | mismatch FOLDER CORNERS FIGURES... | enc ROW VALUES_CSV... | enc-data ROW VALUES_CSV... | figures FIGURES FOLDER RUNS..."
         }
     }
     return 0
