@@ -20,7 +20,7 @@ CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossin
 
 MISMATCH_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage model-records enc-cdet plots area clean
+.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage model-records enc-cdet plots area characterisation clean
 
 all: netlists
 
@@ -178,6 +178,47 @@ area: netlists layout
 	echo "Made by make area on the netlists of commit $(NETLIST_COMMIT), the csa's area from"; \
 	echo "signoff run signoff/csa.toml --only lvs,pex,goals."; echo; \
 	tclsh verify/area.tcl ishape csa $$drawn $(NETLISTS) $(AREA_LEVELS)
+
+# outside CI: the datasheet's runs beside the locked rows. Each command is printed
+# before it runs, every run goes ahead when another fails, and the target fails once
+# all have ended.
+CHARACTERISATION = verify/characterisation.toml
+FIVE_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+STROBE_FIGURES = $(foreach gain,hg lg,$(foreach side,early late,$(foreach step,10 8 6 4 2,strobe_$(gain)_$(side)_$(step)ns_pct)))
+characterisation: netlists layout
+	rm -rf build/characterisation
+	@mkdir -p build/characterisation
+	@status=0; \
+	run() { out=build/characterisation/$$1; shift; \
+		echo "signoff sim $(CHARACTERISATION) $$* -j 2 --out $$out"; \
+		signoff sim $(CHARACTERISATION) "$$@" -j 2 --out $$out > $$out.log 2>&1 || status=1; \
+		cat $$out.log; }; \
+	run overload overload --corner $(FIVE_CORNERS); \
+	run pileup pileup --corner $(FIVE_CORNERS); \
+	run strobe strobe --corner tt,ss_hot,ff_cold; \
+	run droop droop --corner ss_hot,ff_hot; \
+	run droop_85 droop --corner ff_cold --at temp=85; \
+	run supply range_baseline --corner tt --at vdd=3.0,3.3,3.6; \
+	run baseline range_baseline --corner $(FIVE_CORNERS); \
+	run wake wake --corner $(FIVE_CORNERS); \
+	table() { echo "$$1"; echo; shift; $(RECORD) figures "$$@" || status=1; echo; }; \
+	{ echo "Made by \`\`make characterisation\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
+	  table "Overload, \`\`overload\`\`:" recovery_hg_us,recovery_lg_us,probe_1us_hg_pct,probe_2us_hg_pct,probe_1us_lg_pct,probe_2us_lg_pct \
+		build/characterisation/overload/spec/overload $(FIVE_CORNERS); \
+	  table "Pile-up, \`\`pileup\`\`:" pileup_200ns_hg_pct,pileup_500ns_hg_pct,pileup_200ns_lg_pct,pileup_500ns_lg_pct \
+		build/characterisation/pileup/spec/pileup $(FIVE_CORNERS); \
+	  table "Strobe, \`\`strobe\`\`:" $$(echo $(STROBE_FIGURES) | tr " " ,) \
+		build/characterisation/strobe/spec/strobe tt,ss_hot,ff_cold; \
+	  table "Droop, \`\`droop\`\`:" droop_200fc_mv,droop_0fc_mv \
+		build/characterisation/droop/spec/droop ss_hot,ff_hot build/characterisation/droop_85/spec/droop ff_cold_temp_85; \
+	  table "Baseline against the supply, \`\`range_baseline\`\` at tt:" baseline_hg_mv,baseline_lg_mv \
+		build/characterisation/supply/spec/range_baseline tt_vdd_3.0,tt_vdd_3.3,tt_vdd_3.6; \
+	  table "Baseline of each range, \`\`range_baseline\`\`:" baseline_hg_mv,baseline_lg_mv \
+		build/characterisation/baseline/spec/range_baseline $(FIVE_CORNERS); \
+	  table "Power-down and wake-up, \`\`wake\`\`:" powerdown_supply_ua,wake_baseline_us,wake_pulse_us \
+		build/characterisation/wake/spec/wake $(FIVE_CORNERS); \
+	} > build/characterisation/record.rst; \
+	cat build/characterisation/record.rst; exit $$status
 
 clean:
 	rm -rf build
