@@ -210,7 +210,7 @@ characterisation: netlists layout
 	  table "Strobe, \`\`strobe\`\`:" $$(echo $(STROBE_FIGURES) | tr " " ,) \
 		build/characterisation/strobe/spec/strobe tt,ss_hot,ff_cold; \
 	  table "Droop, \`\`droop\`\`:" droop_200fc_mv,droop_0fc_mv \
-		build/characterisation/droop/spec/droop ss_hot,ff_hot build/characterisation/droop_85/spec/droop ff_cold_temp_85; \
+		build/characterisation/droop/spec/droop ss_hot,ff_hot build/characterisation/droop_85/spec/droop ff_cold_temp_85.0; \
 	  table "Baseline against the supply, \`\`range_baseline\`\` at tt:" baseline_hg_mv,baseline_lg_mv \
 		build/characterisation/supply/spec/range_baseline tt_vdd_3.0,tt_vdd_3.3,tt_vdd_3.6; \
 	  table "Baseline of each range, \`\`range_baseline\`\`:" baseline_hg_mv,baseline_lg_mv \

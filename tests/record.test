@@ -259,14 +259,14 @@ proc runs {name} {
 
 test figures-table-1 {two folders, one column a run in the order given, signs and digits kept} -body {
     lindex [record::figures recovery_hg_us,probe_1us_hg_pct,probe_1us_lg_pct \
-        [list [runs corners] tt,ss_hot [runs hot] ff_cold_temp_85]] 0
+        [list [runs corners] tt,ss_hot [runs hot] ff_cold_temp_85.0]] 0
 } -result {.. list-table::
    :header-rows: 1
 
    * - figure
      - tt
      - ss_hot
-     - ff_cold_temp_85
+     - ff_cold_temp_85.0
    * - ``recovery_hg_us``
      - 0.4308
      - 0.6123
@@ -287,17 +287,17 @@ test figures-order-1 {the same runs the other way round swap their columns} -bod
 } -result {{     - ss_hot} {     - tt} {   * - ``recovery_lg_us``} {     - 14.01} {     - 7.336}}
 
 test figures-empty-1 {a figure that the deck could not measure is written as such and listed} -body {
-    set result [record::figures recovery_lg_us [list [runs corners] tt [runs hot] ff_cold_temp_85]]
+    set result [record::figures recovery_lg_us [list [runs corners] tt [runs hot] ff_cold_temp_85.0]]
     list [lindex [split [lindex $result 0] \n] end-1] [lindex $result 1]
-} -result {{     - not measured} {{recovery_lg_us at ff_cold_temp_85}}}
+} -result {{     - not measured} {{recovery_lg_us at ff_cold_temp_85.0}}}
 
 test figures-empty-2 {a run that printed no figure fails the command} -body {
     exec tclsh $script figures recovery_hg_us [runs corners] tt [runs broken] dropped
 } -returnCodes error -match glob -result {*no figure*no figure for recovery_hg_us at dropped}
 
 test figures-empty-3 {a figure that the deck could not measure fails the command} -body {
-    exec tclsh $script figures recovery_lg_us [runs hot] ff_cold_temp_85
-} -returnCodes error -match glob -result {*not measured*no figure for recovery_lg_us at ff_cold_temp_85}
+    exec tclsh $script figures recovery_lg_us [runs hot] ff_cold_temp_85.0
+} -returnCodes error -match glob -result {*not measured*no figure for recovery_lg_us at ff_cold_temp_85.0}
 
 test figures-garbled-1 {a garbled number fails} -body {
     record::figures recovery_hg_us [list [runs broken] garbled]
