@@ -2,13 +2,15 @@ Verification
 ============
 
 The channel is signed off at the five corners of ``signoff/ishape.limits.toml`` by
-``make check``. Four records are kept beside it and are made outside CI: runs at
+``make check``. Six records are kept beside it and are made outside CI: runs at
 the crossings of the supply, temperature, device and passive ranges that those five
 corners miss (``make crossings``), fixed-seed mismatch runs at the corners
-(``make mismatch``), runs with detector leakage (``make leakage``) and the ENC
-against detector capacitance (``make enc-cdet``). Every
-figure here is simulated in ngspice through ``signoff sim``, with the extracted csa
-(its parallel fingers merged) and the other cells as schematics. None of these
+(``make mismatch``), runs with detector leakage (``make leakage``), the ENC
+against detector capacitance (``make enc-cdet``) and the runs that the datasheet
+needs beside the locked rows (``make characterisation``), and the long runs on the
+real-number model (``make model-records``). Every transistor figure here is
+simulated in ngspice through ``signoff sim``, with the extracted csa (its parallel
+fingers merged) and the other cells as schematics. None of these
 targets is a sign-off, and none changes what ``make check`` judges.
 
 Crossings
@@ -461,6 +463,435 @@ the CSA's load was moved into weak inversion, 15 nA drawn out already cost 5% at
 ff, 3.0 V, 85 C. The high-gain INL stays under 0.4% wherever the amplitude holds,
 and reads 1.14% at ``ff_hot`` with 200 nA drawn out.
 
+Characterisation
+----------------
+
+``make characterisation`` runs the benches that the datasheet needs beside the
+locked rows. They belong to ``verify/characterisation.toml``, which includes the
+locked limits for their five corners and adds the cells, the simulator options and
+six benches of its own. No locked row names one of these benches, so nothing is
+judged. Each run is one ``signoff sim verify/characterisation.toml BENCH --corner
+CORNERS -j 2 --out build/characterisation/NAME``, which the target prints before it
+starts it, and its output goes to the terminal and to
+``build/characterisation/NAME.log``. A run that fails does not stop the others, and
+the target fails once all have ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figures
+     - corners
+     - ``NAME``
+   * - ``overload``
+     - recovery from ten times full scale, and a probe 1 us and 2 us after it
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - ``overload``
+   * - ``pileup``
+     - two hits of half full scale, 200 ns and 500 ns apart
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - ``pileup``
+   * - ``strobe``
+     - held amplitude for a hold 10 ns early to 10 ns late
+     - tt, ss_hot, ff_cold
+     - ``strobe``
+   * - ``droop``
+     - held ``out`` 50 us after the hold against 1 us after it
+     - ss_hot, ff_hot, and ff_cold with ``--at temp=85``
+     - ``droop``, ``droop_85``
+   * - ``range_baseline``
+     - tracked ``out`` with no charge, both ranges
+     - tt with ``--at vdd=3.0,3.3,3.6``, and the five corners
+     - ``supply``, ``baseline``
+   * - ``wake``
+     - supply current in power-down, and the wake-up time
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - ``wake``
+
+A pulse is held at its own peak, the instant at which the same pulse alone is
+lowest on the hold capacitor (``held``), and ``out`` is read 1 us after the hold, as
+in ``channel``. Its amplitude is taken against the held baseline, a run with no
+charge held at the same instant. An error is the difference of that amplitude from
+the amplitude of the same pulse alone, in % of the latter, and it is positive when
+the pulse reads larger. The high-gain probe is 20 fC and the low-gain probe 160 fC.
+Every deck checks each measure before it prints a figure, and prints
+``NAME not measured`` in its place when a measure fails. ``verify/record.tcl``
+writes such a figure as not measured and fails the target.
+
+Made by ``make characterisation`` on the netlists of commit 3126b82, with the
+extracted csa. The tables are those of ``build/characterisation/record.rst``.
+
+Overload
+~~~~~~~~
+
+A hit of 2000 fC in high gain or 16000 fC in low gain is injected at 50 ns. The
+recovery time runs from the hit until the tracked ``out`` is back within 10 mV of
+its level before the hit (1% of the 1 V full-scale output) and stays there to the
+end of the 40 us run. The probe follows 1 us or 2 us after the hit, and its error
+includes whatever the overload still leaves on ``out`` at the hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``recovery_hg_us``
+     - 0.4308
+     - 0.6577
+     - 0.4175
+     - 0.4282
+     - 0.2442
+   * - ``recovery_lg_us``
+     - 7.336
+     - 13.34
+     - 10.47
+     - 4.675
+     - 9.746
+   * - ``probe_1us_hg_pct``
+     - 5.135
+     - 4.961
+     - 4.183
+     - 4.611
+     - 4.366
+   * - ``probe_2us_hg_pct``
+     - 1.938
+     - 2.116
+     - 1.91
+     - 1.474
+     - 2.008
+   * - ``probe_1us_lg_pct``
+     - -54.28
+     - -71.48
+     - -58.9
+     - -43.73
+     - -57.44
+   * - ``probe_2us_lg_pct``
+     - -53.73
+     - -71.56
+     - -58.79
+     - -41.71
+     - -57.31
+
+In high gain the tracked ``out`` is back within 10 mV in 0.24 to 0.66 us, but the
+tail of the overload still adds 4.2 to 5.1% to a probe 1 us after the hit and 1.5
+to 2.1% 2 us after it. In low gain 16000 fC drives the CSA output to the bottom of
+its swing (0.06 V at tt in a hand run of the same sequence with its waveforms
+written), where it stays until Rf has drained the excess charge, so the channel
+takes 4.7 us at ff_cold to 13.3 us at ss_cold to recover. A probe that arrives
+while the CSA is saturated is lost. The held value is then only what the overload
+leaves on ``out``, and the probe reads 42 to 72% low at 1 us and at 2 us alike. The
+cells are left as they are.
+
+Pile-up
+~~~~~~~
+
+Two equal hits of half full scale (100 fC in high gain, 800 fC in low gain) arrive
+200 ns or 500 ns apart, and the second is held at its own peak. The second hit is
+written as a second step of the fixture's ``vstep`` with ``alter @vstep[pwl]``
+after each ``reset``, which restores the fixture's source. The step is 1 mV a fC,
+as ``cinj_nominal`` of 1 pF gives. A source of its own would need a second injection
+capacitor on ``in``, which would add about 1 pF to the pad. Through ``vstep`` both
+hits take the same capacitor and the pad keeps its capacitance, so the second hit
+carries exactly the charge of a lone hit. The probe of ``overload`` is made the same
+way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``pileup_200ns_hg_pct``
+     - 0.0414
+     - 0.0267
+     - 0.0364
+     - 0.05147
+     - 0.05091
+   * - ``pileup_500ns_hg_pct``
+     - 0.03175
+     - 0.02102
+     - 0.02944
+     - 0.03712
+     - 0.04246
+   * - ``pileup_200ns_lg_pct``
+     - -0.0189
+     - -0.08108
+     - -0.07878
+     - 0.004912
+     - -0.02677
+   * - ``pileup_500ns_lg_pct``
+     - -0.01479
+     - -0.0662
+     - -0.06315
+     - 0.005126
+     - -0.02078
+
+Every error is under 0.09%, so the first hit leaves next to nothing on the
+second by 200 ns.
+
+Strobe
+~~~~~~
+
+The pulse is held at its peak and 2 to 10 ns before and after it. Each figure is
+the held amplitude for a hold the named time early or late, in % of the amplitude
+held at the peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``strobe_hg_early_10ns_pct``
+     - 64.87
+     - 77.36
+     - 45.62
+   * - ``strobe_hg_early_8ns_pct``
+     - 78.24
+     - 86.15
+     - 65.12
+   * - ``strobe_hg_early_6ns_pct``
+     - 88.52
+     - 92.75
+     - 81.21
+   * - ``strobe_hg_early_4ns_pct``
+     - 95.46
+     - 97.15
+     - 92.42
+   * - ``strobe_hg_early_2ns_pct``
+     - 99.17
+     - 99.5
+     - 98.52
+   * - ``strobe_hg_late_10ns_pct``
+     - 77.64
+     - 83.76
+     - 69.51
+   * - ``strobe_hg_late_8ns_pct``
+     - 84.14
+     - 88.67
+     - 77.88
+   * - ``strobe_hg_late_6ns_pct``
+     - 90.03
+     - 92.99
+     - 85.82
+   * - ``strobe_hg_late_4ns_pct``
+     - 94.94
+     - 96.48
+     - 92.7
+   * - ``strobe_hg_late_2ns_pct``
+     - 98.43
+     - 98.91
+     - 97.74
+   * - ``strobe_lg_early_10ns_pct``
+     - 70.04
+     - 80.93
+     - 52.3
+   * - ``strobe_lg_early_8ns_pct``
+     - 81.93
+     - 88.51
+     - 70.65
+   * - ``strobe_lg_early_6ns_pct``
+     - 90.7
+     - 94.06
+     - 84.74
+   * - ``strobe_lg_early_4ns_pct``
+     - 96.42
+     - 97.7
+     - 94.05
+   * - ``strobe_lg_early_2ns_pct``
+     - 99.39
+     - 99.61
+     - 98.9
+   * - ``strobe_lg_late_10ns_pct``
+     - 81.7
+     - 86.87
+     - 75.37
+   * - ``strobe_lg_late_8ns_pct``
+     - 87.03
+     - 90.85
+     - 82.23
+   * - ``strobe_lg_late_6ns_pct``
+     - 91.83
+     - 94.33
+     - 88.64
+   * - ``strobe_lg_late_4ns_pct``
+     - 95.82
+     - 97.15
+     - 94.13
+   * - ``strobe_lg_late_2ns_pct``
+     - 98.67
+     - 99.11
+     - 98.15
+
+The amplitude falls faster for an early hold than for a late one. It stays at 97.7% or more within 2 ns of the peak
+and at 92.4% or more within 4 ns. ff_cold, which peaks soonest, is the steepest,
+with 45.6% in high gain for a hold 10 ns early.
+
+Droop
+~~~~~
+
+A 200 fC pulse in high gain is held at its peak, about 1 V under the baseline, and
+a second run holds with no charge. The figure is ``out`` 50 us after the hold less
+``out`` 1 us after it, so a positive droop moves the held value towards the
+baseline. The runs take a largest step of 20 ns, which moves the held value of
+200 fC itself by 3.2 to 3.4 mV (0.3%) against 0.2 ns (a hand run of the deck at
+ss_hot and ff_hot with the smaller step and a 1 us hold). Both readings come from
+the same run, so this does not enter the difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_hot
+     - ff_hot
+     - ff_cold_temp_85.0
+   * - ``droop_200fc_mv``
+     - 0.2766
+     - 1.044
+     - 1.586
+   * - ``droop_0fc_mv``
+     - 0.179
+     - 0.219
+     - 0.327
+
+Over 49 us the held 200 fC pulse loses at most 1.59 mV (ff_cold at 85 C), 0.16%
+of its amplitude, and the held baseline moves by 0.33 mV at most.
+
+Baseline
+~~~~~~~~
+
+The baseline is the tracked ``out`` with no charge, averaged over 800 ns to 1 us
+as in ``baseline``. The supply runs are at tt process and 27 C, and each run's
+``run.sp`` sets ``.param vdd`` and its title to the ``--at`` value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_vdd_3.0
+     - tt_vdd_3.3
+     - tt_vdd_3.6
+   * - ``baseline_hg_mv``
+     - 1603
+     - 1771
+     - 1939
+   * - ``baseline_lg_mv``
+     - 1513
+     - 1665
+     - 1818
+
+From 3.0 to 3.6 V the high-gain baseline rises by 336.6 mV (561 mV/V) and the
+low-gain baseline by 304.6 mV (508 mV/V), in two equal steps. The shaper's
+reference vref is half the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``baseline_hg_mv``
+     - 1771
+     - 1570
+     - 1605
+     - 1952
+     - 1620
+   * - ``baseline_lg_mv``
+     - 1665
+     - 1509
+     - 1514
+     - 1818
+     - 1515
+
+The low-gain baseline lies 61 mV (ss_cold) to 133 mV (ff_cold) under the high-gain
+one.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+The channel is powered down from the start and released at 10 us. The supply
+current is averaged over 5 to 10 us. The bias input's 20 uA is not part of it,
+because in power-down it flows to ground through the bias cell's switch. The
+baseline is awake once the tracked ``out`` is within 1 mV of the level of an
+always-awake channel and stays there to the end of the 210 us run, at least 50 us
+later. For the pulse, 20 fC arrives a delay after the release and is held at the
+awake peak delay after it. It is awake once its held value differs from that of an
+always-awake channel by 1% of the awake amplitude or less. The delay is searched on
+a grid of 20 us up to 180 us and narrowed by five halvings to 0.625 us, and the
+figure is the earliest delay known to pass after the last one that missed. The
+search assumes no miss between grid points after that one. The waking runs take a
+largest step of 20 ns, which moves the held value of 20 fC by 0.9% at tt and
+1.9% at ff_cold against 0.2 ns (a hand run of the held pulse with both steps), so
+the awake reference is run with the same step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``powerdown_supply_ua``
+     - 40.07
+     - 33.37
+     - 32.76
+     - 48.91
+     - 32.8
+   * - ``wake_baseline_us``
+     - 61.5
+     - 105.4
+     - 59.74
+     - 84
+     - 75.99
+   * - ``wake_pulse_us``
+     - 61.88
+     - 105.6
+     - 60
+     - 84.38
+     - 76.88
+
+The supply current in power-down is 32.8 to 48.9 uA. At tt, 3.3 V over 40.07 uA
+is 82 kΩ, the resistance of the divider of vref in ``bias`` (two rppd of 160
+squares from vdd to vss), which power-down does not switch off. The wake-up takes
+59.7 to 105.4 us for the baseline and 60.0 to 105.6 us for a pulse, and is longest
+at ss_cold. The bias lines of the CSA settle within about 40 us at tt, and the rest
+is spent recharging the pad. In power-down the
+CSA input, and with it the 33 pF pad, falls to about vref (1.5 to 1.65 V) at tt
+and at the hot corners and to 0.4 to 0.55 V at the cold ones. After the release the
+CSA output rests at the top of its swing until Rf has charged the pad back to its
+awake level (2.25 to 2.99 V). These levels are from hand runs of the same
+sequence with its waveforms written, which also show that the pad keeps drifting
+slowly in power-down at the cold corners (at ss_cold ``in`` falls from 0.42 V
+after 2 us to 0.38 V after 1 ms), so a longer sleep can change the wake-up time
+there slightly. Longer sleeps were not run.
+
+The operating point of every run is solved awake, because the dc value of
+``vpowerdown`` in the fixture is 0, so power-down takes hold at the first step of
+the transient. ``power`` prints a ``wake_us`` of 3.8 to 5.9 us at the five corners
+(``signoff sim signoff/ishape.toml power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+on the netlists of commit 3126b82). That figure is the last time within its
+60.3 us run at which ``out`` falls within 10 mV of the idle level, and there
+``out`` is only passing that level on its way up to the top of its swing. The run
+ends 58.3 us after the release, before the channel is awake, so ``wake_us`` of
+``power`` does not give the wake-up time.
+
+Not run: the droop, strobe and wake-up in low gain, the strobe at ss_cold and
+ff_hot, probes later than 2 us after an overload, other spacings of the pile-up,
+the supply sweep at other corners and any of these benches over mismatch.
+
 Planted faults
 --------------
 
@@ -517,14 +948,17 @@ pulse bench's ``peaking_low`` is the row that fails.
 Records
 -------
 
-Both targets print their table with the line that names the command and the commit,
-and leave it in ``build/crossings/record.rst`` and ``build/mismatch/record.rst``. The
-tables above are those files. The commit line says so when ``xschem/``, ``spice/``
-``bench/`` or ``layout/`` differ from the commit. ``verify/record.tcl`` formats them, the
-crossings from the row lines that ``signoff sim`` prints and the mismatch from the
-figure that ngspice prints in each sample's ``run.log``. It fails on a missing or
-unreadable input, and a crossing with no figure is written as such and fails the
-target. Its tests are in ``tests/record.test``.
+The crossings, mismatch and characterisation targets print their tables with the
+line that names the command and the commit, and leave them in
+``build/crossings/record.rst``, ``build/mismatch/record.rst`` and
+``build/characterisation/record.rst``. The tables above are those files. The commit
+line says so when ``xschem/``, ``spice/``, ``bench/`` or ``layout/`` differ from the
+commit. ``verify/record.tcl`` formats them, the crossings from the row lines that
+``signoff sim`` prints, the mismatch from the figure that ngspice prints in each
+sample's ``run.log`` and the characterisation from the figures in each run's
+``run.log``. It fails on a missing or unreadable input, and a crossing or a run with
+no figure is written as such and fails the target. Its tests are in
+``tests/record.test``.
 
 Model records
 -------------

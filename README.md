@@ -110,13 +110,13 @@ Write the plots of `doc/` with gnuplot (Debian's `gnuplot-nox`) from their own r
 |---|---|
 | `xschem/` | leaf cells: `bias`, `csa`, `csa_bias`, `opamp`, `buffer`, `shaper_rc`, `track_hold` |
 | `spice/` | the levels above them: `shaper.spice`, `ishape_core.spice` (every block, with both ends of each loop as ports) and `ishape.spice` (the loops closed) |
-| `bench/` | ngspice testbenches, one for each group of rows |
+| `bench/` | ngspice testbenches, one for each group of rows or of datasheet figures |
 | `model/` | `ishape.sv`, the real-number SystemVerilog model, `fit.tcl`, the fit of its parameters, `ishape_tb.sv`, its self-checking testbench, and `records_tb.sv` with `records.tcl`, the long runs on the model |
 | `measure/` | `linearity.tcl`, the fit of gain and INL, and `noise_shares.tcl`, each device's share of the output noise |
 | `tests/` | tcltest tests of the measurements, the netlist merge and the record formatter, with their inputs in `tests/cases/` |
 | `layout/` | `csa.tcl`, the Magic script of the drawn csa, `merge.tcl`, which merges its extracted fingers, and `picture.py`, which draws `doc/csa_layout.png` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn csa, the locked limits and the open items |
-| `verify/` | the configurations of the crossings, of the low-gain noise run and of the pulse plot, `record.tcl`, which formats the records of the runs outside CI, `residuals.tcl`, the linearity residuals for the plot, and `area.tcl`, the area estimate |
+| `verify/` | the configurations of the crossings, of the characterisation runs, of the low-gain noise run and of the pulse plot, `record.tcl`, which formats the records of the runs outside CI, `residuals.tcl`, the linearity residuals for the plot, and `area.tcl`, the area estimate |
 | `plot/` | the gnuplot scripts of `doc/pulses.png`, `doc/linearity.png` and `doc/enc_cdet.png` |
 | `doc/` | the design review, the design notes, the verification record, the csa's picture, written by `make picture`, and the plots, written by `make plots` |
 | `tests/faults/` | planted faults, each a patch that a sign-off check must catch |
