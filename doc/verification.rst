@@ -788,8 +788,9 @@ as in ``baseline``. The supply runs are at tt process and 27 C, and each run's
      - 1665
      - 1818
 
-From 3.0 to 3.6 V the high-gain baseline rises by 336.6 mV (561 mV/V) and the
-low-gain baseline by 304.6 mV (508 mV/V), in two equal steps. The shaper's
+From 3.0 to 3.6 V the high-gain baseline rises from 1602.6 to 1939.2 mV, by
+336.6 mV (561 mV/V), and the low-gain baseline from 1512.9 to 1817.5 mV, by 304.6 mV
+(508 mV/V), in two equal steps (the figures as the runs' logs print them). The shaper's
 reference vref is half the supply.
 
 .. list-table::
