@@ -143,7 +143,10 @@ schematics, unless it is marked as the model's. The runs are:
   tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/model_corners`` on commit
   15899c9, which also simulates the transistors (``.noise`` in each range, ten
   mismatch samples of the tracked level);
-- *model records*: ``make model-records`` on commit dfa100b, the model fitted at tt.
+- *model records*: ``make model-records`` on commit dfa100b, the model fitted at tt;
+- *characterisation*: ``make characterisation`` on commit 4119faf, which runs the
+  benches of ``verify/characterisation.toml`` (section Characterisation of the
+  Verification document).
 
 The circuits are the same in every one of these commits.
 
@@ -228,20 +231,34 @@ The circuits are the same in every one of these commits.
      - 3509
      - e rms
      - model bench, ``.noise``
-   * - baseline at ``out``, no charge
+   * - baseline at ``out``, tracked, no charge
      - high
      - 1.570
-     - 1.772
-     - 1.953
+     - 1.771
+     - 1.952
      - V
-     - model bench, front end
-   * - baseline at ``out``, no charge
+     - characterisation, ``range_baseline``
+   * - baseline at ``out``, tracked, no charge
      - low
      - 1.509
-     - 1.666
-     - 1.820
+     - 1.665
+     - 1.818
      - V
-     - model bench, front end
+     - characterisation, ``range_baseline``
+   * - baseline shift with the supply, tt, 3.0 to 3.6 V
+     - high
+     -
+     - 561
+     -
+     - mV/V
+     - characterisation, ``range_baseline``
+   * - baseline shift with the supply, tt, 3.0 to 3.6 V
+     - low
+     -
+     - 508
+     -
+     - mV/V
+     - characterisation, ``range_baseline``
    * - untrimmed baseline sigma, tt
      - high
      -
@@ -305,6 +322,20 @@ The circuits are the same in every one of these commits.
      -
      - mW
      - sign-off, ``power``
+   * - supply current in power-down
+     - both
+     - 32.8
+     - 40.1
+     - 48.9
+     - uA
+     - characterisation, ``wake``
+   * - wake-up, a 20 fC pulse within 1% after the release of ``powerdown``
+     - high
+     - 60.0
+     - 61.9
+     - 105.6
+     - us
+     - characterisation, ``wake``
    * - model's held peak for 20 fC against the transistors
      - high
      - 0.004
@@ -316,8 +347,8 @@ The circuits are the same in every one of these commits.
 Each phase margin is the least over a detector capacitance of 0 and 33 pF and both
 ranges at its corner. The ENC is estimated from ``.noise``, because ngspice's devices
 are silent in transient. It is the output noise of the tracked channel over the
-tracked peak per electron. The baselines are those at the shaper's output in the
-model bench, which the buffer follows within 0.7 mV (its fitted offset and gain).
+tracked peak per electron. The baseline follows the supply by about half, because
+the shaper's reference vref is a resistive divider of ``vdd``.
 Two rows are kept at ff, 3.6 V, 85 C with bcs passives, where the peaking is short
 while the devices are hot: there the ENC at 33 pF is 1729 e rms and the high-gain
 INL is 0.52% of range (sign-off, ``enc_fast_hot`` and ``inl_high_fast_hot``).
@@ -418,13 +449,206 @@ commit d0dc003 (section Leakage of the Verification document):
      - 100 nA (200 nA costs 17.9% of the amplitude)
      - 300 nA
 
+Overload recovery
+-----------------
+
+After a hit of ten times full scale, 2000 fC in high gain or 16000 fC in low gain,
+the tracked ``out`` comes back within 10 mV of its baseline (1% of the 1 V
+full-scale output) in the times below. A probe (20 fC in high gain, 160 fC in low
+gain) held at its own peak 1 us or 2 us after the overload reads in error by the
+percentages given, against the same probe alone. In low gain 16000 fC drives the
+CSA's output to the bottom of its swing, where it stays until Rf has drained the
+excess, so a probe that arrives within the recovery time is lost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - recovery, high gain (us)
+     - 0.43
+     - 0.66
+     - 0.42
+     - 0.43
+     - 0.24
+   * - recovery, low gain (us)
+     - 7.34
+     - 13.34
+     - 10.47
+     - 4.68
+     - 9.75
+   * - probe 1 us after, high gain (%)
+     - +5.1
+     - +5.0
+     - +4.2
+     - +4.6
+     - +4.4
+   * - probe 2 us after, high gain (%)
+     - +1.9
+     - +2.1
+     - +1.9
+     - +1.5
+     - +2.0
+   * - probe 1 us after, low gain (%)
+     - -54.3
+     - -71.5
+     - -58.9
+     - -43.7
+     - -57.4
+   * - probe 2 us after, low gain (%)
+     - -53.7
+     - -71.6
+     - -58.8
+     - -41.7
+     - -57.3
+
+Probes later than 2 us after an overload were not run.
+
+Pile-up
+-------
+
+Two equal hits of half full scale (100 fC in high gain, 800 fC in low gain), the
+second held at its own peak, read the second within 0.09% of a lone hit at every
+corner: +0.027 to +0.051% in high gain and -0.081 to +0.005% in low gain with the
+hits 200 ns apart, and +0.021 to +0.042% and -0.066 to +0.005% with them 500 ns
+apart (characterisation, ``pileup``).
+
+Strobe timing
+-------------
+
+The held amplitude for a hold early or late against the peak on the hold capacitor,
+in % of the amplitude held at the peak (characterisation, ``strobe``, 20 fC in high
+gain and 160 fC in low gain):
+
+.. list-table::
+   :header-rows: 1
+
+   * - hold
+     - high gain, tt
+     - high gain, ss_hot
+     - high gain, ff_cold
+     - low gain, tt
+     - low gain, ss_hot
+     - low gain, ff_cold
+   * - 10 ns early
+     - 64.9
+     - 77.4
+     - 45.6
+     - 70.0
+     - 80.9
+     - 52.3
+   * - 6 ns early
+     - 88.5
+     - 92.8
+     - 81.2
+     - 90.7
+     - 94.1
+     - 84.7
+   * - 4 ns early
+     - 95.5
+     - 97.2
+     - 92.4
+     - 96.4
+     - 97.7
+     - 94.1
+   * - 2 ns early
+     - 99.2
+     - 99.5
+     - 98.5
+     - 99.4
+     - 99.6
+     - 98.9
+   * - 2 ns late
+     - 98.4
+     - 98.9
+     - 97.7
+     - 98.7
+     - 99.1
+     - 98.2
+   * - 4 ns late
+     - 94.9
+     - 96.5
+     - 92.7
+     - 95.8
+     - 97.2
+     - 94.1
+   * - 6 ns late
+     - 90.0
+     - 93.0
+     - 85.8
+     - 91.8
+     - 94.3
+     - 88.6
+   * - 10 ns late
+     - 77.6
+     - 83.8
+     - 69.5
+     - 81.7
+     - 86.9
+     - 75.4
+
+Within 2 ns of the peak the amplitude stays at 97.7% or more. The strobe must
+therefore be timed to the channel's peaking time at its corner, which ranges from
+20.2 to 31.0 ns.
+
+Droop
+-----
+
+A held value moves towards the baseline over 49 us (``out`` 50 us after the hold
+against 1 us after it, characterisation, ``droop``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - held
+     - ss_hot
+     - ff_hot
+     - ff, 3.6 V, 85 C, bcs
+   * - 200 fC in high gain (mV)
+     - 0.28
+     - 1.04
+     - 1.59
+   * - no charge (mV)
+     - 0.18
+     - 0.22
+     - 0.33
+
+The largest, 1.59 mV, is 0.16% of the held 200 fC amplitude.
+
+Baseline against the supply
+---------------------------
+
+At tt and 27 C the tracked baseline with no charge is 1602.6, 1770.9 and 1939.2 mV
+in high gain and 1512.9, 1665.2 and 1817.5 mV in low gain at 3.0, 3.3 and 3.6 V
+(characterisation, ``range_baseline``), so it follows the supply at 561 and
+508 mV/V. The shaper's reference vref is half of ``vdd``, from a resistive divider
+filtered by a MIM capacitor, so a change of the supply moves the baseline by about
+half as much. The supply sweep was run at tt only.
+
+Power-down and wake-up
+----------------------
+
+With ``powerdown`` high the channel draws 32.8 to 48.9 uA from ``vdd`` (40.1 uA at
+tt), close to what the always-on divider of vref draws by an estimate of its
+resistance (about 82 kohm across ``vdd``). After ``powerdown``
+falls, the tracked baseline is back within 1 mV of its awake level in 59.7 to
+105.4 us, and a 20 fC pulse held at its peak reads within 1% of an always-awake
+channel 60.0 to 105.6 us after the release, the longest at ss_cold
+(characterisation, ``wake``). The time is set mostly by Rf recharging the 33 pF pad
+to its awake level once the bias lines have settled. The wake-up was run in high
+gain only, after 10 us of power-down.
+
 Area
 ----
 
 Only the CSA is drawn. The other cells are schematic, so their area is an estimate:
 the sum of each cell's device areas from the kit's instance parameters, times the
 ratio of the drawn CSA's area to its own device area (16,451 / 5621 = 2.93), from
-``make area`` on commit 596b844. The factor comes from a cell that is mostly
+``make area`` on commit 9f7f189. The factor comes from a cell that is mostly
 transistors, while the other cells are mostly MIM capacitors (88% of their device
 area), so the estimate likely overstates them, csa_bias most. Wiring between the
 blocks is not included.
@@ -647,7 +871,9 @@ Plots
 -----
 
 The tracked pulses of both ranges at tt, from ``make plots`` (the run and commit are
-printed on each plot):
+printed on each plot). The low-gain pulse returns to its baseline more slowly: 60 ns
+after the hit it stands at 24% of its peak (160 fC) against 16% in high gain
+(20 fC), and at 100 ns at 1.9% against 0.5%.
 
 .. image:: pulses.png
 

@@ -55,7 +55,8 @@ of ``signoff/ishape.toml``. Where a run still misses its row, the row stands in
        below 100 kHz inside ``csa``.
      - ``noise`` at tt, with the bias devices' shares printed by
        ``measure/noise_shares.tcl``, and the wake-up
-       time from power-down printed by ``power``
+       time from power-down from ``wake`` of ``make characterisation`` (60 to
+       106 us, set by the pad's recharge through Rf)
    * - R5
      - At zero detector capacitance the CSA's feedback factor is about 0.2 and the
        folding node's pole sits near crossover, for 43 to 52 degrees.
@@ -90,7 +91,8 @@ of ``signoff/ishape.toml``. Where a run still misses its row, the row stands in
        misses the CSA output resistance and reads 5% high.
      - minor
      - The model's parameters come from a CSA-with-shaper run.
-     - ``model`` at tt (not built yet)
+     - ``model`` at tt: the pulse is taken at the shaper's output in a tracked run
+       of the channel, and ``model_peak`` reads 0.009%
    * - R10
      - Fourteen short transients for linearity, slowed four to five times by an
        extracted input device, put CI's time at risk.

@@ -518,7 +518,7 @@ Every deck checks each measure before it prints a figure, and prints
 ``NAME not measured`` in its place when a measure fails. ``verify/record.tcl``
 writes such a figure as not measured and fails the target.
 
-Made by ``make characterisation`` on the netlists of commit 3126b82, with the
+Made by ``make characterisation`` on the netlists of commit 4119faf, with the
 extracted csa. The tables are those of ``build/characterisation/record.rst``.
 
 Overload
@@ -881,13 +881,14 @@ there slightly. Longer sleeps were not run.
 
 The operating point of every run is solved awake, because the dc value of
 ``vpowerdown`` in the fixture is 0, so power-down takes hold at the first step of
-the transient. ``power`` prints a ``wake_us`` of 3.8 to 5.9 us at the five corners
-(``signoff sim signoff/ishape.toml power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
-on the netlists of commit 3126b82). That figure is the last time within its
-60.3 us run at which ``out`` falls within 10 mV of the idle level, and there
-``out`` is only passing that level on its way up to the top of its swing. The run
-ends 58.3 us after the release, before the channel is awake, so ``wake_us`` of
-``power`` does not give the wake-up time.
+the transient. The ``power`` bench of the sign-off printed a ``wake_us`` of 3.8 to
+5.9 us at the five corners (``signoff sim signoff/ishape.toml power --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the netlists of commit 4119faf). That figure
+was the last time within its 60.3 us run at which ``out`` fell within 10 mV of the
+idle level, and there ``out`` was only passing that level on its way up to the top
+of its swing. The run ended 58.3 us after the release, before the channel was
+awake, so it did not give the wake-up time. ``power`` now prints only the idle power
+and the power-down supply, and the wake-up time is that of ``wake`` above.
 
 Not run: the droop, strobe and wake-up in low gain, the strobe at ss_cold and
 ff_hot, probes later than 2 us after an overload, other spacings of the pile-up,
