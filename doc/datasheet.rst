@@ -38,9 +38,10 @@ Operation
 With ``hold`` low the channel tracks, and ``out`` follows the shaped pulse. A hit
 peaks at ``out`` about 25 ns after the charge arrives (18 to 35 ns over the
 corners). Asserting ``hold`` at the peak holds the peak on the hold capacitor, and
-``out`` settles to it within a few ns and keeps it while ``hold`` stays high. The
-peak on the hold capacitor comes about 1.7 ns ahead of the peak at ``out``, because
-the buffer lags the capacitor. The held amplitude is the held level with a hit
+``out`` settles to it within about 10 ns (the buffer's lag is 1.4 to 2.2 ns) and
+keeps it while ``hold`` stays high. The peak on the hold capacitor comes ahead of
+the peak at ``out``, by about 1.3 ns at tt (23.9 ns on the model against 25.2 ns at
+``out``), because the buffer lags the capacitor. The held amplitude is the held level with a hit
 against the held level with none. Releasing ``hold`` returns the channel to track.
 
 ``range`` and ``powerdown`` are static. ``powerdown`` high removes every bias
@@ -124,8 +125,7 @@ Operating conditions
      - 1600
      - fC
 
-The figures below hold over these conditions. The five corners at which they are
-simulated are tt (3.3 V, 27 C), ss_cold (ss devices, 3.0 V, -20 C, wcs passives),
+The figures below are simulated at five corners of these conditions: tt (3.3 V, 27 C), ss_cold (ss devices, 3.0 V, -20 C, wcs passives),
 ss_hot (ss, 3.0 V, 85 C, wcs passives), ff_cold (ff, 3.6 V, -20 C, bcs passives) and
 ff_hot (ff, 3.0 V, 85 C, wcs passives).
 
@@ -365,7 +365,7 @@ The ENC rises by 26.3 e rms a pF in high gain at tt, from 613 e at no detector
 capacitance to 1955 e at 52 pF. Beyond the specified 33 pF it passes 2000 e at
 ss_hot (2089 e at 52 pF) and ff_hot (2058 e). Part of the rise is the loss of
 signal, since the tracked peak for 20 fC falls from 127.1 mV at 0 pF to 87.5 mV at
-52 pF. The figures are from ``make enc-cdet`` on commit ef8ee10 (section ENC against
+52 pF. The figures are from ``make enc-cdet`` on commit b865387 (section ENC against
 detector capacitance of the Verification document), which runs the ``noise`` bench at
 eight capacitances. The slopes are least-squares lines over 0 to 52 pF.
 
@@ -648,7 +648,7 @@ Area
 Only the CSA is drawn. The other cells are schematic, so their area is an estimate:
 the sum of each cell's device areas from the kit's instance parameters, times the
 ratio of the drawn CSA's area to its own device area (16,451 / 5621 = 2.93), from
-``make area`` on commit 9f7f189. The factor comes from a cell that is mostly
+``make area`` on commit b865387. The factor comes from a cell that is mostly
 transistors, while the other cells are mostly MIM capacitors (88% of their device
 area), so the estimate likely overstates them, csa_bias most. Wiring between the
 blocks is not included.

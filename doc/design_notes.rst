@@ -811,3 +811,15 @@ refitted at each run and follows a slip of any block. The fault kept,
 ``shaper_ci2_decimal``, is the last. It moves the model's peaking time and gain,
 and the row ``peaking_low`` of the short ``pulse`` bench catches it (45.2 ns at tt
 and 37.0 ns at ff_cold, against 35 ns, bench ``pulse`` at both corners on the copy).
+
+Wake-up figure of the power bench
+---------------------------------
+
+The ``power`` bench printed a ``wake_us`` of 3.8 to 5.9 us, the last time within its
+60.3 us run at which ``out`` fell within 10 mV of its idle level. The run of the
+``wake`` bench (``make characterisation``) showed that ``out`` was then only passing
+that level on its way to the top of its swing, because after power-down the CSA
+rests there until Rf has charged the 33 pF pad back to its awake level, which takes
+60 to 106 us. No row judged the figure. ``power`` now prints only the idle power and
+the supply in power-down, and the wake-up time comes from ``wake``, which waits for
+the baseline within 1 mV and for a 20 fC pulse within 1% of an awake channel.

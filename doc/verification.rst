@@ -1123,7 +1123,7 @@ each run and fails only when a capacitance has no figure at a corner. The row
 not tabulated. At ff, 3.6 V, 85 C with bcs passives, the condition of that row, the
 ENC is 1729 e at 33 pF and 2372 e at 52 pF.
 
-Made by ``make enc-cdet`` on the netlists of commit ef8ee10.
+Made by ``make enc-cdet`` on the netlists of commit b865387.
 
 .. list-table::
    :header-rows: 1
