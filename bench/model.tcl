@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Command bench of the model. It runs the block decks at the corner that signoff
-# gives, fits the model's parameters, runs the model's testbench in Icarus and
-# holds the model's high-gain peak for 20 fC against the channel's own.
 
 set root [pwd]
 source [file join $root model fit.tcl]

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Real-number model of one Ishape channel. The parameters are read at time zero
-// from the file named by the plusarg +ishape_params, which the fit writes.
+// parameters come at time zero from the file of +ishape_params, which the model bench writes
 module ishape #(
     parameter integer SEED = 1,
     parameter bit NOISE = 1,

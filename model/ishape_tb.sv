@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench of the model. It prints the held high-gain amplitude for
-// 20 fC with noise and spread off, which the model bench holds against the channel.
+// model_held_mv, with noise and spread off, is the figure that the model bench compares
 module ishape_tb;
     localparam real electron_fc = 1.602177e-4;
     localparam integer noise_holds = 200;

@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
 
-// Long runs on the model: linearity over 100 charges a range with noise, and the
-// spread of the held amplitude over repeated hits at several charges. Each
-// result is a line in DIR/held.txt or DIR/resolution.txt, from +records=DIR.
+// results go into held.txt and resolution.txt of the folder given by +records
 module records_tb;
     localparam integer charges = 100;
     localparam integer repeats = 200;
