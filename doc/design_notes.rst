@@ -738,7 +738,8 @@ samples of the tracked output level (seeds 1 to 10, the corner's libraries with
 their mismatch sections) give the baseline spread of each range. The channel bench
 then gives the transistors' held amplitude for 20 fC in high gain.
 
-At tt the first fit met ``model_peak``: the model holds 99.20 mV against 99.21 mV
+Every figure of this section is on the extracted csa with the other cells as
+schematics. At tt the first fit met ``model_peak``: the model holds 99.20 mV against 99.21 mV
 on the transistors, an error of 0.009% (bench ``model`` at tt). The fitted peaking
 at the shaper's output is 23.2 ns in high gain and 23.1 ns in low gain, of orders
 2.57 and 1.81, against 25.2 and 25.0 ns at ``out``, so the two lags of the
@@ -766,6 +767,12 @@ Failures met while it was built:
 - A hold at the low-gain peak was timed before that at the high-gain peak, and the
   negative delay stalled the testbench after five of its checks. Each read now has
   its own branch.
+- The textbook CR-RC² with no delay fitted a delay of -3e-13 s, which the fit
+  refused as outside the peaking time. A delay within 1% of the peaking time below
+  zero is now taken as rounding and set to zero.
+- The records formatter took the amplitude per fC of a point as an integer
+  quotient when both numbers were whole, and gave an infinite spread in electrons
+  for 100 mV at 160 fC (its test). The quotient is now taken in floating point.
 
 The model was checked against four planted slips before one was chosen as the
 circuit fault that it must see. Each is a hand run of bench ``model`` at tt on a copy

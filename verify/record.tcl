@@ -405,35 +405,31 @@ proc record::figures {figures groups} {
     return [list [table [list figure {*}$runs] $lines] $empty]
 }
 
+# a table, and a failure when some run left no figure
+proc record::report {result} {
+    lassign $result text empty
+    puts -nonewline $text
+    if {[llength $empty] > 0} {
+        puts stderr "record: no figure for [join $empty {, }]"
+        return 1
+    }
+    return 0
+}
+
 proc record::main {arguments} {
     set words [lassign $arguments what]
     switch -- $what {
         crossings {
-            lassign [crossings $words] text empty
-            puts -nonewline $text
-            if {[llength $empty] > 0} {
-                puts stderr "record: no figure for [join $empty {, }]"
-                return 1
-            }
+            return [report [crossings $words]]
         }
         mismatch {
             puts -nonewline [mismatch $words]
         }
         enc {
-            lassign [enc $words] text empty
-            puts -nonewline $text
-            if {[llength $empty] > 0} {
-                puts stderr "record: no figure for [join $empty {, }]"
-                return 1
-            }
+            return [report [enc $words]]
         }
         figures {
-            lassign [figures [lindex $words 0] [lrange $words 1 end]] text empty
-            puts -nonewline $text
-            if {[llength $empty] > 0} {
-                puts stderr "record: no figure for [join $empty {, }]"
-                return 1
-            }
+            return [report [figures [lindex $words 0] [lrange $words 1 end]]]
         }
         enc-data {
             puts -nonewline [enc_data $words]
