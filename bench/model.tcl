@@ -108,9 +108,10 @@ if {[catch {
     fit::write [file join $dir ishape.params] [fit::all [dict create \
         frontend [file join $frontend frontend.txt] \
         pulse_hg [file join $frontend pulse_hg.txt] pulse_lg [file join $frontend pulse_lg.txt] \
-        hold [file join $frontend hold.txt] \
+        hold [file join $frontend hold.txt] clip [file join $frontend clip.txt] \
         swing [file join $swing swing.txt] \
         swing_hg [file join $swing swing_hg.txt] swing_lg [file join $swing swing_lg.txt] \
+        tail_hg [file join $swing tail_hg.txt] tail_lg [file join $swing tail_lg.txt] \
         noise [file join $noise noise.txt] spread $spread]]
 } message]} {
     fail "fit: $message"
@@ -146,6 +147,10 @@ set compared {
     small_mv small_mv small_error_pct
     late_mv late_mv late_error_pct
     full_scale_mv full_scale_mv full_scale_error_pct
+    clipped_hg_mv clipped_hg_mv clipped_hg_error_pct
+    clipped_lg_mv clipped_lg_mv clipped_lg_error_pct
+    tail_hg_mv tail_hg_mv tail_hg_error
+    tail_lg_mv tail_lg_mv tail_lg_error
 }
 set figures {}
 foreach {model_name point_name error_name} $compared {
@@ -153,10 +158,20 @@ foreach {model_name point_name error_name} $compared {
         fail "the model's testbench printed no model_$model_name"
     }
     if {![regexp "(?n)^point_$point_name\\s*=\\s*(\\S+)" $points -> transistor_mv]
-            || ![string is double -strict $transistor_mv] || $transistor_mv <= 0} {
+            || ![string is double -strict $transistor_mv]} {
         fail "the points run printed no point_$point_name"
     }
     lappend figures "transistor_$model_name = $transistor_mv"
-    lappend figures "$error_name = [format %.4g [expr {100.0 * abs($model_mv - $transistor_mv) / $transistor_mv}]]"
+
+    # a tail is judged against 10% of itself or 1 mV, whichever is larger
+    if {[string match *_error_pct $error_name]} {
+        if {$transistor_mv <= 0} {
+            fail "the points run held no amplitude for point_$point_name: $transistor_mv mV"
+        }
+        set error [expr {100.0 * abs($model_mv - $transistor_mv) / $transistor_mv}]
+    } else {
+        set error [expr {abs($model_mv - $transistor_mv) / max(0.1 * abs($transistor_mv), 1.0)}]
+    }
+    lappend figures "$error_name = [format %.4g $error]"
 }
 puts [join $figures \n]

@@ -1,4 +1,4 @@
-* model front end: the channel at mid scale in both ranges, tracked, then held at its peak with and without the charge
+* model front end: the channel at mid scale in both ranges, tracked, then held at its peak with and without the charge, and held there over full scale
 
 .include ../spice/ishape.spice
 .include fixture.spice
@@ -13,6 +13,9 @@ save v(out) v(xchannel.held) v(xchannel.xcore.shaped) vstep#branch
 let mid_fc = vector(2)
 let mid_fc[0] = 100
 let mid_fc[1] = 800
+let full_fc = vector(2)
+let full_fc[0] = 200
+let full_fc[1] = 1600
 let tpeak = vector(2)
 let reference = vector(2)
 let peak = vector(2)
@@ -67,6 +70,23 @@ foreach r 0 1
     let level = reference[$r] + before
     let pedestal = after - before
     echo "hold $gain $&level $&pedestal $&buffer_step" >> hold.txt
+  end
+
+  * over full scale, held at the same instant and read 150 ns later on the capacitor
+  foreach times 1.5 3 10
+    let set_fc = $times * full_fc[$r]
+    let hold_at = tpeak[$r]
+    let stop = tpeak[$r] + 200n
+    alterparam qfc = $&set_fc
+    alterparam thold = $&hold_at
+    reset
+    tran 0.1n $&stop 0 0.2n
+    meas tran injected integ i(vstep) from=0 to=200n
+    let read_at = tpeak[$r] + 150n
+    meas tran after find v(xchannel.held) at=$&read_at
+    let charge_fc = -injected * 1e15
+    let hold_at = tpeak[$r]
+    echo "clip $gain $&charge_fc $&hold_at $&after" >> clip.txt
   end
 end
 

@@ -1,4 +1,4 @@
-* model swing: the channel tracked after ten times full scale in both ranges, for the levels where it clips
+* model swing: the channel tracked after ten times full scale in both ranges, for the levels where it clips and for the tail that the overload leaves
 
 .include ../spice/ishape.spice
 .include fixture.spice
@@ -27,6 +27,11 @@ foreach r 0 1
   echo "{$gain}_charge_fc $&charge_fc" >> swing.txt
   linearize v(xchannel.xcore.shaped) v(out)
   wrdata swing_{$gain}.txt v(xchannel.xcore.shaped) v(out)
+
+  * the tail lasts while the csa sits at its rail, so this run is long and coarse
+  reset
+  tran 0.1n 20.05u 0 10n
+  wrdata tail_{$gain}.txt v(xchannel.xcore.shaped)
 end
 .endc
 .end

@@ -1,6 +1,7 @@
 namespace eval fit {
     variable electron_fc 1.602177e-4
     variable injection_s 50e-9
+    variable tail_reference_s 1e-6
 }
 
 proc fit::number {value what} {
@@ -330,9 +331,11 @@ proc fit::floors {points} {
     return $lowest
 }
 
-# tracked output levels of the mismatch runs, sample deviation of each range
+# Tracked output levels of the mismatch runs. The ranges of one sample share most of
+# their offset, so the spread is the high-gain deviation and that of the low-gain
+# level less the high-gain one.
 proc fit::spread {paths} {
-    set levels {hg {} lg {}}
+    set levels {hg {} difference {}}
     foreach path $paths {
         set channel [open $path]
         set line [string trim [read $channel]]
@@ -340,29 +343,139 @@ proc fit::spread {paths} {
         if {[llength $line] != 3 || [lindex $line 0] ne "baseline"} {
             error "$path: not a baseline row: '$line'"
         }
-        dict lappend levels hg [number [lindex $line 1] "$path: high-gain level"]
-        dict lappend levels lg [number [lindex $line 2] "$path: low-gain level"]
+        set high [number [lindex $line 1] "$path: high-gain level"]
+        set low [number [lindex $line 2] "$path: low-gain level"]
+        dict lappend levels hg $high
+        dict lappend levels difference [expr {$low - $high}]
     }
     set count [llength $paths]
     if {$count < 3} {
         error "a spread needs three mismatch samples or more, got $count"
     }
     set result [dict create]
-    foreach range {hg lg} {
-        set mean [expr {[tcl::mathop::+ {*}[dict get $levels $range]] / $count}]
+    foreach name {hg difference} {
+        set mean [expr {[tcl::mathop::+ {*}[dict get $levels $name]] / $count}]
         set sum 0.0
-        foreach level [dict get $levels $range] {
+        foreach level [dict get $levels $name] {
             set sum [expr {$sum + ($level - $mean) ** 2}]
         }
-        dict set result $range [expr {sqrt($sum / ($count - 1))}]
+        dict set result $name [expr {sqrt($sum / ($count - 1))}]
     }
     return $result
 }
 
-# paths: frontend, pulse_hg, pulse_lg, hold, swing, swing_hg, swing_lg, noise, spread (a list)
+# Rows "clip RANGE CHARGE_FC HOLD_AT_S HELD_V", three a range, held over full scale
+# at the strobe and read on the hold capacitor. Each gives the shaper's linear level
+# at the hold from the fitted pulse and the level that the capacitor holds, less the
+# pedestal that the model adds at the hold.
+proc fit::clamp {path pulses hold} {
+    variable injection_s
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set rows {hg {} lg {}}
+    foreach line $lines {
+        if {[llength $line] != 5 || [lindex $line 0] ne "clip" || [lindex $line 1] ni {hg lg}} {
+            error "$path: not a clip row: '$line'"
+        }
+        lassign $line -> range charge hold_at held
+        dict lappend rows $range [list [number $charge "$path: charge"] \
+            [number $hold_at "$path: hold instant"] [number $held "$path: held level"]]
+    }
+
+    set result [dict create]
+    foreach range {hg lg} {
+        if {[llength [dict get $rows $range]] != 3} {
+            error "$path: three $range rows are needed, got [llength [dict get $rows $range]]"
+        }
+        set pulse [dict get $pulses $range]
+        dict with pulse {}
+        set pedestal [dict get $hold ${range}_pedestal_v]
+        set slope [dict get $hold ${range}_pedestal_slope]
+        set reference [dict get $hold ${range}_pedestal_reference_v]
+        set index 0
+        set last Inf
+        foreach row [lsort -real -index 0 [dict get $rows $range]] {
+            lassign $row charge hold_at held
+            set u [expr {($hold_at - $injection_s - $delay_s) / ($peaking_s - $delay_s)}]
+            set drive [expr {$baseline_v + $gain_v_per_fc * $charge * [shape $u $order]}]
+            set level [expr {($held - $pedestal + $slope * $reference) / (1.0 + $slope)}]
+            if {$level <= $drive} {
+                error "the $range run of [format %.0f $charge] fC did not clip: it held\
+                    [format %.3f $level] V against [format %.3f $drive] V unclipped"
+            }
+            if {$drive >= $last} {
+                error "$path: the $range drives do not fall as the charge rises"
+            }
+            set last $drive
+            incr index
+            dict set result ${range}_clamp_drive_${index}_v $drive
+            dict set result ${range}_clamp_level_${index}_v $level
+        }
+    }
+    return $result
+}
+
+# The level that an overload leaves, per fC against the baseline before the
+# injection, at a reference time after it, and the time from there until the
+# level has fallen to 1/e of that.
+proc fit::tail {points charge_fc reference_s} {
+    variable injection_s
+    if {$charge_fc <= 0} {
+        error "the injected charge must be positive, got $charge_fc fC"
+    }
+    set sum 0.0
+    set count 0
+    foreach point $points {
+        lassign $point time level
+        if {$time >= $injection_s - 30e-9 && $time <= $injection_s - 5e-9} {
+            set sum [expr {$sum + $level}]
+            incr count
+        }
+    }
+    if {$count < 2} {
+        error "the tail has no baseline before the injection"
+    }
+    set baseline [expr {$sum / $count}]
+
+    set at [expr {$injection_s + $reference_s}]
+    set reference {}
+    set fallen {}
+    set previous {}
+    foreach point $points {
+        lassign $point time level
+        set deviation [expr {$level - $baseline}]
+        if {$reference eq "" && $previous ne "" && $time >= $at} {
+            lassign $previous last_time last_deviation
+            set reference [expr {$last_deviation + ($deviation - $last_deviation) * ($at - $last_time) / ($time - $last_time)}]
+            if {abs($reference) < 1e-5} {
+                error "the tail is [format %.3g [expr {1e3 * $reference}]] mV at [format %.3g $reference_s] s, too small to fit"
+            }
+            set target [expr {abs($reference) * exp(-1.0)}]
+        }
+        if {$reference ne "" && $time > $at && abs($deviation) <= $target} {
+            lassign $previous last_time last_deviation
+            set fallen [expr {$last_time + (abs($last_deviation) - $target) * ($time - $last_time) \
+                / (abs($last_deviation) - abs($deviation))}]
+            break
+        }
+        set previous [list $time $deviation]
+    }
+    if {$reference eq ""} {
+        error "the tail run ends before [format %.3g $reference_s] s after the injection"
+    }
+    if {$fallen eq ""} {
+        error "the tail does not fall to 1/e of its level within the run"
+    }
+    return [dict create tail_v_per_fc [expr {$reference / $charge_fc}] tail_tau_s [expr {$fallen - $at}]]
+}
+
+# paths: frontend, pulse_hg, pulse_lg, hold, clip, swing, swing_hg, swing_lg,
+# tail_hg, tail_lg, noise, spread (a list)
 proc fit::all {paths} {
     variable electron_fc
-    foreach name {frontend pulse_hg pulse_lg hold swing swing_hg swing_lg noise spread} {
+    variable tail_reference_s
+    foreach name {frontend pulse_hg pulse_lg hold clip swing swing_hg swing_lg tail_hg tail_lg noise spread} {
         if {![dict exists $paths $name]} {
             error "no $name among the fit's inputs"
         }
@@ -375,11 +488,14 @@ proc fit::all {paths} {
     set buffer_gain [dict get $hold buffer_gain]
     set buffer_offset [dict get $hold buffer_offset_v]
 
-    set params [dict create]
+    set params [dict create spread_v [dict get $spread hg] range_spread_v [dict get $spread difference] \
+        tail_reference_s $tail_reference_s]
+    set pulses [dict create]
     foreach range {hg lg} {
         set charge [value $frontend ${range}_charge_fc [dict get $paths frontend]]
         set points [waveform [dict get $paths pulse_$range] 3]
         set pulse [pulse [trace $points 1] $charge]
+        dict set pulses $range $pulse
         dict for {name number} $pulse {
             dict set params ${range}_$name $number
         }
@@ -389,7 +505,6 @@ proc fit::all {paths} {
         set gain [dict get $pulse gain_v_per_fc]
         set per_electron [expr {abs($gain) * $buffer_gain * $electron_fc}]
         dict set params ${range}_enc_e [expr {[value $noise ${range}_onoise_v [dict get $paths noise]] / $per_electron}]
-        dict set params ${range}_spread_v [dict get $spread $range]
 
         # a run that did not clip would put the floors inside the range
         set over [value $swing ${range}_charge_fc [dict get $paths swing]]
@@ -401,10 +516,14 @@ proc fit::all {paths} {
             error "the $range run of [format %.0f $over] fC did not clip: it swung\
                 [format %.3f [expr {$baseline - $shaper_floor}]] V against [format %.3f $linear] V unclipped"
         }
-        dict set params ${range}_shaper_floor_v $shaper_floor
         dict set params ${range}_output_floor_v $output_floor
+
+        dict for {name number} [tail [waveform [dict get $paths tail_$range]] $over $tail_reference_s] {
+            dict set params ${range}_$name $number
+        }
     }
-    return [dict merge $params $hold $lags]
+    set clamp [clamp [dict get $paths clip] $pulses $hold]
+    return [dict merge $params $hold $lags $clamp]
 }
 
 proc fit::write {path params} {

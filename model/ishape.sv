@@ -23,9 +23,11 @@ module ishape #(
     real delay_s[2];
     real order[2];
     real enc_e[2];
-    real spread_v[2];
-    real shaper_floor_v[2];
     real output_floor_v[2];
+    real clamp_drive_v[2][3];
+    real clamp_level_v[2][3];
+    real tail_v_per_fc[2];
+    real tail_tau_s[2];
     real pedestal_v[2];
     real pedestal_slope[2];
     real pedestal_reference_v[2];
@@ -35,13 +37,17 @@ module ishape #(
     real buffer_tau_s;
     real track_tau_s;
     real droop_v_per_s;
+    real tail_reference_s;
+    real spread_v;
+    real range_spread_v;
 
     real hit_time_s[hits_kept];
     real hit_charge_fc[hits_kept];
     integer hit_count = 0;
 
     integer seed = SEED;
-    real baseline_draw_v[2];
+    real offset_v;
+    real range_offset_v;
     real held_v;
     real last_s;
     bit holding = 0;
@@ -94,18 +100,54 @@ module ishape #(
         return $exp(order[r] * ($ln(u) + 1.0 - u));
     endfunction
 
+    // What an overload leaves once its pulse has passed, falling from its fitted level
+    // at the reference time with its own time constant. It comes in as the pulse dies
+    // away, so the pulse keeps its fitted peak.
+    function automatic real tail(input integer r, input real since_s);
+        if (since_s <= peaking_s[r]) return 0.0;
+        return (1.0 - shape(r, since_s)) * $exp(-(since_s - tail_reference_s) / tail_tau_s[r]);
+    endfunction
+
+    // the shaper's clamp, a line through the levels held over full scale and flat beyond them
+    function automatic real clamp(input integer r, input real drive);
+        real level;
+        if (drive >= clamp_drive_v[r][0])
+            level = clamp_level_v[r][0];
+        else if (drive <= clamp_drive_v[r][2])
+            level = clamp_level_v[r][2];
+        else begin
+            int k;
+            k = drive >= clamp_drive_v[r][1] ? 0 : 1;
+            level = clamp_level_v[r][k] + (clamp_level_v[r][k + 1] - clamp_level_v[r][k])
+                * (drive - clamp_drive_v[r][k]) / (clamp_drive_v[r][k + 1] - clamp_drive_v[r][k]);
+        end
+        return drive > level ? drive : level;
+    endfunction
+
+    // a hit counts while its pulse or its tail lasts
+    function automatic real memory_s(input integer r);
+        real pulse_s;
+        real tail_s;
+        pulse_s = 50.0 * peaking_s[r];
+        tail_s = tail_reference_s + 20.0 * tail_tau_s[r];
+        return pulse_s > tail_s ? pulse_s : tail_s;
+    endfunction
+
     function automatic real shaped(input real now_s);
         integer r;
         real level;
+        real since_s;
         r = selected();
         level = baseline_v[r];
 
-        // newest first, up to the hit whose pulse has died away
+        // newest first, up to the hit that no longer counts
         for (int k = hit_count - 1; k >= 0 && k >= hit_count - hits_kept; k--) begin
-            if (now_s - hit_time_s[k % hits_kept] > 50.0 * peaking_s[r]) break;
-            level += gain_v_per_fc[r] * hit_charge_fc[k % hits_kept] * shape(r, now_s - hit_time_s[k % hits_kept]);
+            since_s = now_s - hit_time_s[k % hits_kept];
+            if (since_s > memory_s(r)) break;
+            level += hit_charge_fc[k % hits_kept]
+                * (gain_v_per_fc[r] * shape(r, since_s) + tail_v_per_fc[r] * tail(r, since_s));
         end
-        return level < shaper_floor_v[r] ? shaper_floor_v[r] : level;
+        return clamp(r, level);
     endfunction
 
     function automatic real pedestal(input integer r, input real level);
@@ -115,7 +157,7 @@ module ishape #(
     // the buffer's target, no lower than the bottom of its swing
     function automatic real driven(input integer r);
         real level;
-        level = buffer_gain * held_v + buffer_offset_v + baseline_draw_v[r];
+        level = buffer_gain * held_v + buffer_offset_v + offset_v + (r == 1 ? range_offset_v : 0.0);
         return level < output_floor_v[r] ? output_floor_v[r] : level;
     endfunction
 
@@ -159,19 +201,29 @@ module ishape #(
             delay_s[r] = param({prefix, "delay_s"});
             order[r] = param({prefix, "order"});
             enc_e[r] = param({prefix, "enc_e"});
-            spread_v[r] = param({prefix, "spread_v"});
-            shaper_floor_v[r] = param({prefix, "shaper_floor_v"});
             output_floor_v[r] = param({prefix, "output_floor_v"});
+            for (int k = 0; k < 3; k++) begin
+                clamp_drive_v[r][k] = param($sformatf("%sclamp_drive_%0d_v", prefix, k + 1));
+                clamp_level_v[r][k] = param($sformatf("%sclamp_level_%0d_v", prefix, k + 1));
+            end
+            tail_v_per_fc[r] = param({prefix, "tail_v_per_fc"});
+            tail_tau_s[r] = param({prefix, "tail_tau_s"});
             pedestal_v[r] = param({prefix, "pedestal_v"});
             pedestal_slope[r] = param({prefix, "pedestal_slope"});
             pedestal_reference_v[r] = param({prefix, "pedestal_reference_v"});
-            baseline_draw_v[r] = SPREAD ? spread_v[r] * gaussian() : 0.0;
         end
+
+        // one offset a channel, and the small difference of the low-gain range from it
+        spread_v = param("spread_v");
+        range_spread_v = param("range_spread_v");
+        offset_v = SPREAD ? spread_v * gaussian() : 0.0;
+        range_offset_v = SPREAD ? range_spread_v * gaussian() : 0.0;
         buffer_gain = param("buffer_gain");
         buffer_offset_v = param("buffer_offset_v");
         buffer_tau_s = param("buffer_tau_s");
         track_tau_s = param("track_tau_s");
         droop_v_per_s = param("droop_v_per_s");
+        tail_reference_s = param("tail_reference_s");
         ready = 1;
     end
 

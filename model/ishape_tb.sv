@@ -1,12 +1,15 @@
 `timescale 1ns / 1ps
 
-// One charge held as the channel benches hold it: the peak is timed on the hold
-// capacitor of a tracked copy, then a second copy is held at that peak (or later)
-// and read 1 us after the hold against a third copy that holds its baseline.
+// One charge held as the channel benches hold it: the strobe is timed on the hold
+// capacitor of a tracked copy, then a second copy is held at that peak (or later, or
+// a set time after its hit) and read 1 us after the hold against a third copy that
+// holds its baseline.
 module ishape_point #(
     parameter real CHARGE_FC = 20.0,
+    parameter real STROBE_FC = CHARGE_FC,
     parameter bit LOW_GAIN = 0,
-    parameter real LATE_NS = 0.0
+    parameter real LATE_NS = 0.0,
+    parameter real HOLD_AFTER_NS = 0.0
 );
     real track_charge = 0.0;
     logic track_hit = 0;
@@ -35,7 +38,7 @@ module ishape_point #(
     initial begin
         real early;
         #40 track_base = track_out;
-        #10 track_charge = CHARGE_FC;
+        #10 track_charge = STROBE_FC;
         track_hit = 1;
         lowest_held = 1e9;
         lowest_out = 1e9;
@@ -50,7 +53,7 @@ module ishape_point #(
 
         #(1000.0 - $realtime) pulse_charge = CHARGE_FC;
         pulse_hit = 1;
-        #(peak_ns + LATE_NS) hold = 1;
+        #(HOLD_AFTER_NS > 0.0 ? HOLD_AFTER_NS : peak_ns + LATE_NS) hold = 1;
         #100 early = pulse_out;
         #900 held_mv = 1000.0 * (base_out - pulse_out);
         drift_v = pulse_out - early;
@@ -88,10 +91,15 @@ module ishape_tb;
     ishape_point #(.CHARGE_FC(2.0)) two_fc ();
     ishape_point #(.CHARGE_FC(20.0), .LATE_NS(3.0)) late ();
     ishape_point #(.CHARGE_FC(1600.0), .LOW_GAIN(1)) full_scale ();
+    ishape_point #(.CHARGE_FC(400.0), .STROBE_FC(20.0)) clipped_high ();
+    ishape_point #(.CHARGE_FC(4000.0), .STROBE_FC(1600.0), .LOW_GAIN(1)) clipped_low ();
+    ishape_point #(.CHARGE_FC(2000.0), .HOLD_AFTER_NS(1000.0)) tail_high ();
+    ishape_point #(.CHARGE_FC(16000.0), .LOW_GAIN(1), .HOLD_AFTER_NS(1000.0)) tail_low ();
     ishape_point #(.CHARGE_FC(40.0)) double ();
     ishape_point #(.CHARGE_FC(160.0), .LOW_GAIN(1)) low ();
     ishape_point #(.CHARGE_FC(2000.0)) over_high ();
     ishape_point #(.CHARGE_FC(16000.0), .LOW_GAIN(1)) over_low ();
+    ishape_point #(.CHARGE_FC(200.0), .HOLD_AFTER_NS(1000.0)) tail_tenth ();
 
     // one channel with noise, held many times with no charge
     real noisy_out;
@@ -101,27 +109,37 @@ module ishape_tb;
 
     // channels with their own baseline draws, and one seed given twice
     real spread_out[spread_channels + 1];
+    real high_offset[spread_channels + 1];
+    real range_offset[spread_channels + 1];
     for (genvar i = 0; i <= spread_channels; i++) begin : spread
         ishape #(.NOISE(0), .SPREAD(1), .SEED(i == spread_channels ? 1 : i + 1), .STEP_NS(1000.0)) channel (
             .charge_fc(0.0), .hit(1'b0), .range(1'b0), .hold(1'b0), .out(spread_out[i]));
+        initial #1000 begin
+            high_offset[i] = channel.offset_v;
+            range_offset[i] = channel.range_offset_v;
+        end
     end
 
     real gain_v_per_fc[2];
     real buffer_gain;
     real buffer_offset;
 
-    // an over-range hit holds the hold capacitor at the shaper's floor, and the
-    // output no lower than the buffer's
-    function automatic real clipped_out(input integer r);
+    wire all_done = peak.done && two_fc.done && late.done && full_scale.done && clipped_high.done
+        && clipped_low.done && tail_high.done && tail_low.done && double.done && low.done
+        && over_high.done && over_low.done && tail_tenth.done;
+
+    // a level on the hold capacitor as the output shows it once held
+    function automatic real held_out(input integer r, input real level);
         real held;
-        held = peak.track.shaper_floor_v[r] + peak.track.pedestal(r, peak.track.shaper_floor_v[r]);
+        held = level + peak.track.pedestal(r, level);
         return larger(peak.track.output_floor_v[r], buffer_gain * held + buffer_offset);
     endfunction
 
     initial begin
         real expected;
-        wait (peak.done && two_fc.done && late.done && full_scale.done && double.done && low.done
-              && over_high.done && over_low.done);
+        real drive;
+        real lowest;
+        wait (all_done);
         gain_v_per_fc[0] = peak.track.gain_v_per_fc[0];
         gain_v_per_fc[1] = peak.track.gain_v_per_fc[1];
         buffer_gain = peak.track.buffer_gain;
@@ -151,21 +169,58 @@ module ishape_tb;
               "ranges in the ratio of their fitted gains");
         check(late.held_mv > 0.0 && late.held_mv < peak.held_mv, "a late hold reads less than the peak");
 
-        // clipping
-        check(magnitude(over_high.lowest_out - larger(peak.track.output_floor_v[0],
-                  buffer_gain * peak.track.shaper_floor_v[0] + buffer_offset)) < 1e-6,
-              "high-gain tracked output stops at its floor");
-        check(magnitude(over_low.lowest_out - larger(peak.track.output_floor_v[1],
-                  buffer_gain * peak.track.shaper_floor_v[1] + buffer_offset)) < 1e-6,
-              "low-gain tracked output stops at its floor");
-        check(over_high.lowest_held >= peak.track.shaper_floor_v[0] && over_low.lowest_held >= peak.track.shaper_floor_v[1],
-              "hold capacitor no lower than the shaper's floor");
-        expected = 1000.0 * (over_high.base_out - clipped_out(0));
-        check(magnitude(over_high.held_mv - expected) < 0.05, "high-gain over-range hit holds the swing");
-        expected = 1000.0 * (over_low.base_out - clipped_out(1));
-        check(magnitude(over_low.held_mv - expected) < 0.05, "low-gain over-range hit holds the swing");
-    end
+        // the clamp: its levels at its drives, halfway between, flat beyond, and no clamp above its first level
+        for (int r = 0; r < 2; r++) begin
+            real level[3];
+            real input_v[3];
+            for (int k = 0; k < 3; k++) begin
+                input_v[k] = peak.track.clamp_drive_v[r][k];
+                level[k] = peak.track.clamp_level_v[r][k];
+                check(magnitude(peak.track.clamp(r, input_v[k]) - level[k]) < 1e-12,
+                      $sformatf("clamp of range %0d holds its level %0d at its drive", r, k + 1));
+            end
+            check(magnitude(peak.track.clamp(r, 0.5 * (input_v[1] + input_v[2])) - 0.5 * (level[1] + level[2])) < 1e-12,
+                  $sformatf("clamp of range %0d is a line between its drives", r));
+            check(magnitude(peak.track.clamp(r, input_v[2] - 10.0) - level[2]) < 1e-12,
+                  $sformatf("clamp of range %0d is flat below its last drive", r));
+            check(peak.track.clamp(r, level[0] + 0.1) == level[0] + 0.1,
+                  $sformatf("range %0d is linear above its clamp", r));
+            check(level[0] > input_v[0] && level[2] > input_v[2], $sformatf("clamp of range %0d holds above its drive", r));
+        end
 
+        // over full scale: held at the strobe, read through the clamp, and the tracked output no lower
+        drive = peak.track.baseline_v[0] + gain_v_per_fc[0] * 400.0 * peak.track.shape(0, 1e-9 * clipped_high.peak_ns);
+        expected = 1000.0 * (clipped_high.base_out - held_out(0, peak.track.clamp(0, drive)));
+        check(magnitude(clipped_high.held_mv - expected) < 0.5, "400 fC in high gain holds the clamp at its drive");
+        check(clipped_high.held_mv < 1000.0 * 400.0 * magnitude(gain_v_per_fc[0]) * buffer_gain,
+              "400 fC in high gain holds less than its linear amplitude");
+        drive = peak.track.baseline_v[1] + gain_v_per_fc[1] * 4000.0 * peak.track.shape(1, 1e-9 * clipped_low.peak_ns);
+        expected = 1000.0 * (clipped_low.base_out - held_out(1, peak.track.clamp(1, drive)));
+        check(magnitude(clipped_low.held_mv - expected) < 0.5, "4000 fC in low gain holds the clamp at its drive");
+        lowest = buffer_gain * peak.track.clamp_level_v[0][2] + buffer_offset;
+        check(over_high.lowest_out >= larger(peak.track.output_floor_v[0], lowest) - 1e-6
+              && over_high.lowest_out < larger(peak.track.output_floor_v[0], lowest) + 0.05,
+              "high-gain tracked output stops at the clamp's last level");
+        lowest = buffer_gain * peak.track.clamp_level_v[1][2] + buffer_offset;
+        check(over_low.lowest_out >= larger(peak.track.output_floor_v[1], lowest) - 1e-6
+              && over_low.lowest_out < larger(peak.track.output_floor_v[1], lowest) + 0.05,
+              "low-gain tracked output stops at the clamp's last level");
+
+        // the tail: its fitted level 1 us after the hit, in proportion to the charge, and 1/e one time constant on
+        expected = -1000.0 * buffer_gain * peak.track.tail_v_per_fc[0] * 2000.0;
+        check(magnitude(tail_high.held_mv / expected - 1.0) < 0.01, "high-gain tail held 1 us after 2000 fC");
+        expected = -1000.0 * buffer_gain * peak.track.tail_v_per_fc[1] * 16000.0;
+        check(magnitude(tail_low.held_mv / expected - 1.0) < 0.01, "low-gain tail held 1 us after 16000 fC");
+        check(magnitude(tail_tenth.held_mv / tail_high.held_mv - 0.1) < 1e-3, "a tenth of the charge leaves a tenth of the tail");
+        for (int r = 0; r < 2; r++) begin
+            real reference_s;
+            reference_s = peak.track.tail_reference_s;
+            check(magnitude(peak.track.tail(r, reference_s + peak.track.tail_tau_s[r])
+                  / peak.track.tail(r, reference_s) - 0.36787944) < 1e-3,
+                  $sformatf("tail of range %0d falls to 1/e in its time constant", r));
+            check(peak.track.tail(r, peak.track.peaking_s[r]) == 0.0, $sformatf("tail of range %0d is nil at the peak", r));
+        end
+    end
     // noise: sample deviation of the held level over many holds
     initial begin
         real sum;
@@ -190,31 +245,54 @@ module ishape_tb;
         check(expected > 0.0 && magnitude(deviation / expected - 1.0) < 0.15, "held noise matches the fitted ENC");
     end
 
-    // baseline spread over channels of their own seeds
+    // baseline offsets over channels of their own seeds, of the channel and of the low-gain range against it
     initial begin
-        real sum;
-        real squares;
-        real deviation;
+        real sum[2];
+        real squares[2];
+        real across;
+        real deviation[2];
+        real correlation;
         real expected;
+        real difference;
         #1001;
-        sum = 0.0;
-        squares = 0.0;
+        sum = '{0.0, 0.0};
+        squares = '{0.0, 0.0};
+        across = 0.0;
         for (int i = 0; i < spread_channels; i++) begin
-            sum += spread_out[i];
-            squares += spread_out[i] * spread_out[i];
+            real high;
+            high = high_offset[i];
+            difference = range_offset[i];
+            sum[0] += high;
+            squares[0] += high * high;
+            sum[1] += difference;
+            squares[1] += difference * difference;
+            across += high * (high + difference);
         end
-        deviation = $sqrt((squares - sum * sum / spread_channels) / (spread_channels - 1));
-        expected = spread[0].channel.spread_v[0];
-        $display("model_spread_mv = %.6f", 1000.0 * deviation);
-        check(expected > 0.0 && magnitude(deviation / expected - 1.0) < 0.3, "baseline spread matches the fitted sigma");
+        for (int k = 0; k < 2; k++)
+            deviation[k] = $sqrt((squares[k] - sum[k] * sum[k] / spread_channels) / (spread_channels - 1));
+        expected = spread[0].channel.spread_v;
+        $display("model_spread_mv = %.6f", 1000.0 * deviation[0]);
+        $display("model_range_spread_mv = %.6f", 1000.0 * deviation[1]);
+        check(expected > 0.0 && magnitude(deviation[0] / expected - 1.0) < 0.3, "baseline spread matches the fitted sigma");
+        expected = spread[0].channel.range_spread_v;
+        check(expected > 0.0 && magnitude(deviation[1] / expected - 1.0) < 0.3,
+              "range difference matches its fitted sigma");
+
+        // the ranges of a channel share their offset, so they correlate as the fit has it
+        correlation = (across - sum[0] * (sum[0] + sum[1]) / spread_channels) / (spread_channels - 1)
+            / (deviation[0] * $sqrt(deviation[0] ** 2 + deviation[1] ** 2));
+        expected = spread[0].channel.spread_v / $sqrt(spread[0].channel.spread_v ** 2 + spread[0].channel.range_spread_v ** 2);
+        $display("model_range_correlation = %.4f", correlation);
+        check(magnitude(correlation - expected) < 0.5 * (1.0 - expected) + 0.02, "offsets of the two ranges correlate as fitted");
+        check(magnitude(spread_out[0] - (spread[0].channel.buffer_gain * spread[0].channel.baseline_v[0]
+              + spread[0].channel.buffer_offset_v + spread[0].channel.offset_v)) < 1e-9, "the high-gain output carries the offset");
         check(spread_out[0] == spread_out[spread_channels], "one seed gives one baseline");
         check(spread_out[0] != spread_out[1], "two seeds give two baselines");
     end
 
     initial begin
         #(10.0 + noise_holds * 20.0 + 100.0);
-        check(peak.done && two_fc.done && late.done && full_scale.done && double.done && low.done
-              && over_high.done && over_low.done, "every point held and read");
+        check(all_done, "every point held and read");
         $display("model_held_mv = %.6f", peak.held_mv);
         $display("model_held_lg_mv = %.6f", low.held_mv);
         $display("model_small_mv = %.6f", two_fc.held_mv);
@@ -222,6 +300,10 @@ module ishape_tb;
         $display("model_full_scale_mv = %.6f", full_scale.held_mv);
         $display("model_over_hg_mv = %.6f", over_high.held_mv);
         $display("model_over_lg_mv = %.6f", over_low.held_mv);
+        $display("model_clipped_hg_mv = %.6f", clipped_high.held_mv);
+        $display("model_clipped_lg_mv = %.6f", clipped_low.held_mv);
+        $display("model_tail_hg_mv = %.6f", tail_high.held_mv);
+        $display("model_tail_lg_mv = %.6f", tail_low.held_mv);
         $display("model_peak_hg_ns = %.3f", peak.peak_ns);
         $display("model_peak_lg_ns = %.3f", low.peak_ns);
         $display("testbench: %0d checks, %0d failed", checks, failures);

@@ -198,13 +198,22 @@ test fit-floors-3 {a swing row short of its output fails} -body {
     fit::waveform [case swing_garbled.txt] 2
 } -returnCodes error -match glob -result {*not a time and 2 values*}
 
-test fit-spread-1 {sample deviation of each range} -body {
+test fit-spread-1 {deviation of the high-gain level and of the low-gain level less it} -body {
     set paths {}
     foreach {index high low} {1 1.60 1.70 2 1.62 1.70 3 1.64 1.73} {
         lappend paths [scratch_file spread_$index.txt [list "baseline $high $low"]]
     }
     set spread [fit::spread $paths]
-    list [within [dict get $spread hg] 0.02 1e-12] [within [dict get $spread lg] [expr {sqrt(0.0003)}] 1e-12]
+    list [within [dict get $spread hg] 0.02 1e-12] [within [dict get $spread difference] 0.01 1e-12]
+} -result {1 1}
+
+test fit-spread-4 {ranges that move together leave no difference} -body {
+    set paths {}
+    foreach {index high} {1 1.60 2 1.63 3 1.58} {
+        lappend paths [scratch_file spread_together_$index.txt [list "baseline $high [expr {$high - 0.11}]"]]
+    }
+    set spread [fit::spread $paths]
+    list [within [dict get $spread hg] [expr {sqrt(0.0038 / 6.0)}] 1e-12] [within [dict get $spread difference] 0.0 1e-12]
 } -result {1 1}
 
 test fit-spread-2 {two samples are too few} -body {
@@ -215,17 +224,120 @@ test fit-spread-3 {a row short of one range fails} -body {
     fit::spread [list [case spread_a.txt] [case spread_short.txt] [case spread_a.txt]]
 } -returnCodes error -match glob -result {*not a baseline row*}
 
-# Both ranges through the whole fit, 5 and 0.625 mV/fC, with floors of 8 and 9 mV
-# at the shaper and 75 and 76 mV at the output, so a swap shows.
+# Three held levels a range over full scale at 24 ns after the injection: the
+# textbook pulse of 5 and 0.625 mV/fC peaks there, so each drive is the baseline
+# less the gain times the charge. The pedestal line is that of hold_rows.
+proc clip_rows {order} {
+    set rows {
+        "clip hg 300 7.4e-08 0.37"
+        "clip hg 600 7.4e-08 0.26"
+        "clip hg 2000 7.4e-08 0.2"
+        "clip lg 2400 7.4e-08 0.38"
+        "clip lg 4800 7.4e-08 0.25"
+        "clip lg 16000 7.4e-08 0.28"
+    }
+    if {$order eq "reversed"} {
+        set rows [lreverse $rows]
+    }
+    return $rows
+}
+
+proc clamp_pulses {} {
+    set pulse [dict create baseline_v 1.77 peaking_s 24e-9 delay_s 0.0 order 2.0]
+    return [dict create hg [dict merge $pulse {gain_v_per_fc -0.005}] \
+        lg [dict merge $pulse {baseline_v 1.66 gain_v_per_fc -0.000625}]]
+}
+
+# the level less the pedestal that the model adds: level + 0.00001 + 0.00004 (level - 1.77) = held
+proc unpedestalled {held} {
+    return [expr {($held - 0.00001 + 0.00004 * 1.77) / 1.00004}]
+}
+
+test fit-clamp-1 {drives and levels of each range, in order of charge} -body {
+    set clamp [fit::clamp [scratch_file clip.txt [clip_rows forward]] [clamp_pulses] \
+        [fit::hold [scratch_file clip_hold.txt [hold_rows forward]]]]
+    list [within [dict get $clamp hg_clamp_drive_1_v] 0.27 1e-9] \
+        [within [dict get $clamp hg_clamp_drive_3_v] -8.23 1e-9] \
+        [within [dict get $clamp hg_clamp_level_1_v] [unpedestalled 0.37] 1e-12] \
+        [within [dict get $clamp hg_clamp_level_3_v] [unpedestalled 0.2] 1e-12] \
+        [within [dict get $clamp lg_clamp_drive_2_v] -1.34 1e-9] \
+        [within [dict get $clamp lg_clamp_level_3_v] \
+            [expr {(0.28 - 0.00015 + 0.0005 * 1.67) / 1.0005}] 1e-12]
+} -result {1 1 1 1 1 1}
+
+test fit-clamp-2 {the same rows in the other order} -body {
+    set clamp [fit::clamp [scratch_file clip_reversed.txt [clip_rows reversed]] [clamp_pulses] \
+        [fit::hold [scratch_file clip_hold_reversed.txt [hold_rows forward]]]]
+    list [within [dict get $clamp hg_clamp_drive_1_v] 0.27 1e-9] \
+        [within [dict get $clamp hg_clamp_level_2_v] [unpedestalled 0.26] 1e-12] \
+        [within [dict get $clamp lg_clamp_drive_3_v] -8.34 1e-9]
+} -result {1 1 1}
+
+test fit-clamp-3 {a level held below its unclipped drive did not clip} -body {
+    fit::clamp [scratch_file clip_linear.txt [lreplace [clip_rows forward] 0 0 "clip hg 200 7.4e-08 0.60"]] \
+        [clamp_pulses] [fit::hold [scratch_file clip_hold_linear.txt [hold_rows forward]]]
+} -returnCodes error -match glob -result {the hg run of 200 fC did not clip*}
+
+test fit-clamp-4 {two rows of a range are not enough} -body {
+    fit::clamp [case clip_two_low.txt] [clamp_pulses] [fit::hold [scratch_file clip_hold_two.txt [hold_rows forward]]]
+} -returnCodes error -match glob -result {*three lg rows are needed, got 2}
+
+test fit-clamp-5 {a row short of its held level fails} -body {
+    fit::clamp [case clip_garbled.txt] [clamp_pulses] [fit::hold [scratch_file clip_hold_garbled.txt [hold_rows forward]]]
+} -returnCodes error -match glob -result {*not a clip row*}
+
+# A tracked overload from a baseline of 1.66 V: the pulse itself is gone by 1 us,
+# and the tail falls from DEVIATION at 1 us with TAU.
+proc tail_run {name deviation tau {end 8e-6}} {
+    set lines {}
+    for {set time 0.0} {$time <= $end} {set time [expr {$time + ($time < 100e-9 ? 1e-9 : 10e-9)}]} {
+        set level 1.66
+        if {$time > 200e-9} {
+            set level [expr {1.66 + $deviation * exp(-($time - 1.05e-6) / $tau)}]
+        }
+        lappend lines [format "%.10e %.12e" $time $level]
+    }
+    return [scratch_file $name $lines]
+}
+
+test fit-tail-1 {level per fC at 1 us, below the baseline, and its 1/e time} -body {
+    set tail [fit::tail [fit::waveform [tail_run tail.txt -0.046 4e-6 20e-6]] 16000.0 1e-6]
+    list [within [dict get $tail tail_v_per_fc] [expr {-0.046 / 16000.0}] 1e-11] \
+        [within [dict get $tail tail_tau_s] 4e-6 0.02e-6]
+} -result {1 1}
+
+test fit-tail-2 {a tail above the baseline keeps its sign} -body {
+    set tail [fit::tail [fit::waveform [tail_run tail_above.txt 0.0036 1.7e-6]] 2000.0 1e-6]
+    list [within [dict get $tail tail_v_per_fc] [expr {0.0036 / 2000.0}] 1e-11] \
+        [within [dict get $tail tail_tau_s] 1.7e-6 0.02e-6]
+} -result {1 1}
+
+test fit-tail-3 {a tail that does not fall within the run fails} -body {
+    fit::tail [fit::waveform [tail_run tail_flat.txt -0.046 1e-3]] 16000.0 1e-6
+} -returnCodes error -match glob -result {the tail does not fall to 1/e*}
+
+test fit-tail-4 {a run that ends before the reference time fails} -body {
+    fit::tail [fit::waveform [tail_run tail_short.txt -0.046 4e-6 0.9e-6]] 16000.0 1e-6
+} -returnCodes error -match glob -result {the tail run ends before*}
+
+test fit-tail-5 {no tail at all fails} -body {
+    fit::tail [fit::waveform [tail_run tail_none.txt 0.0 4e-6]] 16000.0 1e-6
+} -returnCodes error -match glob -result {the tail is * mV at 1e-06 s, too small to fit}
+
+# Both ranges through the whole fit, 5 and 0.625 mV/fC, with output floors of 75
+# and 76 mV and tails of -3.6 and -46 mV, so a swap shows.
 proc whole_fit {args} {
     set paths [dict create \
         frontend [scratch_file whole_frontend.txt {"hg_charge_fc 100" "lg_charge_fc 800"}] \
         pulse_hg [channel_pulse whole_hg.txt [fit::waveform [cr_rc2 whole_hg_shape.txt 1.77 -0.5 12e-9]]] \
         pulse_lg [channel_pulse whole_lg.txt [fit::waveform [family whole_lg_shape.txt 1.66 -0.5 23e-9 4e-9 1.8]]] \
         hold [scratch_file whole_hold.txt [hold_rows forward]] \
+        clip [scratch_file whole_clip.txt [clip_rows forward]] \
         swing [scratch_file whole_swing.txt {"hg_charge_fc 2000" "lg_charge_fc 16000"}] \
         swing_hg [clipped whole_swing_hg 1.77 -10.0 12e-9 0.008 0.075] \
         swing_lg [clipped whole_swing_lg 1.66 -10.0 12e-9 0.009 0.076] \
+        tail_hg [tail_run whole_tail_hg.txt -0.0036 1.7e-6] \
+        tail_lg [tail_run whole_tail_lg.txt -0.046 4e-6 20e-6] \
         noise [scratch_file whole_noise.txt [list "hg_onoise_v 1.1e-3" "lg_onoise_v 3.1e-4"]]]
     set spread {}
     foreach index {1 2 3} high {1.60 1.62 1.64} {
@@ -235,7 +347,7 @@ proc whole_fit {args} {
     return [fit::all [dict merge $paths $args]]
 }
 
-test fit-all-1 {each range keeps its own gain, peaking, ENC and floors} -body {
+test fit-all-1 {each range keeps its own gain, peaking, ENC, floor and tail} -body {
     set params [whole_fit]
     list [within [dict get $params hg_gain_v_per_fc] -0.005 1e-8] \
         [within [dict get $params lg_gain_v_per_fc] -0.000625 1e-9] \
@@ -243,10 +355,18 @@ test fit-all-1 {each range keeps its own gain, peaking, ENC and floors} -body {
         [within [dict get $params lg_peaking_s] 23e-9 0.05e-9] \
         [within [dict get $params hg_enc_e] [expr {1.1e-3 / (0.005 * 0.9996 * 1.602177e-4)}] 1.0] \
         [within [dict get $params lg_enc_e] [expr {3.1e-4 / (0.000625 * 0.9996 * 1.602177e-4)}] 1.0] \
-        [dict get $params hg_shaper_floor_v] [dict get $params lg_shaper_floor_v] \
         [dict get $params hg_output_floor_v] [dict get $params lg_output_floor_v] \
+        [within [dict get $params hg_tail_v_per_fc] -1.8e-6 1e-11] \
+        [within [dict get $params lg_tail_v_per_fc] [expr {-0.046 / 16000.0}] 1e-11] \
+        [within [dict get $params lg_tail_tau_s] 4e-6 0.02e-6] \
         [expr {abs([dict get $params track_tau_s] / 0.5e-9 - 1.0) < 0.01}]
-} -result {1 1 1 1 1 1 0.008 0.009 0.075 0.076 1}
+} -result {1 1 1 1 1 1 0.075 0.076 1 1 1 1}
+
+test fit-all-4 {one offset a channel and the spread of the range difference} -body {
+    set params [whole_fit]
+    list [within [dict get $params spread_v] 0.02 1e-12] [within [dict get $params range_spread_v] 0.02 1e-12] \
+        [dict get $params tail_reference_s]
+} -result {1 1 1e-6}
 
 test fit-all-2 {the parameter file holds every name once, as the model reads it} -body {
     set path [file join $::scratch ishape.params]
@@ -256,7 +376,7 @@ test fit-all-2 {the parameter file holds every name once, as the model reads it}
     close $channel
     set names [lmap line $lines {lindex $line 0}]
     list [llength $names] [llength [lsort -unique $names]]
-} -result {29 29}
+} -result {44 44}
 
 test fit-all-3 {a swing run that did not clip fails} -body {
     whole_fit swing [scratch_file whole_swing_small.txt {"hg_charge_fc 2000" "lg_charge_fc 160"}] \
@@ -278,6 +398,19 @@ test fit-input-6 {a swing charge missing for one range fails} -body {
 test fit-input-7 {a missing swing waveform fails} -body {
     whole_fit swing_hg [case no_such_swing.txt]
 } -returnCodes error -match glob -result {*no such file*}
+
+test fit-input-8 {a missing tail waveform fails} -body {
+    whole_fit tail_lg [case no_such_tail.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test fit-input-9 {a garbled tail waveform fails} -body {
+    whole_fit tail_hg [case pulse_garbled.txt]
+} -returnCodes error -match glob -result {*not a number: 'volts'}
+
+test fit-input-10 {the fit without its clip rows fails} -body {
+    fit::all [dict remove [dict create frontend a pulse_hg a pulse_lg a hold a swing a swing_hg a swing_lg a \
+        tail_hg a tail_lg a noise a spread a] clip]
+} -returnCodes error -result {no clip among the fit's inputs}
 
 test fit-input-3 {a garbled waveform fails} -body {
     fit::waveform [case pulse_garbled.txt]
