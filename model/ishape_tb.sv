@@ -86,6 +86,14 @@ module ishape_tb;
         return first > second ? first : second;
     endfunction
 
+    function automatic real smallest(input integer r);
+        real least;
+        least = peak.track.clamp_level_v[r][0];
+        for (int k = 1; k < 3; k++)
+            if (peak.track.clamp_level_v[r][k] < least) least = peak.track.clamp_level_v[r][k];
+        return least;
+    endfunction
+
     // held points: the compared ones, and those that the checks below need
     ishape_point #(.CHARGE_FC(20.0)) peak ();
     ishape_point #(.CHARGE_FC(2.0)) two_fc ();
@@ -119,6 +127,11 @@ module ishape_tb;
             range_offset[i] = channel.range_offset_v;
         end
     end
+
+    // the first of them again in low gain
+    real spread_low_out;
+    ishape #(.NOISE(0), .SPREAD(1), .SEED(1), .STEP_NS(1000.0)) spread_low (
+        .charge_fc(0.0), .hit(1'b0), .range(1'b1), .hold(1'b0), .out(spread_low_out));
 
     real gain_v_per_fc[2];
     real buffer_gain;
@@ -197,14 +210,14 @@ module ishape_tb;
         drive = peak.track.baseline_v[1] + gain_v_per_fc[1] * 4000.0 * peak.track.shape(1, 1e-9 * clipped_low.peak_ns);
         expected = 1000.0 * (clipped_low.base_out - held_out(1, peak.track.clamp(1, drive)));
         check(magnitude(clipped_low.held_mv - expected) < 0.5, "4000 fC in low gain holds the clamp at its drive");
-        lowest = buffer_gain * peak.track.clamp_level_v[0][2] + buffer_offset;
+        lowest = buffer_gain * smallest(0) + buffer_offset;
         check(over_high.lowest_out >= larger(peak.track.output_floor_v[0], lowest) - 1e-6
               && over_high.lowest_out < larger(peak.track.output_floor_v[0], lowest) + 0.05,
-              "high-gain tracked output stops at the clamp's last level");
-        lowest = buffer_gain * peak.track.clamp_level_v[1][2] + buffer_offset;
+              "high-gain tracked output stops at the clamp's lowest level");
+        lowest = buffer_gain * smallest(1) + buffer_offset;
         check(over_low.lowest_out >= larger(peak.track.output_floor_v[1], lowest) - 1e-6
               && over_low.lowest_out < larger(peak.track.output_floor_v[1], lowest) + 0.05,
-              "low-gain tracked output stops at the clamp's last level");
+              "low-gain tracked output stops at the clamp's lowest level");
 
         // the tail: its fitted level 1 us after the hit, in proportion to the charge, and 1/e one time constant on
         expected = -1000.0 * buffer_gain * peak.track.tail_v_per_fc[0] * 2000.0;
@@ -286,6 +299,10 @@ module ishape_tb;
         check(magnitude(correlation - expected) < 0.5 * (1.0 - expected) + 0.02, "offsets of the two ranges correlate as fitted");
         check(magnitude(spread_out[0] - (spread[0].channel.buffer_gain * spread[0].channel.baseline_v[0]
               + spread[0].channel.buffer_offset_v + spread[0].channel.offset_v)) < 1e-9, "the high-gain output carries the offset");
+        check(magnitude(spread_low_out - spread_out[0] - (spread_low.buffer_gain * (spread_low.baseline_v[1]
+              - spread_low.baseline_v[0]) + range_offset[0])) < 1e-9, "the low-gain output adds the range difference");
+        check(range_offset[0] == spread_low.range_offset_v && high_offset[0] == spread_low.offset_v,
+              "one seed gives one offset in either range");
         check(spread_out[0] == spread_out[spread_channels], "one seed gives one baseline");
         check(spread_out[0] != spread_out[1], "two seeds give two baselines");
     end
