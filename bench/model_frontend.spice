@@ -72,17 +72,19 @@ foreach r 0 1
     echo "hold $gain $&level $&pedestal $&buffer_step" >> hold.txt
   end
 
-  * over full scale, held at the same instant and read 150 ns later on the capacitor
+  * over full scale, held at the same instant and read 50 ns later on the capacitor,
+  * with the run cut short because the clipped shaper behind the switch is slow to simulate
   foreach times 1.5 3 10
     let set_fc = $times * full_fc[$r]
     let hold_at = tpeak[$r]
-    let stop = tpeak[$r] + 200n
+    let stop = tpeak[$r] + 60n
     alterparam qfc = $&set_fc
     alterparam thold = $&hold_at
     reset
     tran 0.1n $&stop 0 0.2n
-    meas tran injected integ i(vstep) from=0 to=200n
-    let read_at = tpeak[$r] + 150n
+    let read_at = tpeak[$r] + 50n
+    let stop = tpeak[$r] + 60n
+    meas tran injected integ i(vstep) from=0 to=$&stop
     meas tran after find v(xchannel.held) at=$&read_at
     let charge_fc = -injected * 1e15
     let hold_at = tpeak[$r]

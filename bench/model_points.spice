@@ -113,7 +113,7 @@ foreach p 0 4 2 1 3 5 6 7
       let stop = hold_at + 1.003u
       let maximum = 0.2n
       if point_after[$p] gt 0
-        let maximum = 1n
+        let maximum = 5n
       end
       reset
       tran 0.1n $&stop 0 $&maximum
