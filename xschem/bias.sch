@@ -110,66 +110,66 @@ C {lab_pin.sym} 1630 -300 0 0 {name=l67 lab=pcasc}
 C {lab_pin.sym} 1670 -270 0 0 {name=l68 lab=iref_a3}
 C {lab_pin.sym} 1670 -300 0 0 {name=l69 lab=vdd}
 T {same as reference} 1690 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=M15 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=M15 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} -20 -700 0 0 {name=l71 lab=powerdown}
 C {lab_pin.sym} 20 -670 0 0 {name=l72 lab=enable}
 C {lab_pin.sym} 20 -700 0 0 {name=l73 lab=vdd}
-T {static input, small} 40 -750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -550 0 0 {name=M16 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {static input, small, rated length for its rail-to-rail gate} 40 -750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -550 0 0 {name=M16 l=0.6u w=1.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -580 0 0 {name=l74 lab=enable}
 C {lab_pin.sym} -20 -550 0 0 {name=l75 lab=powerdown}
 C {lab_pin.sym} 20 -520 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 20 -550 0 0 {name=l77 lab=vss}
-T {static input, small} 40 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -250 -100 0 0 {name=M17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {static input, small, rated length for its rail-to-rail gate} 40 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -250 -100 0 0 {name=M17 l=0.6u w=2.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 -130 0 0 {name=l78 lab=ibias}
 C {lab_pin.sym} -270 -100 0 0 {name=l79 lab=powerdown}
 C {lab_pin.sym} -230 -70 0 0 {name=l80 lab=vss}
 C {lab_pin.sym} -230 -100 0 0 {name=l81 lab=vss}
-T {sinks bench current, few mv} -210 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -250 100 0 0 {name=M18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sinks bench current, few mv, rated length, w/l kept} -210 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -250 100 0 0 {name=M18 l=0.6u w=1.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 70 0 0 {name=l82 lab=nbias}
 C {lab_pin.sym} -270 100 0 0 {name=l83 lab=powerdown}
 C {lab_pin.sym} -230 130 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} -230 100 0 0 {name=l85 lab=vss}
-T {no dc current} -210 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -250 300 0 0 {name=M22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {no dc current, rated length for its rail-to-rail gate} -210 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -250 300 0 0 {name=M22 l=0.6u w=1.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 270 0 0 {name=l120 lab=iref_csa}
 C {lab_pin.sym} -270 300 0 0 {name=l121 lab=powerdown}
 C {lab_pin.sym} -230 330 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} -230 300 0 0 {name=l123 lab=vss}
-T {empties the gate filters of the block} -210 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -250 450 0 0 {name=M23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {empties the gate filters of the block, rated length} -210 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -250 450 0 0 {name=M23 l=0.6u w=1.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 420 0 0 {name=l124 lab=iref_a1}
 C {lab_pin.sym} -270 450 0 0 {name=l125 lab=powerdown}
 C {lab_pin.sym} -230 480 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} -230 450 0 0 {name=l127 lab=vss}
-T {empties the gate filters of the block} -210 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -250 600 0 0 {name=M24 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {empties the gate filters of the block, rated length} -210 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -250 600 0 0 {name=M24 l=0.6u w=1.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 570 0 0 {name=l128 lab=iref_a2}
 C {lab_pin.sym} -270 600 0 0 {name=l129 lab=powerdown}
 C {lab_pin.sym} -230 630 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} -230 600 0 0 {name=l131 lab=vss}
-T {empties the gate filters of the block} -210 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -250 750 0 0 {name=M25 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {empties the gate filters of the block, rated length} -210 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -250 750 0 0 {name=M25 l=0.6u w=1.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 720 0 0 {name=l132 lab=iref_a3}
 C {lab_pin.sym} -270 750 0 0 {name=l133 lab=powerdown}
 C {lab_pin.sym} -230 780 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} -230 750 0 0 {name=l135 lab=vss}
-T {empties the gate filters of the block} -210 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 350 -450 0 0 {name=M19 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {empties the gate filters of the block, rated length} -210 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 350 -450 0 0 {name=M19 l=0.5u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 370 -480 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 330 -450 0 0 {name=l87 lab=enable}
 C {lab_pin.sym} 370 -420 0 0 {name=l88 lab=pbias}
 C {lab_pin.sym} 370 -450 0 0 {name=l89 lab=vdd}
-T {no dc current} 390 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 350 -250 0 0 {name=M20 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {no dc current, rated length for its rail-to-rail gate} 390 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 350 -250 0 0 {name=M20 l=0.5u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 370 -280 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 330 -250 0 0 {name=l91 lab=enable}
 C {lab_pin.sym} 370 -220 0 0 {name=l92 lab=pcasc}
 C {lab_pin.sym} 370 -250 0 0 {name=l93 lab=vdd}
-T {no dc current} 390 -300 0 0 0.2 0.2 {}
+T {no dc current, rated length for its rail-to-rail gate} 390 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 -450 0 0 {name=R3 w=1u l=160u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -480 0 0 {name=l94 lab=vdd}
 C {lab_pin.sym} 2000 -420 0 0 {name=l95 lab=vdivider}
@@ -178,12 +178,12 @@ C {sg13g2_pr/rppd.sym} 2000 -250 0 0 {name=R4 w=1u l=159.72u model=rppd body=vss
 C {lab_pin.sym} 2000 -280 0 0 {name=l96 lab=vdivider}
 C {lab_pin.sym} 2000 -220 0 0 {name=l97 lab=divider_foot}
 T {r3 less the switch, so vref stays at vdd/2} 2040 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -50 0 0 {name=M21 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -50 0 0 {name=M21 l=0.6u w=26.7u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -80 0 0 {name=l116 lab=divider_foot}
 C {lab_pin.sym} 1980 -50 0 0 {name=l117 lab=enable}
 C {lab_pin.sym} 2020 -20 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 2020 -50 0 0 {name=l119 lab=vss}
-T {about 70 ohm at tt, taken off r4} 2040 -100 0 0 0.2 0.2 {}
+T {about 70 ohm at tt, taken off r4, rated length, w/l kept} 2040 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 -350 0 0 {name=R5 w=1u l=155u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -380 0 0 {name=l98 lab=vdivider}
 C {lab_pin.sym} 2200 -320 0 0 {name=l99 lab=vref}

@@ -39,46 +39,46 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rx w=1e-6 l=7.9e-6 model=rppd body=vss spic
 C {lab_pin.sym} 0 -30 0 0 {name=p20 lab=out1}
 C {lab_pin.sym} 0 30 0 0 {name=p21 lab=rx_sw}
 T {with its switch, sets the low-gain ratio of eight} 20 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mrxn l=0.45u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mrxn l=0.6u w=20u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=p22 lab=rx_sw}
 C {lab_pin.sym} 180 0 0 0 {name=p23 lab=range}
 C {lab_pin.sym} 220 30 0 0 {name=p24 lab=sum1}
 C {lab_pin.sym} 220 0 0 0 {name=p25 lab=vss}
-T {about 180 ohm with its pmos at tt, part of rx} 240 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=Mrxp l=0.4u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 180 ohm with its pmos at tt, part of rx, rated length, w/l kept} 240 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=Mrxp l=0.5u w=37.5u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=p26 lab=rx_sw}
 C {lab_pin.sym} 380 0 0 0 {name=p27 lab=range_b}
 C {lab_pin.sym} 420 30 0 0 {name=p28 lab=sum1}
 C {lab_pin.sym} 420 0 0 0 {name=p29 lab=vdd}
-T {twice the nmos, 680 ohm to its 240 ohm at tt} 440 -10 0 0 0.2 0.2 {}
+T {twice the nmos, 680 ohm to its 240 ohm at tt, rated length} 440 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=Cx model=cap_cmim w=52.8e-6 l=52.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=p30 lab=out1}
 C {lab_pin.sym} 0 180 0 0 {name=p31 lab=cx_sw}
 T {4.2 pf, trimmed so both ranges peak together} 20 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 150 0 0 {name=Mcxn l=0.45u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 150 0 0 {name=Mcxn l=0.6u w=80u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 120 0 0 {name=p32 lab=cx_sw}
 C {lab_pin.sym} 180 150 0 0 {name=p33 lab=range}
 C {lab_pin.sym} 220 180 0 0 {name=p34 lab=sum1}
 C {lab_pin.sym} 220 150 0 0 {name=p35 lab=vss}
-T {rsw * cx under 0.5 ns at ss_hot} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 150 0 0 {name=Mcxp l=0.4u w=120u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {rsw * cx under 0.5 ns at ss_hot, rated length, w/l kept} 240 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 150 0 0 {name=Mcxp l=0.5u w=150u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 0 {name=p36 lab=cx_sw}
 C {lab_pin.sym} 380 150 0 0 {name=p37 lab=range_b}
 C {lab_pin.sym} 420 180 0 0 {name=p38 lab=sum1}
 C {lab_pin.sym} 420 150 0 0 {name=p39 lab=vdd}
 T {twice the nmos} 440 140 0 0 0.2 0.2 {}
 T {range inverter} 600 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=Minvp l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=Minvp l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=p40 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=p41 lab=range}
 C {lab_pin.sym} 620 30 0 0 {name=p42 lab=range_b}
 C {lab_pin.sym} 620 0 0 0 {name=p43 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=Minvn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=Minvn l=0.6u w=1.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 120 0 0 {name=p44 lab=range_b}
 C {lab_pin.sym} 580 150 0 0 {name=p45 lab=range}
 C {lab_pin.sym} 620 180 0 0 {name=p46 lab=vss}
 C {lab_pin.sym} 620 150 0 0 {name=p47 lab=vss}
-T {static pin, minimum size} 640 140 0 0 0.2 0.2 {}
+T {static pin, small, rated length for its rail-to-rail gate} 640 140 0 0 0.2 0.2 {}
 T {second integrator} -20 260 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 330 0 0 {name=R2 w=1e-6 l=14.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 300 0 0 {name=p48 lab=out1}
