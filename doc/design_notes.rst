@@ -938,11 +938,65 @@ The paths that carry current are drawn for well under an ohm:
   array;
 - the load is fed by a TopMetal1 strip along its ring down to the supply end of R4.
 
-Widths are held to 0.5 mA a um of thin metal and 0.1 mA a via, at most. The kit's
-process specification is a PDF whose metal current-density table could not be read
-here, so these are margins of our own, below the usual limits of such aluminium
-layers. The widest current, 1.95 mA in the sink's source band, meets 8.4 um of Metal2
-and Metal3.
+Widths and via counts are held to the maximum current densities of the SG13G2
+Process Specification (section 2.15, 11 years at 105 C): Metal1 1 mA/um (0.36 mA
+for widths up to 0.36 um), Metal2 to Metal5 2 mA/um (0.6 mA for widths up to
+0.3 um), TopMetal1 15 mA/um, 0.3 mA a contact, 0.4 mA a via from Via1 to Via4 and
+1.4 mA a TopVia1. The currents are those of an operating point of the channel at
+ff_cold and at ff_cold with 85 C, extracted csa, netlists of commit 0ec7952 (hand
+run of the ``stress`` deck with ``op`` in place of its transients): 1.77 mA in the
+input device, 1.92 mA in the sink and 0.15 mA in the cascode and the load. The
+paths were checked by hand against the widths of ``layout/csa.tcl``, with via counts
+taken from the drawn cut areas and the kit's via width and space (Via1 to Via4
+0.19 um at 0.22 um, 0.29 um in one direction in arrays larger than three by three,
+TopVia1 0.42 um at 0.42 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - current (mA)
+     - narrowest part as drawn
+     - capacity (mA)
+   * - input device sources, each row's Metal2 band
+     - 0.89 a row
+     - 9.8 um of Metal2
+     - 19.5
+   * - input device, Metal4 plates to TopMetal1
+     - 0.89 a row
+     - ten TopVia1 arrays of about 4 by 7.8 um a row, over 100 vias
+     - 140
+   * - TopMetal1 strips and columns to the ``vdd`` pin
+     - 1.77
+     - 10 um column
+     - 150
+   * - folded node, Metal3 column of each unit column down to the sink
+     - 0.35
+     - 1.2 um of Metal3, and a Via2 array of 0.9 by 1.4 um (about 4 vias) on the sink's drain band
+     - 1.6
+   * - sink sources, Metal2 band and Metal3 band to R2
+     - 1.92
+     - 8.4 um of Metal2 and Metal3 together
+     - 16.8
+   * - load supply, Via2 to TopVia1 stack at the supply end of R4
+     - 0.15
+     - about 1.4 by 2.4 um, two TopVia1 or more
+     - 2.8
+   * - load supply, TopMetal1 strip along the load's ring
+     - 0.15
+     - 2 um of TopMetal1
+     - 30
+   * - cascode drains to the output, Via2 to Via4
+     - 0.15
+     - three arrays of 1 by 3.2 um, about 14 vias each
+     - 16.8
+
+Every path carries less than a quarter of its capacity, the folded node's columns
+coming closest (0.35 mA against 1.6 mA). Not checked: the Metal1 and contacts
+inside the kit's generated transistors and resistors, which carry 9 uA a finger in
+the input device, 20 uA a finger in the sink and 1.3 uA a finger in the load, and the
+contacts of R2's and R4's heads (R2 carries 1.92 mA, 6.4 contacts' worth). The via
+counts were not counted in the GDS, and the other cells are not drawn yet.
 
 The configuration ``signoff/csa.toml`` judges the drawn cell alone. Its stability
 bench ``bench/csa_stability.spice`` opens the CSA loop between ``fb`` and ``in`` and
@@ -1484,3 +1538,245 @@ rests there until Rf has charged the 33 pF pad back to its awake level, which ta
 60 to 106 us. No row judged the figure. ``power`` now prints only the idle power and
 the supply in power-down, and the wake-up time comes from ``wake``, which waits for
 the baseline within 1 mV and for a 20 fC pulse within 1% of an awake channel.
+
+Gate voltage of the rail-to-rail switches
+-----------------------------------------
+
+The SG13G2 Process Specification (sections 2.4 and 2.5) rates VGS at 3.3 V at
+27 C for HV NMOS of L 0.6 um or more and HV PMOS of L 0.5 um or more, and gives no
+rating for shorter devices. The power-down switches and inverter of ``bias``, the
+range switches and inverter of ``shaper_rc`` and the switches, dummies and drivers
+of ``track_hold`` were drawn at 0.45 um (NMOS) and 0.4 um (PMOS), and their gates
+swing from rail to rail. The ``stress`` bench (netlists of commit 0ec7952,
+``signoff sim signoff/ishape.toml stress --corner ff_cold``, which also runs the
+ff_cold corner at 85 C, extracted csa) found 43 of the channel's 86 MOS shorter than
+rated, and every one of these switches at 3.6 V to 3.76 V of |VGS| or |VGD|.
+
+Each was moved to the rated length with its width scaled by the same factor, so
+that W/L, and with it the on-resistance, stays as it was. The dummies of the hold
+switch keep half the width of their switch at the same length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device
+     - before (W/L, um)
+     - after (W/L, um)
+   * - ``bias``
+     - M15 (PMOS of the ``enable`` inverter)
+     - 2 / 0.4
+     - 2.5 / 0.5
+   * - ``bias``
+     - M16 (NMOS of the ``enable`` inverter)
+     - 1 / 0.45
+     - 1.35 / 0.6
+   * - ``bias``
+     - M17 (``ibias`` to ground)
+     - 2 / 0.45
+     - 2.7 / 0.6
+   * - ``bias``
+     - M18, M22, M23, M24, M25 (gate lines to ground)
+     - 1 / 0.45
+     - 1.35 / 0.6
+   * - ``bias``
+     - M19, M20 (PMOS gate lines to vdd)
+     - 1 / 0.4
+     - 1.25 / 0.5
+   * - ``bias``
+     - M21 (foot of the vref divider)
+     - 20 / 0.45, 2 fingers
+     - 26.7 / 0.6, 2 fingers
+   * - ``shaper_rc``
+     - Mrxn, Mrxp (Rx switch)
+     - 15 / 0.45, 30 / 0.4
+     - 20 / 0.6, 37.5 / 0.5
+   * - ``shaper_rc``
+     - Mcxn, Mcxp (Cx switch)
+     - 60 / 0.45, 120 / 0.4
+     - 80 / 0.6, 150 / 0.5
+   * - ``shaper_rc``
+     - Minvp, Minvn (range inverter)
+     - 2 / 0.4, 1 / 0.45
+     - 2.5 / 0.5, 1.35 / 0.6
+   * - ``track_hold``
+     - M1, M2 (hold switch)
+     - 8 / 0.45, 24 / 0.4
+     - 10.8 / 0.6, 30 / 0.5
+   * - ``track_hold``
+     - M3, M4 (dummies)
+     - 4 / 0.45, 13.2 / 0.4
+     - 5.4 / 0.6, 16.5 / 0.5
+   * - ``track_hold``
+     - M5, M6 (first driver)
+     - 5 / 0.4, 2 / 0.45
+     - 6.25 / 0.5, 2.7 / 0.6
+   * - ``track_hold``
+     - M7, M8 (predriver)
+     - 2.5 / 0.4, 1 / 0.45
+     - 3.15 / 0.5, 1.35 / 0.6
+   * - ``track_hold``
+     - M9, M10 (``track_n`` driver)
+     - 8 / 0.4, 3 / 0.45
+     - 10 / 0.5, 4 / 0.6
+   * - ``track_hold``
+     - M11, M12 (delay pass gate)
+     - 0.6 / 0.45, 1.5 / 0.4
+     - 0.8 / 0.6, 1.9 / 0.5
+   * - ``track_hold``
+     - M13, M14 (``track_p`` driver)
+     - 12 / 0.4, 2 / 0.45
+     - 15 / 0.5, 2.7 / 0.6
+
+The benches that these devices can move were run at tt, at ss_hot, where the
+switches are slowest and their on-resistance largest, and at ff_cold, before the
+change on the netlists of commit b2dfddc and after it on those of commit ea189c8
+(``signoff sim signoff/ishape.toml BENCH --corner CORNER``, extracted csa). Each
+stability figure is the least over the four combinations of detector capacitance
+and range, and over tracking and holding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+     - ff_cold before
+     - ff_cold after
+   * - held amplitude, 20 fC (mV)
+     - 98.49
+     - 98.43
+     - 91.02
+     - 90.95
+     - 106.23
+     - 106.21
+   * - held amplitude against hold time (%/ns)
+     - -0.108
+     - -0.222
+     - -0.137
+     - -0.192
+     - -0.152
+     - -0.162
+   * - peaking time, high gain (ns)
+     - 25.8
+     - 26.0
+     - 31.8
+     - 32.0
+     - 21.2
+     - 21.2
+   * - peaking time, low gain (ns)
+     - 25.8
+     - 26.0
+     - 31.8
+     - 32.0
+     - 20.96
+     - 21.16
+   * - peaking difference of the ranges (%)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.13
+     - 0.18
+   * - gain, high gain (mV/fC)
+     - 4.936
+     - 4.936
+     - 4.550
+     - 4.548
+     - 5.332
+     - 5.332
+   * - gain, low gain (mV/fC)
+     - 0.6033
+     - 0.6086
+     - 0.5726
+     - 0.5796
+     - 0.6408
+     - 0.6450
+   * - INL, high gain (% of range)
+     - 0.026
+     - 0.031
+     - 0.096
+     - 0.119
+     - 0.066
+     - 0.071
+   * - INL, low gain (% of range)
+     - 0.140
+     - 0.133
+     - 0.116
+     - 0.110
+     - 0.140
+     - 0.134
+   * - idle power (mW)
+     - 17.96
+     - 17.96
+     - 16.19
+     - 16.19
+     - 19.79
+     - 19.79
+   * - supply current 90 to 100 us after entering power-down (uA)
+     - 0.328
+     - 0.328
+     - 0.328
+     - 0.328
+     - 0.256
+     - 0.256
+   * - supply current, power-down solved from the start (nA)
+     - 1.0
+     - 47.2
+     - 1.8
+     - 1.8
+     - 3.7
+     - 3.8
+   * - phase margin, CSA (deg)
+     - 87.1
+     - 87.2
+     - 85.1
+     - 85.1
+     - 89.6
+     - 89.6
+   * - phase margin, first integrator (deg)
+     - 73.6
+     - 73.8
+     - 76.2
+     - 76.2
+     - 70.0
+     - 70.5
+   * - phase margin, second integrator (deg)
+     - 86.4
+     - 86.7
+     - 89.5
+     - 90.2
+     - 83.1
+     - 83.1
+   * - phase margin, buffer (deg)
+     - 77.0
+     - 77.0
+     - 79.4
+     - 79.4
+     - 73.2
+     - 73.2
+
+Gain, peaking, power and the margins move by 1.2% or less, and the INL by 0.023
+points of range or less. The low-gain gain rises by 0.9% at tt and 1.2% at ss_hot, because the longer Rx switch conducts a little better at equal W/L, and it
+stays within the specification's 15%. The held amplitude depends twice as much on
+the hold instant at tt, because the slower edge of the larger switch gates shifts
+the instant at which the switch opens, and it was not retimed. The INL at ff with
+85 C (``linearity`` at ff_cold with ``--at temp=85``) went from 0.230% to 0.251%
+against the row's 1%. The settled power-down current at tt rose from 1.0 nA to
+47 nA, under the row's 1 uA, and was not traced further. The pedestal, the
+``strobe`` and ``droop`` characterisation and the crossings were not run again.
+
+After the change 12 of the 86 MOS are shorter than rated, and the ``stress`` bench
+(commit ea189c8) still finds six of them above 3.3 V. The input device of the CSA
+(0.4 um) meets 4.01 V of |VGS| at ff_cold and 3.92 V at 85 C in power-down with
+300 nA drawn out of ``in``, because with the CSA unbiased nothing holds its output,
+and the pad current pulls ``in`` 0.4 V below ground. Its cascode (0.45 um) meets
+3.54 V in the same state. The input devices of A1 and A2 (M2, 0.4 um) meet 3.51 V
+at ff_cold and 3.61 V at 85 C in power-down, where ``vref`` rises to vdd while the
+op-amps' inner nodes fall, and the output NMOS of A1 (M6, 0.45 um) meets 3.43 V of
+|VGD| while A1 is driven to its rail by 2000 fC in high gain. These devices set the
+op-amps' and the CSA's gain, noise and margins, so they were left as drawn, and the
+rows ``stress_short_vgs_cold``, ``stress_short_vgd_cold``, ``stress_short_vgs_hot``
+and ``stress_short_vgd_hot`` fail until they are mended.
