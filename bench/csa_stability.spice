@@ -18,9 +18,9 @@ vrange range_drive 0 {range*vdd}
 rrange range_drive range 10k
 
 * the csa and the stage that it drives, as in ishape; the buffer's bias output is left open
-xbias ibias powerdown iref_csa iref_a1 iref_a2 iref_a3 vref vdd 0 bias
+xbias ibias powerdown iref_csa iref_a1 iref_a2 iref_a3 vref enable vdd 0 bias
 xcsa_bias iref_csa nsink pload ncas vdd 0 csa_bias
-xcsa in csa_x csa_out nsink pload ncas vdd 0 csa
+xcsa in csa_x csa_out nsink pload ncas enable vdd 0 csa
 xshaper csa_out shaped range vref iref_a1 iref_a2 sum1 sum1 sum2 sum2 vdd 0 shaper
 xwire1 csa_out 0 cparasitic c=40f
 xwire4 vref 0 cparasitic c=100f

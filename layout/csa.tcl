@@ -18,6 +18,9 @@ set rf_w 0.5
 set rf_l 422.5
 set cf_side 32.6
 set cl_side 18
+set m5_w 4
+set m5_l 0.5
+set m5_fingers 2
 
 # every finger is extracted as a device of its own, with its own gate and bulk
 # network in the model. Wider fingers raise the noise of the input device and
@@ -480,6 +483,29 @@ set out_x [expr {$cf_x0 + 3}]
 rectangle m5 $out_x [expr {$cf_y1 - 1}] [expr {$out_x + 2}] [expr {$m4_out1 - 0.24}]
 cuts 2 5 [expr {$out_x + 0.1}] [expr {$m4_out0 + 0.3}] [expr {$out_x + 1.9}] [expr {$m4_out1 - 0.3}]
 pin out m5 $out_x [expr {$cf_y1 + 1}] [expr {$out_x + 2}] [expr {$cf_y1 + 3}]
+
+# power-down clamp under the load's ring, whose bottom side is its ring's top and
+# ties its well and sources to vdd. Its drains reach the gate trunk's pin on
+# metal4, left of the feedback capacitor and clear of the feedback node's vias.
+set m5_f [on_grid [expr {double($m5_w) / $m5_fingers}]]
+set m5 [mos_row m5 sg13g2::sg13_hv_pmos [expr {$out_x + 6}] [expr {$p1 - 1.2 - $m5_f - 0.62}] $m5_f $m5_l $m5_fingers pmos low left]
+lassign [dict get $m5 diffusion] m5_x0 m5_y0 m5_x1 m5_y1
+set m5_ring [tap_ring hvnsd hvnsc [expr {$m5_x0 - 1.6}] [expr {$m5_y0 - 1.2}] [expr {$m5_x1 + 1.6}] $p1]
+lassign $m5_ring c0 c1 c2 c3
+rectangle nwell [expr {$c0 - 0.62}] [expr {$c1 - 0.62}] [expr {$c2 + 0.62}] [expr {$p1 + 0.5}]
+lassign [dict get $m5 source] m5_s0 m5_src0 m5_s1 m5_src1
+lassign [dict get $m5 drain] - m5_in0 - m5_in1
+set x [expr {($m5_s0 + $m5_s1) / 2}]
+rectangle m2 [expr {$x - 0.4}] $m5_src0 [expr {$x + 0.4}] [expr {$p1 + 0.46}]
+cut 1 [expr {$x - 0.3}] [expr {$p1 + 0.1}] [expr {$x + 0.3}] [expr {$p1 + 0.4}]
+cuts 2 4 [expr {$m5_s0 + 0.2}] [expr {$m5_in0 + 0.1}] [expr {$m5_s1 - 0.2}] [expr {$m5_in1 - 0.1}]
+set clamp_x [expr {$fb_x + 1.5}]
+rectangle m4 $clamp_x [expr {$m5_in0 + 0.04}] [expr {$m5_s1 - 0.14}] [expr {$m5_in1 - 0.04}]
+rectangle m4 $clamp_x [expr {$in_y1 - 1.4}] [expr {$clamp_x + 0.6}] [expr {$m5_in1 - 0.04}]
+rectangle m4 $in_x0 [expr {$in_y1 - 1.4}] [expr {$clamp_x + 0.6}] [expr {$in_y1 - 0.6}]
+lassign [dict get $m5 strap] a0 a1 a2 a3
+cut 1 [expr {$a0 + 0.1}] [expr {$a1 + 0.3}] [expr {$a2 - 0.1}] [expr {$a1 + 0.9}]
+pin enable m2 [expr {$a0 + 0.04}] [expr {$a1 + 0.24}] [expr {$a2 - 0.04}] [expr {$a1 + 0.96}]
 
 # load capacitor's bottom plate to the sink degeneration's ground end
 cuts 2 5 [expr {$cl_x1 - 2}] [expr {$cl_y0 + 0.3}] [expr {$cl_x1 - 0.5}] [expr {$cl_y0 + 1.5}]

@@ -16,6 +16,7 @@ C {opin.sym} -400 -480 0 0 {name=p4 lab=iref_a1}
 C {opin.sym} -400 -440 0 0 {name=p5 lab=iref_a2}
 C {opin.sym} -400 -400 0 0 {name=p6 lab=iref_a3}
 C {opin.sym} -400 -360 0 0 {name=p7 lab=vref}
+C {opin.sym} -400 -240 0 0 {name=p10 lab=enable}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=1u l=57u model=rppd body=vss spiceprefix=X b=0 m=1}

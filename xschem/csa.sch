@@ -10,6 +10,7 @@ C {opin.sym} -200 80 0 0 {name=p2 lab=out}
 C {ipin.sym} -200 120 0 0 {name=p3 lab=nsink}
 C {ipin.sym} -200 240 0 0 {name=p6 lab=pload}
 C {ipin.sym} -200 280 0 0 {name=p79 lab=ncas}
+C {ipin.sym} -200 320 0 0 {name=p80 lab=enable}
 C {iopin.sym} -200 160 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 200 0 0 {name=p5 lab=vss}
 T {every transistor is drawn and simulated as single fingers, because the model puts one gate contact and one bulk network on each instance} 240 -120 0 0 0.2 0.2 {}
@@ -60,3 +61,10 @@ C {sg13g2_pr/cap_cmim.sym} 620 560 0 0 {name=CL model=cap_cmim w=18u l=18u m=1 s
 C {lab_pin.sym} 620 530 0 0 {name=p31 lab=out}
 C {lab_pin.sym} 620 590 0 0 {name=p32 lab=vss}
 T {0.5 pf, phase margin at cdet 0} 665 595 0 0 0.2 0.2 {}
+T {power-down clamp} 580 680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 760 0 0 {name=M5 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 730 0 0 {name=p81 lab=vdd}
+C {lab_pin.sym} 600 760 0 0 {name=p82 lab=enable}
+C {lab_pin.sym} 640 790 0 0 {name=p83 lab=in}
+C {lab_pin.sym} 640 760 0 0 {name=p84 lab=vdd}
+T {holds in at vdd while powered down, so the input device rests with no gate-source voltage whatever the pad current. On out instead it fed the shaper and the idle op-amps. 0.5 um for the rated vgs, two 2 um fingers for the drawn bands} 665 795 0 0 0.2 0.2 {}

@@ -26,6 +26,9 @@ T {pload} -38 62 0 0 0.2 0.2 {}
 B 5 37.5 77.5 42.5 82.5 {name=ncas dir=in}
 L 4 40 80 40 100 {}
 T {ncas} 42 62 0 0 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=enable dir=in}
+L 4 60 40 80 40 {}
+T {enable} 55 34 0 1 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 L 4 0 -100 0 -80 {}
 T {vdd} 5 -85 0 0 0.2 0.2 {}
