@@ -170,19 +170,16 @@ PMOS 0.5 um), and the bias mirrors, cascodes and op-amp output devices, which me
 the full supply across gate and drain in power-down or overload. A few exceed the
 supply. The off Cx switch meets 4.0 V of |VGD| at ff_cold and 4.1 V at 85 C,
 because a high-gain overload kicks its floating node through Cx above vdd, and the
-range inverter meets up to 3.8 V during a low-gain overload. The hold switch and
-its dummies meet up to 3.74 V in power-down, where the shaper's output rests about
-0.1 V below ground and the switch drive overshoots vdd by 0.07 V at the hold edges.
+range inverter meets up to 3.8 V during a low-gain overload. In power-down the
+clamp of the CSA holds ``in`` at vdd, and its PMOS (0.5 um) meets the full supply.
 
-Devices shorter than rated are held to 3.3 V, and six of them exceed it. The CSA's
-input device (0.4 um) meets 4.01 V of |VGS| at ff_cold and 3.92 V at 85 C in
-power-down with 300 nA drawn out of ``in``, because nothing holds the unbiased CSA's
-output, and the pad current pulls ``in`` about 0.4 V below ground. Its cascode
-(0.45 um) meets 3.54 V in the same state. The input devices of A1 and A2 (0.4 um)
-meet up to 3.61 V in power-down, where ``vref`` rises to vdd, and the output NMOS
-of A1 (0.45 um) meets 3.43 V while a 2000 fC hit in high gain drives A1 to its rail.
-The rows of the short devices therefore fail, and the largest |VDS| meets the
-breakdown with margin.
+Devices shorter than rated are held to 3.3 V, and three of them exceed it. The
+CSA's cascode (0.45 um) meets 3.34 V of |VGS| at ff_cold and 3.47 V at 85 C in
+power-down with 300 nA drawn out of ``in``. The output NMOS of A1 (0.45 um) meets
+3.43 V of |VGD| while a 2000 fC hit in high gain drives A1 to its rail, and the
+input device of A2 (0.4 um) meets 3.30 V at 85 C in power-down, where ``vref``
+rises to vdd. The rows of the short devices therefore fail, and the largest |VDS|
+meets the breakdown with margin.
 
 .. list-table::
    :header-rows: 1
@@ -192,44 +189,44 @@ breakdown with margin.
      - ff_cold at 85 C
      - limit
    * - largest |VGS|, any MOS (V)
-     - 4.014
-     - 3.917
+     - 3.802
+     - 3.787
      -
    * - largest |VGD|, any MOS (V)
-     - 4.014
+     - 4.007
      - 4.090
      -
    * - largest |VDS|, any MOS (V)
-     - 3.780
+     - 3.684
      - 3.701
      - 5.3 at most
    * - largest |VGS|, MOS shorter than rated (V)
-     - 4.014
-     - 3.917
+     - 3.340
+     - 3.468
      - 3.3 at most
    * - largest |VGD|, MOS shorter than rated (V)
-     - 4.014
-     - 3.917
+     - 3.426
+     - 3.301
      - 3.3 at most
-   * - MOS shorter than rated, of 86
+   * - MOS shorter than rated, of 87
      - 12
      - 12
      -
    * - MOS above a rating
-     - 51
-     - 53
+     - 43
+     - 42
      -
 
 The figures are from ``signoff sim signoff/ishape.toml stress --corner ff_cold``
 (ff, 3.6 V, -20 C with bcs passives, and the same corner at 85 C) on commit
-ea189c8, with the extracted csa and the other cells as schematics. The bench takes
+c648336, with the extracted csa and the other cells as schematics. The bench takes
 each MOS of the channel from ngspice's expanded netlist, the csa's from its
 extraction, and finds the largest voltage between each pair of its terminals over
 eight transients: 200 and 2000 fC in high gain and 1600 and 16000 fC in low gain,
 held near the peak and released 1.4 us later, and power-down solved from the start
 in each range with 300 nA into ``in`` and out of it, with a hold pulse. It lists
 each device above a rating with its length, the run and the time. Both conditions
-took 41 s on one thread, about 20 s each, of which the measurement takes 4 s. The channel was not run at other corners for
+took 46 s on one thread, about 23 s each, of which the measurement takes 4 s. The channel was not run at other corners for
 stress, and the gate-to-bulk voltage is not reported.
 
 Electrical characteristics

@@ -1769,14 +1769,21 @@ against the row's 1%. The settled power-down current at tt rose from 1.0 nA to
 ``strobe`` and ``droop`` characterisation and the crossings were not run again.
 
 After the change 12 of the 86 MOS are shorter than rated, and the ``stress`` bench
-(commit ea189c8) still finds six of them above 3.3 V. The input device of the CSA
-(0.4 um) meets 4.01 V of |VGS| at ff_cold and 3.92 V at 85 C in power-down with
-300 nA drawn out of ``in``, because with the CSA unbiased nothing holds its output,
-and the pad current pulls ``in`` 0.4 V below ground. Its cascode (0.45 um) meets
-3.54 V in the same state. The input devices of A1 and A2 (M2, 0.4 um) meet 3.51 V
-at ff_cold and 3.61 V at 85 C in power-down, where ``vref`` rises to vdd while the
-op-amps' inner nodes fall, and the output NMOS of A1 (M6, 0.45 um) meets 3.43 V of
-|VGD| while A1 is driven to its rail by 2000 fC in high gain. These devices set the
-op-amps' and the CSA's gain, noise and margins, so they were left as drawn, and the
-rows ``stress_short_vgs_cold``, ``stress_short_vgd_cold``, ``stress_short_vgs_hot``
-and ``stress_short_vgd_hot`` fail until they are mended.
+(commit ea189c8) still found six of them above 3.3 V, all in devices that set the
+gain, noise and margins of the CSA and the op-amps, which were left as drawn. The
+CSA's input device (0.4 um) met 4.01 V of |VGS| in power-down with 300 nA drawn out
+of ``in``, because nothing held the unbiased CSA, and the pad current pulled ``in``
+0.4 V below ground. The power-down clamp of the CSA, merged next (commit c648336),
+holds ``in`` at vdd and removes it from the list. On that commit (``stress`` at
+ff_cold, which also runs 85 C) three remain:
+
+- the CSA's cascode (0.45 um), 3.34 V of |VGS| at ff_cold and 3.47 V at 85 C, in
+  power-down with 300 nA out of ``in``;
+- the output NMOS of A1 (M6, 0.45 um), 3.43 V of |VGD| at ff_cold while 2000 fC in
+  high gain drives A1 to its rail;
+- the input device of A2 (M2, 0.4 um), 3.30 V of |VGD| at 85 C in power-down, where
+  ``vref`` rises to vdd while the op-amps' inner nodes fall.
+
+The rows ``stress_short_vgs_cold``, ``stress_short_vgd_cold``,
+``stress_short_vgs_hot`` and ``stress_short_vgd_hot`` fail until these are mended.
+The benches above were not run again on the merged commit.
