@@ -185,6 +185,7 @@ area: netlists layout
 # all have ended.
 CHARACTERISATION = verify/characterisation.toml
 FIVE_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+WAKE_FIGURES = wake_baseline_us,wake_range_us,wake_rise_mv,wake_fall_mv,wake_pulse_us
 STROBE_FIGURES = $(foreach gain,hg lg,$(foreach side,early late,$(foreach step,10 8 6 4 2,strobe_$(gain)_$(side)_$(step)ns_pct)))
 characterisation: netlists layout
 	rm -rf build/characterisation
@@ -202,7 +203,7 @@ characterisation: netlists layout
 	run droop_85 droop --corner ff_cold --at temp=85; \
 	run supply range_baseline --corner tt --at vdd=3.0,3.3,3.6; \
 	run baseline range_baseline --corner $(FIVE_CORNERS); \
-	run wake wake --corner $(FIVE_CORNERS); \
+	run wake wake --corner $(FIVE_CORNERS) --at ileak=-100n,0,100n; \
 	table() { echo "$$1"; echo; shift; $(RECORD) figures "$$@" || status=1; echo; }; \
 	{ echo "Made by \`\`make characterisation\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
 	  table "Overload, \`\`overload\`\`:" recovery_hg_us,recovery_lg_us \
@@ -219,8 +220,10 @@ characterisation: netlists layout
 		build/characterisation/supply/spec/range_baseline tt_vdd_3.0,tt_vdd_3.3,tt_vdd_3.6; \
 	  table "Baseline of each range, \`\`range_baseline\`\`:" baseline_hg_mv,baseline_lg_mv \
 		build/characterisation/baseline/spec/range_baseline $(FIVE_CORNERS); \
-	  table "Power-down and wake-up, \`\`wake\`\`:" powerdown_supply_ua,wake_baseline_us,wake_pulse_us,wake_entered_us \
-		build/characterisation/wake/spec/wake $(FIVE_CORNERS); \
+	  for current in -100n 0 100n; do \
+		table "Wake-up after 200 us of power-down, \`\`wake\`\` with ileak = $$current:" $(WAKE_FIGURES) \
+			build/characterisation/wake/spec/wake $$(echo $(FIVE_CORNERS) | sed "s/\([a-z_]*\)/\1_ileak_$$current/g"); \
+	  done; \
 	} > build/characterisation/record.rst; \
 	cat build/characterisation/record.rst; exit $$status
 
