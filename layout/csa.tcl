@@ -4,8 +4,8 @@ set m1_l 0.4
 set m2_w 490
 set m2_l 1
 set m2_fingers 98
-set m3_w 200
-set m3_l 0.45
+set m3_w 266.7
+set m3_l 0.6
 set m3_fingers 20
 set m4_w 1200
 set m4_l 1

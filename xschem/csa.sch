@@ -32,12 +32,12 @@ C {sg13g2_pr/rppd.sym} 200 360 0 0 {name=R2 w=10u l=13.45u model=rppd body=vss s
 C {lab_pin.sym} 200 330 0 0 {name=p15 lab=nsrc}
 C {lab_pin.sym} 200 390 0 0 {name=p16 lab=vss}
 T {356 ohm, 0.69 v drop for low sink noise} 245 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 540 0 0 {name=M3 l=0.45u w=10u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 540 0 0 {name=M3 l=0.6u w=13.335u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 510 0 0 {name=p17 lab=out}
 C {lab_pin.sym} 180 540 0 0 {name=p18 lab=ncas}
 C {lab_pin.sym} 220 570 0 0 {name=p19 lab=fold}
 C {lab_pin.sym} 220 540 0 0 {name=p20 lab=vss}
-T {200 um, low vdsat, small capacitance on fold} 245 575 0 0 0.2 0.2 {}
+T {267 um at the rated 0.6 um, because in power-down its gate falls to vss under a drain and source near vdd; w/l and vdsat as at 0.45 um} 245 575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 720 0 0 {name=M4 l=1u w=10u ng=1 m=120 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 690 0 0 {name=p21 lab=psrc}
 C {lab_pin.sym} 180 720 0 0 {name=p22 lab=pload}

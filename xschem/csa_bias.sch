@@ -69,12 +69,12 @@ C {sg13g2_pr/rppd.sym} 1880 380 0 0 {name=R10 w=1u l=28.8u model=rppd body=vss s
 C {lab_pin.sym} 1880 350 0 0 {name=p63 lab=vdd}
 C {lab_pin.sym} 1880 410 0 0 {name=p64 lab=pcas}
 T {same as r8} 1925 415 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1880 560 0 0 {name=M9 l=0.45u w=27u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 560 0 0 {name=M9 l=0.6u w=36u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 530 0 0 {name=p65 lab=ncas}
 C {lab_pin.sym} 1860 560 0 0 {name=p66 lab=ncas}
 C {lab_pin.sym} 1900 590 0 0 {name=p67 lab=ncasrc}
 C {lab_pin.sym} 1900 560 0 0 {name=p68 lab=vss}
-T {current density of m3} 1925 595 0 0 0.2 0.2 {}
+T {current density of m3, at its length} 1925 595 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1880 740 0 0 {name=R11 w=1u l=203.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1880 710 0 0 {name=p69 lab=ncasrc}
 C {lab_pin.sym} 1880 770 0 0 {name=p70 lab=vss}
