@@ -9,7 +9,7 @@ xbias ibias powerdown iref_csa iref_a1 iref_a2 iref_a3 vref enable vdd vss bias
 xcsa_bias iref_csa nsink pload ncas vdd vss csa_bias
 xcsa in fb csa_out nsink pload ncas enable vdd vss csa
 xshaper csa_out shaped range vref iref_a1 iref_a2 inn1 sum1 inn2 sum2 vdd vss shaper
-xhold shaped hold held vdd vss track_hold
+xhold shaped hold enable held vdd vss track_hold
 xbuffer held inn3 out iref_a3 vdd vss buffer
 
 * wires between blocks

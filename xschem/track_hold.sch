@@ -12,6 +12,7 @@ C {ipin.sym} -400 -360 0 0 {name=p2 lab=hold}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=enable}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M1 l=0.6u w=10.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 1180 0 0 0 {name=l7 lab=track_n}
@@ -46,12 +47,12 @@ C {lab_pin.sym} -20 -100 0 0 {name=l25 lab=hold}
 C {lab_pin.sym} 20 -70 0 0 {name=l26 lab=hold_n}
 C {lab_pin.sym} 20 -100 0 0 {name=l27 lab=vdd}
 T {drives predriver and pass gate, rated length, w/l kept} 40 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 50 0 0 {name=M6 l=0.6u w=2.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 50 0 0 {name=M6 l=0.6u w=5.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 20 0 0 {name=l28 lab=hold_n}
 C {lab_pin.sym} -20 50 0 0 {name=l29 lab=hold}
-C {lab_pin.sym} 20 80 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 20 80 0 0 {name=l30 lab=stack}
 C {lab_pin.sym} 20 50 0 0 {name=l31 lab=vss}
-T {drives predriver and pass gate, rated length, w/l kept} 40 0 0 0 0.2 0.2 {}
+T {drives predriver and pass gate through m16, rated length, twice the inverter width for the series pair} 40 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M7 l=0.5u w=3.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l32 lab=vdd}
 C {lab_pin.sym} 280 -400 0 0 {name=l33 lab=hold_n}
@@ -112,3 +113,17 @@ C {sg13g2_pr/cap_cpara.sym} 2200 300 0 0 {name=C4 model=cparasitic C=15f spicepr
 C {lab_pin.sym} 2200 270 0 0 {name=l68 lab=track_p}
 C {lab_pin.sym} 2200 330 0 0 {name=l69 lab=vss}
 T {driver to switch} 2240 250 0 0 0.2 0.2 {}
+T {gate of the first stage} -350 -420 0 0 0.3 0.3 {}
+T {with enable low the first stage holds hold_n high and the switch tracks, so a hold strobed in power-down draws nothing from vdd} -350 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M15 l=0.5u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} -20 -300 0 0 {name=l71 lab=enable}
+C {lab_pin.sym} 20 -270 0 0 {name=l72 lab=hold_n}
+C {lab_pin.sym} 20 -300 0 0 {name=l73 lab=vdd}
+T {static, small} 40 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M16 l=0.6u w=5.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 0 {name=l74 lab=stack}
+C {lab_pin.sym} -20 250 0 0 {name=l75 lab=enable}
+C {lab_pin.sym} 20 280 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 20 250 0 0 {name=l77 lab=vss}
+T {in series with m6, both twice the inverter's width to keep its fall} 40 200 0 0 0.2 0.2 {}

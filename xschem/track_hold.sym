@@ -16,6 +16,9 @@ T {in} -95 -36 0 0 0.2 0.2 {}
 B 5 -122.5 -12.5 -117.5 -7.5 {name=hold dir=in}
 L 4 -120 -10 -100 -10 {}
 T {hold} -95 -16 0 0 0.2 0.2 {}
+B 5 117.5 -12.5 122.5 -7.5 {name=enable dir=in}
+L 4 100 -10 120 -10 {}
+T {enable} 95 -16 0 1 0.2 0.2 {}
 B 5 117.5 -32.5 122.5 -27.5 {name=out dir=out}
 L 4 100 -30 120 -30 {}
 T {out} 95 -36 0 1 0.2 0.2 {}
