@@ -775,6 +775,67 @@ Mismatch of merged arrays
    The baseline sigma of the channel comes from the merged netlist, so its
    geometric part is an upper bound.
 
+Sleeping input
+   Cause: in power-down the CSA's load, sink and cascode are off, so nothing held
+   ``in`` and the pad current, or ngspice's gmin, decided where it rested. On the
+   netlists of commit b2dfddc, powered down from an awake channel with 300 nA drawn
+   out of ``in`` (the ``sleep`` bench, hand run), ``in`` was still falling 600 us
+   after the entry, by 0.2 V every 50 us, and stood at 1.06 V at tt and 0.44 V at
+   ss_cold, so the input device's |VGS| passed 2.2 V and kept rising. The wake-up
+   then depended on where the pad had slept.
+   First fix: a PMOS that holds the CSA output at vdd, so that ``in`` rests near
+   vdd through Rf (|VGS| 0.34 to 0.57 V at the five corners). It failed on power:
+   the CSA output also feeds the pole-zero network, whose far end reaches the idle
+   op-amps' output stages, and these are not cut off in power-down. At ss_cold the
+   clamp carried 0.66 uA 90 to 100 us after the entry and still 0.43 uA 580 to
+   600 us after it, with A1's output at 2.72 V, and the supply current 90 to 100 us
+   after the entry rose from 0.31 to 0.87 uA (hand run of ``power`` with a
+   zero-volt source in the clamp's source).
+   Fix: the clamp M5 holds ``in`` itself at vdd, gated by the bias cell's
+   ``enable``, and the CSA output floats as before. It is 4 um at the rated 0.5 um,
+   its drain joins the gate trunk on Metal4, and the extraction adds 0.5 fF from
+   ``enable`` to ``in``. The ``sleep`` bench reads |VGS| of 0.7 mV at most at the
+   five corners with 300 nA either way, and ENC at tt moved from 1520.5 to 1520.8 e
+   (``noise``, bench at a corner, commit fc5c16c).
+
+Operating point in power-down
+   Cause: ngspice's operating point with ``powerdown`` high fails at ss_cold, where
+   gmin and source stepping both give up, and its transient fallback stops with
+   ``in`` at 0.93 V and still rising through Rf. A first ``sleep`` deck that read
+   the solved state gave 2.1 V of |VGS| at ss_cold, and the ``power`` bench's
+   settled current, read from the same solved state, gave 5.3 uA at ss_cold and
+   10.5 uA at ff_cold with the clamp on the CSA output, and 0.41, 2.1 and 1.2 uA at
+   ss_cold, ff_cold and ff_hot with the clamp on ``in``.
+   Fix: both benches enter power-down from an awake channel and read a transient.
+   ``sleep`` reads ``in`` 580 to 600 us after the entry and prints no figure when it
+   moved by more than 2 mV in the 50 us before, and ``power`` takes its settled
+   current 580 to 600 us after the entry (31 to 145 nA at the five corners, commit
+   fc5c16c).
+
+Hold drivers strobed in power-down
+   Cause: with ``hold`` strobed every 2 us in power-down the hold drivers draw the
+   charge of their gates from vdd at each edge. On the merged netlists of commit
+   7cf9ec3, with the drivers at their rated lengths, the supply current 90 to
+   100 us after the entry was 0.73 to 1.02 uA strobed against 0.22 to 0.41 uA
+   static, over the 1 uA of the row at ff_cold (``power`` at the five corners).
+   Fix: the first driver stage of ``track_hold`` is a NAND of ``hold`` and
+   ``enable`` (M5 and M15 in parallel, M6 and M16 in series at twice the inverter's
+   width), so in power-down ``hold_n`` stays high and the switch tracks whatever
+   ``hold`` does. Strobed, the current is 0.363 uA at tt and 0.356 uA at ff_cold,
+   within 2 nA of the static figure, and the held amplitude at tt is 98.60 mV
+   (``power`` and ``channel``, bench at a corner, commit 6c8b837).
+
+Cascode gate in power-down
+   Cause: in power-down the cascode's gate line falls to vss while the clamp holds
+   ``in`` at vdd, so the floating CSA output and folded node rise towards vdd. The
+   cascode (0.45 um, short of the rated 0.6 um) then met 3.34 V of |VGS| at ff_cold
+   and 3.47 V at 85 C (``stress``, commit c648336).
+   Fix: the cascode is 266.7 um at 0.6 um, W/L as before, and its replica M9 in
+   ``csa_bias`` follows at 36 um. No device shorter than rated then meets more
+   than 3.00 V of |VGS| at ff_cold or 3.02 V at 85 C. The CSA's least margin is 82.2 degrees at ss_cold (``stability``), ENC at
+   ff_cold is 1448 e and 1835 e at 85 C (``noise``), bench at a corner, commit
+   7cf9ec3.
+
 Poly resistor warnings
 ----------------------
 
