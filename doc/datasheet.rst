@@ -53,8 +53,10 @@ The held amplitude is the held level with a hit against the held level with none
 Releasing ``hold`` returns the channel to track.
 
 ``range`` and ``powerdown`` are static. ``powerdown`` high removes every bias
-current and cuts the vref divider. The channel needs 20 uA into ``ibias`` from a
-source of 10 Mohm or more.
+current, cuts the vref divider, holds ``in`` at ``vdd`` through a small PMOS
+switch, so that the pad sleeps in one state whatever its leakage, and stops the
+hold drivers, which then keep the switch tracking whatever ``hold`` does. The
+channel needs 20 uA into ``ibias`` from a source of 10 Mohm or more.
 
 Ports
 -----
@@ -79,7 +81,8 @@ Ports
      - static, low for high gain, high for low gain
    * - ``powerdown``
      - input
-     - static, high removes every bias current and cuts the vref divider
+     - static, high removes every bias current, cuts the vref divider and holds
+       ``in`` at ``vdd``
    * - ``ibias``
      - input
      - 20 uA into a diode-connected NMOS

@@ -75,7 +75,7 @@ The datasheet, [Ishape charge readout channel](doc/datasheet.rst), tabulates bot
 | `out` | output | held or tracked voltage, negative-going, 2 pF load |
 | `hold` | input | 1 holds, 0 tracks |
 | `range` | input | static, 0 high gain, 1 low gain |
-| `powerdown` | input | static, 1 removes every bias current |
+| `powerdown` | input | static, 1 removes every bias current and holds `in` at `vdd` |
 | `ibias` | input | 20 uA from the bench into a diode-connected NMOS |
 | `vdd`, `vss` | supply | 3.0 to 3.6 V |
 
