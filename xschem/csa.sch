@@ -10,6 +10,7 @@ C {opin.sym} -200 80 0 0 {name=p2 lab=out}
 C {ipin.sym} -200 120 0 0 {name=p3 lab=nsink}
 C {ipin.sym} -200 240 0 0 {name=p6 lab=pload}
 C {ipin.sym} -200 280 0 0 {name=p79 lab=ncas}
+C {ipin.sym} -200 320 0 0 {name=p80 lab=enable}
 C {iopin.sym} -200 160 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 200 0 0 {name=p5 lab=vss}
 T {every transistor is drawn and simulated as single fingers, because the model puts one gate contact and one bulk network on each instance} 240 -120 0 0 0.2 0.2 {}
@@ -31,12 +32,12 @@ C {sg13g2_pr/rppd.sym} 200 360 0 0 {name=R2 w=10u l=13.45u model=rppd body=vss s
 C {lab_pin.sym} 200 330 0 0 {name=p15 lab=nsrc}
 C {lab_pin.sym} 200 390 0 0 {name=p16 lab=vss}
 T {356 ohm, 0.69 v drop for low sink noise} 245 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 540 0 0 {name=M3 l=0.45u w=10u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 540 0 0 {name=M3 l=0.6u w=13.335u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 510 0 0 {name=p17 lab=out}
 C {lab_pin.sym} 180 540 0 0 {name=p18 lab=ncas}
 C {lab_pin.sym} 220 570 0 0 {name=p19 lab=fold}
 C {lab_pin.sym} 220 540 0 0 {name=p20 lab=vss}
-T {200 um, low vdsat, small capacitance on fold} 245 575 0 0 0.2 0.2 {}
+T {267 um at the rated 0.6 um, because in power-down its gate falls to vss under a drain and source near vdd; w/l and vdsat as at 0.45 um} 245 575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 720 0 0 {name=M4 l=1u w=10u ng=1 m=120 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 690 0 0 {name=p21 lab=psrc}
 C {lab_pin.sym} 180 720 0 0 {name=p22 lab=pload}
@@ -60,3 +61,10 @@ C {sg13g2_pr/cap_cmim.sym} 620 560 0 0 {name=CL model=cap_cmim w=18u l=18u m=1 s
 C {lab_pin.sym} 620 530 0 0 {name=p31 lab=out}
 C {lab_pin.sym} 620 590 0 0 {name=p32 lab=vss}
 T {0.5 pf, phase margin at cdet 0} 665 595 0 0 0.2 0.2 {}
+T {power-down clamp} 580 680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 760 0 0 {name=M5 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 730 0 0 {name=p81 lab=vdd}
+C {lab_pin.sym} 600 760 0 0 {name=p82 lab=enable}
+C {lab_pin.sym} 640 790 0 0 {name=p83 lab=in}
+C {lab_pin.sym} 640 760 0 0 {name=p84 lab=vdd}
+T {holds in at vdd while powered down, so the input device rests with no gate-source voltage whatever the pad current. On out instead it fed the shaper and the idle op-amps. 0.5 um for the rated vgs, two 2 um fingers for the drawn bands} 665 795 0 0 0.2 0.2 {}
