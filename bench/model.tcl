@@ -108,7 +108,8 @@ if {[catch {
     fit::write [file join $dir ishape.params] [fit::all [dict create \
         frontend [file join $frontend frontend.txt] \
         pulse_hg [file join $frontend pulse_hg.txt] pulse_lg [file join $frontend pulse_lg.txt] \
-        hold [file join $frontend hold.txt] clip [file join $frontend clip.txt] \
+        hold [file join $frontend hold.txt] aperture [file join $frontend aperture.txt] \
+        clip [file join $frontend clip.txt] \
         swing [file join $swing swing.txt] \
         swing_hg [file join $swing swing_hg.txt] swing_lg [file join $swing swing_lg.txt] \
         tail_hg [file join $swing tail_hg.txt] tail_lg [file join $swing tail_lg.txt] \
@@ -174,4 +175,5 @@ foreach {model_name point_name error_name} $compared {
     }
     lappend figures "$error_name = [format %.4g $error]"
 }
+
 puts [join $figures \n]

@@ -1,4 +1,4 @@
-* model front end: the channel at mid scale in both ranges, tracked, then held at its peak with and without the charge, and held there over full scale
+* model front end: the channel at mid scale in both ranges, tracked, then held at its peak with and without the charge, held 6 ns after it, and held at the peak over full scale
 
 .include ../spice/ishape.spice
 .include fixture.spice
@@ -72,9 +72,22 @@ foreach r 0 1
     echo "hold $gain $&level $&pedestal $&buffer_step" >> hold.txt
   end
 
+  * held 6 ns after the peak, where the pulse falls fast enough to time the switch
+  let hold_at = tpeak[$r] + 6n
+  let stop = hold_at + 60n
+  let set_fc = mid_fc[$r]
+  alterparam qfc = $&set_fc
+  alterparam thold = $&hold_at
+  reset
+  tran 0.1n $&stop 0 0.2n
+  let hold_at = tpeak[$r] + 6n
+  let read_at = hold_at + 50n
+  meas tran after find v(xchannel.held) at=$&read_at
+  echo "aperture $gain $&hold_at $&after" >> aperture.txt
+
   * over full scale, held at the same instant and read 50 ns later on the capacitor,
   * with the run cut short because the clipped shaper behind the switch is slow to simulate
-  foreach times 1.5 3 10
+  foreach times 1.5 1.75 2.25 2.75 3.5 5 10
     let set_fc = $times * full_fc[$r]
     let hold_at = tpeak[$r]
     let stop = tpeak[$r] + 60n

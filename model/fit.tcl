@@ -364,11 +364,72 @@ proc fit::spread {paths} {
     return $result
 }
 
-# Rows "clip RANGE CHARGE_FC HOLD_AT_S HELD_V", three a range, held over full scale
-# at the strobe and read on the hold capacitor. Each gives the shaper's linear level
-# at the hold from the fitted pulse and the level that the capacitor holds, less the
-# pedestal that the model adds at the hold.
-proc fit::clamp {path pulses hold} {
+# Rows "aperture RANGE HOLD_AT_S HELD_V", one a range, held on the falling side of
+# the tracked mid-scale pulse. The switch opens a little after the hold's edge, so
+# the held level, less its pedestal, is found on the tracked hold capacitor, and
+# the time from the edge to there is the range's aperture delay.
+proc fit::aperture {path traces hold} {
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set rows [dict create]
+    foreach line $lines {
+        if {[llength $line] != 4 || [lindex $line 0] ne "aperture" || [lindex $line 1] ni {hg lg}} {
+            error "$path: not an aperture row: '$line'"
+        }
+        lassign $line -> range hold_at held
+        if {[dict exists $rows $range]} {
+            error "$path: two $range rows"
+        }
+        dict set rows $range [list [number $hold_at "$path: hold instant"] [number $held "$path: held level"]]
+    }
+
+    set result [dict create]
+    foreach range {hg lg} {
+        if {![dict exists $rows $range]} {
+            error "$path has no $range row"
+        }
+        lassign [dict get $rows $range] hold_at held
+        set slope [dict get $hold ${range}_pedestal_slope]
+        set level [expr {($held - [dict get $hold ${range}_pedestal_v] \
+            + $slope * [dict get $hold ${range}_pedestal_reference_v]) / (1.0 + $slope)}]
+
+        # first crossing of that level after the edge
+        set trace [dict get $traces $range]
+        set crossed {}
+        set previous {}
+        foreach point $trace {
+            lassign $point time value
+            if {$previous ne "" && $time > $hold_at} {
+                lassign $previous last_time last_value
+                if {($last_value - $level) * ($value - $level) <= 0 && $value != $last_value} {
+                    set crossed [expr {$last_time + ($level - $last_value) * ($time - $last_time) / ($value - $last_value)}]
+                    break
+                }
+            }
+            set previous $point
+        }
+        if {$crossed eq ""} {
+            error "the $range level held at [format %.4g $hold_at] s is not on the tracked pulse after it"
+        }
+        set delay [expr {$crossed - $hold_at}]
+        if {$delay < 0} {
+            error "the $range level held at [format %.4g $hold_at] s was passed before the hold's edge"
+        }
+        if {$delay > 5e-9} {
+            error "the $range aperture delay of [format %.3g $delay] s is too long for a switch"
+        }
+        dict set result ${range}_aperture_s $delay
+    }
+    return $result
+}
+
+# Rows "clip RANGE CHARGE_FC HOLD_AT_S HELD_V", three or more a range, held over
+# full scale at the strobe and read on the hold capacitor. Each gives the shaper's
+# linear level as the switch opens, from the fitted pulse and aperture delay, and
+# the level that the capacitor holds, less the pedestal that the model adds at the
+# hold.
+proc fit::clamp {path pulses hold apertures} {
     variable injection_s
     set channel [open $path]
     set lines [split [string trim [read $channel]] "\n"]
@@ -385,19 +446,22 @@ proc fit::clamp {path pulses hold} {
 
     set result [dict create]
     foreach range {hg lg} {
-        if {[llength [dict get $rows $range]] != 3} {
-            error "$path: three $range rows are needed, got [llength [dict get $rows $range]]"
+        set count [llength [dict get $rows $range]]
+        if {$count < 3} {
+            error "$path: three $range rows or more are needed, got $count"
         }
+        dict set result ${range}_clamp_points $count
         set pulse [dict get $pulses $range]
         dict with pulse {}
         set pedestal [dict get $hold ${range}_pedestal_v]
         set slope [dict get $hold ${range}_pedestal_slope]
         set reference [dict get $hold ${range}_pedestal_reference_v]
+        set aperture [dict get $apertures ${range}_aperture_s]
         set index 0
         set last Inf
         foreach row [lsort -real -index 0 [dict get $rows $range]] {
             lassign $row charge hold_at held
-            set u [expr {($hold_at - $injection_s - $delay_s) / ($peaking_s - $delay_s)}]
+            set u [expr {($hold_at + $aperture - $injection_s - $delay_s) / ($peaking_s - $delay_s)}]
             set drive [expr {$baseline_v + $gain_v_per_fc * $charge * [shape $u $order]}]
             set level [expr {($held - $pedestal + $slope * $reference) / (1.0 + $slope)}]
             if {$level <= $drive} {
@@ -470,12 +534,12 @@ proc fit::tail {points charge_fc reference_s} {
     return [dict create tail_v_per_fc [expr {$reference / $charge_fc}] tail_tau_s [expr {$fallen - $at}]]
 }
 
-# paths: frontend, pulse_hg, pulse_lg, hold, clip, swing, swing_hg, swing_lg,
-# tail_hg, tail_lg, noise, spread (a list)
+# paths: frontend, pulse_hg, pulse_lg, hold, aperture, clip, swing, swing_hg,
+# swing_lg, tail_hg, tail_lg, noise, spread (a list)
 proc fit::all {paths} {
     variable electron_fc
     variable tail_reference_s
-    foreach name {frontend pulse_hg pulse_lg hold clip swing swing_hg swing_lg tail_hg tail_lg noise spread} {
+    foreach name {frontend pulse_hg pulse_lg hold aperture clip swing swing_hg swing_lg tail_hg tail_lg noise spread} {
         if {![dict exists $paths $name]} {
             error "no $name among the fit's inputs"
         }
@@ -491,11 +555,13 @@ proc fit::all {paths} {
     set params [dict create spread_v [dict get $spread hg] range_spread_v [dict get $spread difference] \
         tail_reference_s $tail_reference_s]
     set pulses [dict create]
+    set traces [dict create]
     foreach range {hg lg} {
         set charge [value $frontend ${range}_charge_fc [dict get $paths frontend]]
         set points [waveform [dict get $paths pulse_$range] 3]
         set pulse [pulse [trace $points 1] $charge]
         dict set pulses $range $pulse
+        dict set traces $range [trace $points 2]
         dict for {name number} $pulse {
             dict set params ${range}_$name $number
         }
@@ -522,8 +588,9 @@ proc fit::all {paths} {
             dict set params ${range}_$name $number
         }
     }
-    set clamp [clamp [dict get $paths clip] $pulses $hold]
-    return [dict merge $params $hold $lags $clamp]
+    set apertures [aperture [dict get $paths aperture] $traces $hold]
+    set clamp [clamp [dict get $paths clip] $pulses $hold $apertures]
+    return [dict merge $params $hold $lags $apertures $clamp]
 }
 
 proc fit::write {path params} {

@@ -15,6 +15,7 @@ module ishape #(
 );
     localparam real electron_fc = 1.602177e-4;
     localparam integer hits_kept = 64;
+    localparam integer clamp_kept = 16;
 
     // per range, 0 high gain and 1 low gain
     real gain_v_per_fc[2];
@@ -24,8 +25,10 @@ module ishape #(
     real order[2];
     real enc_e[2];
     real output_floor_v[2];
-    real clamp_drive_v[2][3];
-    real clamp_level_v[2][3];
+    integer clamp_points[2];
+    real clamp_drive_v[2][clamp_kept];
+    real clamp_level_v[2][clamp_kept];
+    real aperture_s[2];
     real tail_v_per_fc[2];
     real tail_tau_s[2];
     real pedestal_v[2];
@@ -108,16 +111,19 @@ module ishape #(
         return (1.0 - shape(r, since_s)) * $exp(-(since_s - tail_reference_s) / tail_tau_s[r]);
     endfunction
 
-    // the shaper's clamp, a line through the levels held over full scale and flat beyond them
+    // the shaper's clamp, lines through the levels held over full scale and flat beyond them
     function automatic real clamp(input integer r, input real drive);
         real level;
+        integer last;
+        last = clamp_points[r] - 1;
         if (drive >= clamp_drive_v[r][0])
             level = clamp_level_v[r][0];
-        else if (drive <= clamp_drive_v[r][2])
-            level = clamp_level_v[r][2];
+        else if (drive <= clamp_drive_v[r][last])
+            level = clamp_level_v[r][last];
         else begin
-            int k;
-            k = drive >= clamp_drive_v[r][1] ? 0 : 1;
+            integer k;
+            k = 0;
+            while (drive < clamp_drive_v[r][k + 1]) k++;
             level = clamp_level_v[r][k] + (clamp_level_v[r][k + 1] - clamp_level_v[r][k])
                 * (drive - clamp_drive_v[r][k]) / (clamp_drive_v[r][k + 1] - clamp_drive_v[r][k]);
         end
@@ -202,10 +208,14 @@ module ishape #(
             order[r] = param({prefix, "order"});
             enc_e[r] = param({prefix, "enc_e"});
             output_floor_v[r] = param({prefix, "output_floor_v"});
-            for (int k = 0; k < 3; k++) begin
+            clamp_points[r] = $rtoi(param({prefix, "clamp_points"}));
+            if (clamp_points[r] < 3 || clamp_points[r] > clamp_kept)
+                $fatal(1, "ishape: %s has %0d %sclamp points, not 3 to %0d", params_path, clamp_points[r], prefix, clamp_kept);
+            for (int k = 0; k < clamp_points[r]; k++) begin
                 clamp_drive_v[r][k] = param($sformatf("%sclamp_drive_%0d_v", prefix, k + 1));
                 clamp_level_v[r][k] = param($sformatf("%sclamp_level_%0d_v", prefix, k + 1));
             end
+            aperture_s[r] = param({prefix, "aperture_s"});
             tail_v_per_fc[r] = param({prefix, "tail_v_per_fc"});
             tail_tau_s[r] = param({prefix, "tail_tau_s"});
             pedestal_v[r] = param({prefix, "pedestal_v"});
@@ -237,15 +247,20 @@ module ishape #(
         hit_count++;
     end
 
-    // the pedestal and one noise draw land on the hold capacitor as the switch opens
+    // The switch opens one aperture delay after the hold's edge, and the pedestal and
+    // one noise draw land on the hold capacitor then. A hold that falls again within
+    // the delay holds nothing.
     always @(posedge hold) begin
         integer r;
         wait (ready);
-        advance();
-        r = selected();
-        held_v += pedestal(r, held_v);
-        if (NOISE) held_v += enc_e[r] * electron_fc * (gain_v_per_fc[r] < 0 ? -gain_v_per_fc[r] : gain_v_per_fc[r]) * gaussian();
-        holding = 1;
+        #(1e9 * aperture_s[selected()]);
+        if (hold === 1'b1) begin
+            advance();
+            r = selected();
+            held_v += pedestal(r, held_v);
+            if (NOISE) held_v += enc_e[r] * electron_fc * (gain_v_per_fc[r] < 0 ? -gain_v_per_fc[r] : gain_v_per_fc[r]) * gaussian();
+            holding = 1;
+        end
     end
 
     always @(negedge hold) begin

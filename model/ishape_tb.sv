@@ -28,12 +28,22 @@ module ishape_point #(
         .charge_fc(0.0), .hit(1'b0), .range(LOW_GAIN), .hold(hold), .out(base_out));
 
     real track_base;
+    real track_held[3000];
     real peak_ns;
     real lowest_held;
     real lowest_out;
     real held_mv;
     real drift_v;
     bit done = 0;
+
+    // the tracked copy's hold capacitor a time after its hit, between its samples
+    function automatic real tracked_held(input real since_ns);
+        integer index;
+        real share;
+        index = $rtoi(since_ns / 0.1) - 1;
+        share = since_ns / 0.1 - 1.0 - index;
+        return track_held[index] + (track_held[index + 1] - track_held[index]) * share;
+    endfunction
 
     initial begin
         real early;
@@ -42,11 +52,16 @@ module ishape_point #(
         track_hit = 1;
         lowest_held = 1e9;
         lowest_out = 1e9;
-        repeat (3000) begin
+
+        // Read halfway between the model's steps, because a read at a step may come
+        // before or after that step's update.
+        #0.05;
+        for (int k = 0; k < 3000; k++) begin
             #0.1;
+            track_held[k] = track.held_v;
             if (track.held_v < lowest_held) begin
                 lowest_held = track.held_v;
-                peak_ns = $realtime - 50.0;
+                peak_ns = 0.1 * (k + 1);
             end
             if (track_out < lowest_out) lowest_out = track_out;
         end
@@ -89,7 +104,7 @@ module ishape_tb;
     function automatic real smallest(input integer r);
         real least;
         least = peak.track.clamp_level_v[r][0];
-        for (int k = 1; k < 3; k++)
+        for (int k = 1; k < peak.track.clamp_points[r]; k++)
             if (peak.track.clamp_level_v[r][k] < least) least = peak.track.clamp_level_v[r][k];
         return least;
     endfunction
@@ -98,6 +113,7 @@ module ishape_tb;
     ishape_point #(.CHARGE_FC(20.0)) peak ();
     ishape_point #(.CHARGE_FC(2.0)) two_fc ();
     ishape_point #(.CHARGE_FC(20.0), .LATE_NS(3.0)) late ();
+    ishape_point #(.CHARGE_FC(20.0), .LATE_NS(6.0)) later ();
     ishape_point #(.CHARGE_FC(1600.0), .LOW_GAIN(1)) full_scale ();
     ishape_point #(.CHARGE_FC(400.0), .STROBE_FC(20.0)) clipped_high ();
     ishape_point #(.CHARGE_FC(4000.0), .STROBE_FC(1600.0), .LOW_GAIN(1)) clipped_low ();
@@ -137,7 +153,7 @@ module ishape_tb;
     real buffer_gain;
     real buffer_offset;
 
-    wire all_done = peak.done && two_fc.done && late.done && full_scale.done && clipped_high.done
+    wire all_done = peak.done && two_fc.done && late.done && later.done && full_scale.done && clipped_high.done
         && clipped_low.done && tail_high.done && tail_low.done && double.done && low.done
         && over_high.done && over_low.done && tail_tenth.done;
 
@@ -184,30 +200,42 @@ module ishape_tb;
 
         // the clamp: its levels at its drives, halfway between, flat beyond, and no clamp above its first level
         for (int r = 0; r < 2; r++) begin
-            real level[3];
-            real input_v[3];
-            for (int k = 0; k < 3; k++) begin
+            real level[16];
+            real input_v[16];
+            integer last;
+            last = peak.track.clamp_points[r] - 1;
+            for (int k = 0; k <= last; k++) begin
                 input_v[k] = peak.track.clamp_drive_v[r][k];
                 level[k] = peak.track.clamp_level_v[r][k];
                 check(magnitude(peak.track.clamp(r, input_v[k]) - level[k]) < 1e-12,
                       $sformatf("clamp of range %0d holds its level %0d at its drive", r, k + 1));
+                check(level[k] > input_v[k], $sformatf("clamp of range %0d holds above its drive %0d", r, k + 1));
             end
-            check(magnitude(peak.track.clamp(r, 0.5 * (input_v[1] + input_v[2])) - 0.5 * (level[1] + level[2])) < 1e-12,
-                  $sformatf("clamp of range %0d is a line between its drives", r));
-            check(magnitude(peak.track.clamp(r, input_v[2] - 10.0) - level[2]) < 1e-12,
+            for (int k = 0; k < last; k++)
+                check(magnitude(peak.track.clamp(r, 0.5 * (input_v[k] + input_v[k + 1])) - 0.5 * (level[k] + level[k + 1])) < 1e-12,
+                      $sformatf("clamp of range %0d is a line between its drives %0d and %0d", r, k + 1, k + 2));
+            check(magnitude(peak.track.clamp(r, input_v[last] - 10.0) - level[last]) < 1e-12,
                   $sformatf("clamp of range %0d is flat below its last drive", r));
             check(peak.track.clamp(r, level[0] + 0.1) == level[0] + 0.1,
                   $sformatf("range %0d is linear above its clamp", r));
-            check(level[0] > input_v[0] && level[2] > input_v[2], $sformatf("clamp of range %0d holds above its drive", r));
         end
 
+        // a late hold takes the level that its tracked copy had one aperture delay after the edge
+        expected = 1000.0 * (late.base_out - held_out(0, late.tracked_held(late.peak_ns + 3.0 + 1e9 * peak.track.aperture_s[0])));
+        check(magnitude(late.held_mv - expected) < 0.002 * expected, "a hold 3 ns late samples one aperture delay after its edge");
+        expected = 1000.0 * (later.base_out - held_out(0, later.tracked_held(later.peak_ns + 6.0 + 1e9 * peak.track.aperture_s[0])));
+        check(magnitude(later.held_mv - expected) < 0.002 * expected, "a hold 6 ns late samples one aperture delay after its edge");
+        check(peak.track.aperture_s[0] >= 0.0 && peak.track.aperture_s[1] >= 0.0, "the switch opens no sooner than the edge");
+
         // over full scale: held at the strobe, read through the clamp, and the tracked output no lower
-        drive = peak.track.baseline_v[0] + gain_v_per_fc[0] * 400.0 * peak.track.shape(0, 1e-9 * clipped_high.peak_ns);
+        drive = peak.track.baseline_v[0] + gain_v_per_fc[0] * 400.0
+            * peak.track.shape(0, 1e-9 * clipped_high.peak_ns + peak.track.aperture_s[0]);
         expected = 1000.0 * (clipped_high.base_out - held_out(0, peak.track.clamp(0, drive)));
         check(magnitude(clipped_high.held_mv - expected) < 0.5, "400 fC in high gain holds the clamp at its drive");
         check(clipped_high.held_mv < 1000.0 * 400.0 * magnitude(gain_v_per_fc[0]) * buffer_gain,
               "400 fC in high gain holds less than its linear amplitude");
-        drive = peak.track.baseline_v[1] + gain_v_per_fc[1] * 4000.0 * peak.track.shape(1, 1e-9 * clipped_low.peak_ns);
+        drive = peak.track.baseline_v[1] + gain_v_per_fc[1] * 4000.0
+            * peak.track.shape(1, 1e-9 * clipped_low.peak_ns + peak.track.aperture_s[1]);
         expected = 1000.0 * (clipped_low.base_out - held_out(1, peak.track.clamp(1, drive)));
         check(magnitude(clipped_low.held_mv - expected) < 0.5, "4000 fC in low gain holds the clamp at its drive");
         lowest = buffer_gain * smallest(0) + buffer_offset;
@@ -314,6 +342,7 @@ module ishape_tb;
         $display("model_held_lg_mv = %.6f", low.held_mv);
         $display("model_small_mv = %.6f", two_fc.held_mv);
         $display("model_late_mv = %.6f", late.held_mv);
+        $display("model_late_6ns_mv = %.6f", later.held_mv);
         $display("model_full_scale_mv = %.6f", full_scale.held_mv);
         $display("model_over_hg_mv = %.6f", over_high.held_mv);
         $display("model_over_lg_mv = %.6f", over_low.held_mv);

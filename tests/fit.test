@@ -253,9 +253,13 @@ proc unpedestalled {held} {
     return [expr {($held - 0.00001 + 0.00004 * 1.77) / 1.00004}]
 }
 
+proc no_aperture {} {
+    return [dict create hg_aperture_s 0.0 lg_aperture_s 0.0]
+}
+
 test fit-clamp-1 {drives and levels of each range, in order of charge} -body {
     set clamp [fit::clamp [scratch_file clip.txt [clip_rows forward]] [clamp_pulses] \
-        [fit::hold [scratch_file clip_hold.txt [hold_rows forward]]]]
+        [fit::hold [scratch_file clip_hold.txt [hold_rows forward]]] [no_aperture]]
     list [within [dict get $clamp hg_clamp_drive_1_v] 0.27 1e-9] \
         [within [dict get $clamp hg_clamp_drive_3_v] -8.23 1e-9] \
         [within [dict get $clamp hg_clamp_level_1_v] [unpedestalled 0.37] 1e-12] \
@@ -267,7 +271,7 @@ test fit-clamp-1 {drives and levels of each range, in order of charge} -body {
 
 test fit-clamp-2 {the same rows in the other order} -body {
     set clamp [fit::clamp [scratch_file clip_reversed.txt [clip_rows reversed]] [clamp_pulses] \
-        [fit::hold [scratch_file clip_hold_reversed.txt [hold_rows forward]]]]
+        [fit::hold [scratch_file clip_hold_reversed.txt [hold_rows forward]]] [no_aperture]]
     list [within [dict get $clamp hg_clamp_drive_1_v] 0.27 1e-9] \
         [within [dict get $clamp hg_clamp_level_2_v] [unpedestalled 0.26] 1e-12] \
         [within [dict get $clamp lg_clamp_drive_3_v] -8.34 1e-9]
@@ -275,16 +279,98 @@ test fit-clamp-2 {the same rows in the other order} -body {
 
 test fit-clamp-3 {a level held below its unclipped drive did not clip} -body {
     fit::clamp [scratch_file clip_linear.txt [lreplace [clip_rows forward] 0 0 "clip hg 200 7.4e-08 0.60"]] \
-        [clamp_pulses] [fit::hold [scratch_file clip_hold_linear.txt [hold_rows forward]]]
+        [clamp_pulses] [fit::hold [scratch_file clip_hold_linear.txt [hold_rows forward]]] [no_aperture]
 } -returnCodes error -match glob -result {the hg run of 200 fC did not clip*}
 
 test fit-clamp-4 {two rows of a range are not enough} -body {
-    fit::clamp [case clip_two_low.txt] [clamp_pulses] [fit::hold [scratch_file clip_hold_two.txt [hold_rows forward]]]
-} -returnCodes error -match glob -result {*three lg rows are needed, got 2}
+    fit::clamp [case clip_two_low.txt] [clamp_pulses] [fit::hold [scratch_file clip_hold_two.txt [hold_rows forward]]] \
+        [no_aperture]
+} -returnCodes error -match glob -result {*three lg rows or more are needed, got 2}
 
 test fit-clamp-5 {a row short of its held level fails} -body {
-    fit::clamp [case clip_garbled.txt] [clamp_pulses] [fit::hold [scratch_file clip_hold_garbled.txt [hold_rows forward]]]
+    fit::clamp [case clip_garbled.txt] [clamp_pulses] [fit::hold [scratch_file clip_hold_garbled.txt [hold_rows forward]]] \
+        [no_aperture]
 } -returnCodes error -match glob -result {*not a clip row*}
+
+test fit-clamp-6 {seven rows of a range, as the bench holds them, each a point of the clamp} -body {
+    set rows [concat [clip_rows forward] {
+        "clip hg 350 7.4e-08 0.35" "clip hg 450 7.4e-08 0.31" "clip hg 550 7.4e-08 0.28" "clip hg 1000 7.4e-08 0.21"
+    }]
+    set clamp [fit::clamp [scratch_file clip_seven.txt $rows] [clamp_pulses] \
+        [fit::hold [scratch_file clip_hold_seven.txt [hold_rows forward]]] [no_aperture]]
+    list [dict get $clamp hg_clamp_points] [dict get $clamp lg_clamp_points] \
+        [within [dict get $clamp hg_clamp_drive_3_v] -0.48 1e-9] \
+        [within [dict get $clamp hg_clamp_level_3_v] [unpedestalled 0.31] 1e-12] \
+        [within [dict get $clamp hg_clamp_level_7_v] [unpedestalled 0.2] 1e-12]
+} -result {7 3 1 1 1}
+
+test fit-clamp-7 {the drive is the pulse one aperture delay after the hold's edge} -body {
+    set clamp [fit::clamp [scratch_file clip_late.txt [clip_rows forward]] [clamp_pulses] \
+        [fit::hold [scratch_file clip_hold_late.txt [hold_rows forward]]] \
+        [dict create hg_aperture_s 2e-9 lg_aperture_s 0.0]]
+    list [within [dict get $clamp hg_clamp_drive_1_v] [expr {1.77 - 1.5 * [fit::shape [expr {26.0 / 24.0}] 2.0]}] 1e-9] \
+        [within [dict get $clamp lg_clamp_drive_1_v] [expr {1.66 - 0.000625 * 2400}] 1e-9]
+} -result {1 1}
+
+# Aperture rows held 6 ns after the peak of the tracked pulses of channel_pulse,
+# with the level that the hold capacitor had DELAY after the edge and the pedestal
+# of hold_rows on it.
+proc aperture_rows {hg_path lg_path delay} {
+    set rows {}
+    foreach range {hg lg} path [list $hg_path $lg_path] reference {1.77 1.67} pedestal {0.00001 0.00015} \
+            slope {0.00004 0.0005} {
+        set trace [fit::trace [fit::waveform $path 3] 2]
+        set at [expr {80e-9 + $delay}]
+        set previous {}
+        foreach point $trace {
+            if {[lindex $point 0] >= $at} {
+                lassign $previous last_time last_level
+                lassign $point time level
+                set level [expr {$last_level + ($level - $last_level) * ($at - $last_time) / ($time - $last_time)}]
+                break
+            }
+            set previous $point
+        }
+        lappend rows "aperture $range 8e-08 [expr {$level + $pedestal + $slope * ($level - $reference)}]"
+    }
+    return $rows
+}
+
+proc aperture_traces {hg_path lg_path} {
+    return [dict create hg [fit::trace [fit::waveform $hg_path 3] 2] lg [fit::trace [fit::waveform $lg_path 3] 2]]
+}
+
+set aperture_hg [channel_pulse aperture_hg.txt [fit::waveform [cr_rc2 aperture_hg_shape.txt 1.77 -0.5 12e-9]]]
+set aperture_lg [channel_pulse aperture_lg.txt [fit::waveform [family aperture_lg_shape.txt 1.67 -0.5 23e-9 4e-9 1.8]]]
+
+test fit-aperture-1 {the delay from the hold's edge to where the tracked capacitor held that level} -body {
+    set hold [fit::hold [scratch_file aperture_hold.txt [hold_rows forward]]]
+    set apertures [fit::aperture [scratch_file aperture.txt [aperture_rows $aperture_hg $aperture_lg 0.43e-9]] \
+        [aperture_traces $aperture_hg $aperture_lg] $hold]
+    list [within [dict get $apertures hg_aperture_s] 0.43e-9 2e-12] [within [dict get $apertures lg_aperture_s] 0.43e-9 2e-12]
+} -result {1 1}
+
+test fit-aperture-2 {a level that the capacitor passed before the edge fails} -body {
+    set hold [fit::hold [scratch_file aperture_early_hold.txt [hold_rows forward]]]
+    fit::aperture [scratch_file aperture_early.txt [aperture_rows $aperture_hg $aperture_lg -0.5e-9]] \
+        [aperture_traces $aperture_hg $aperture_lg] $hold
+} -returnCodes error -match glob -result {the hg level held at 8e-08 s *}
+
+test fit-aperture-3 {a delay of 6 ns is no switch's} -body {
+    set hold [fit::hold [scratch_file aperture_slow_hold.txt [hold_rows forward]]]
+    fit::aperture [scratch_file aperture_slow.txt [aperture_rows $aperture_hg $aperture_lg 6e-9]] \
+        [aperture_traces $aperture_hg $aperture_lg] $hold
+} -returnCodes error -match glob -result {the hg aperture delay of 6e-09 s is too long for a switch}
+
+test fit-aperture-4 {a range without its row fails} -body {
+    fit::aperture [case aperture_no_low.txt] [aperture_traces $aperture_hg $aperture_lg] \
+        [fit::hold [scratch_file aperture_one_hold.txt [hold_rows forward]]]
+} -returnCodes error -match glob -result {*has no lg row}
+
+test fit-aperture-5 {a row short of its held level fails} -body {
+    fit::aperture [case aperture_garbled.txt] [aperture_traces $aperture_hg $aperture_lg] \
+        [fit::hold [scratch_file aperture_garbled_hold.txt [hold_rows forward]]]
+} -returnCodes error -match glob -result {*not an aperture row*}
 
 # A tracked overload from a baseline of 1.66 V: the pulse itself is gone by 1 us,
 # and the tail falls from DEVIATION at 1 us with TAU.
@@ -327,11 +413,13 @@ test fit-tail-5 {no tail at all fails} -body {
 # Both ranges through the whole fit, 5 and 0.625 mV/fC, with output floors of 75
 # and 76 mV and tails of -3.6 and -46 mV, so a swap shows.
 proc whole_fit {args} {
+    set pulse_hg [channel_pulse whole_hg.txt [fit::waveform [cr_rc2 whole_hg_shape.txt 1.77 -0.5 12e-9]]]
+    set pulse_lg [channel_pulse whole_lg.txt [fit::waveform [family whole_lg_shape.txt 1.66 -0.5 23e-9 4e-9 1.8]]]
     set paths [dict create \
         frontend [scratch_file whole_frontend.txt {"hg_charge_fc 100" "lg_charge_fc 800"}] \
-        pulse_hg [channel_pulse whole_hg.txt [fit::waveform [cr_rc2 whole_hg_shape.txt 1.77 -0.5 12e-9]]] \
-        pulse_lg [channel_pulse whole_lg.txt [fit::waveform [family whole_lg_shape.txt 1.66 -0.5 23e-9 4e-9 1.8]]] \
+        pulse_hg $pulse_hg pulse_lg $pulse_lg \
         hold [scratch_file whole_hold.txt [hold_rows forward]] \
+        aperture [scratch_file whole_aperture.txt [aperture_rows $pulse_hg $pulse_lg 0.43e-9]] \
         clip [scratch_file whole_clip.txt [clip_rows forward]] \
         swing [scratch_file whole_swing.txt {"hg_charge_fc 2000" "lg_charge_fc 16000"}] \
         swing_hg [clipped whole_swing_hg 1.77 -10.0 12e-9 0.008 0.075] \
@@ -368,6 +456,12 @@ test fit-all-4 {one offset a channel and the spread of the range difference} -bo
         [dict get $params tail_reference_s]
 } -result {1 1 1e-6}
 
+test fit-all-5 {the aperture delay of each range and the clamp's points} -body {
+    set params [whole_fit]
+    list [within [dict get $params hg_aperture_s] 0.43e-9 2e-12] [within [dict get $params lg_aperture_s] 0.43e-9 2e-12] \
+        [dict get $params hg_clamp_points] [dict get $params lg_clamp_points]
+} -result {1 1 3 3}
+
 test fit-all-2 {the parameter file holds every name once, as the model reads it} -body {
     set path [file join $::scratch ishape.params]
     fit::write $path [whole_fit]
@@ -376,7 +470,7 @@ test fit-all-2 {the parameter file holds every name once, as the model reads it}
     close $channel
     set names [lmap line $lines {lindex $line 0}]
     list [llength $names] [llength [lsort -unique $names]]
-} -result {44 44}
+} -result {48 48}
 
 test fit-all-3 {a swing run that did not clip fails} -body {
     whole_fit swing [scratch_file whole_swing_small.txt {"hg_charge_fc 2000" "lg_charge_fc 160"}] \
@@ -408,9 +502,14 @@ test fit-input-9 {a garbled tail waveform fails} -body {
 } -returnCodes error -match glob -result {*not a number: 'volts'}
 
 test fit-input-10 {the fit without its clip rows fails} -body {
-    fit::all [dict remove [dict create frontend a pulse_hg a pulse_lg a hold a swing a swing_hg a swing_lg a \
+    fit::all [dict remove [dict create frontend a pulse_hg a pulse_lg a hold a aperture a swing a swing_hg a swing_lg a \
         tail_hg a tail_lg a noise a spread a] clip]
 } -returnCodes error -result {no clip among the fit's inputs}
+
+test fit-input-11 {the fit without its aperture rows fails} -body {
+    fit::all [dict create frontend a pulse_hg a pulse_lg a hold a clip a swing a swing_hg a swing_lg a \
+        tail_hg a tail_lg a noise a spread a]
+} -returnCodes error -result {no aperture among the fit's inputs}
 
 test fit-input-3 {a garbled waveform fails} -body {
     fit::waveform [case pulse_garbled.txt]
