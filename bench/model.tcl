@@ -152,6 +152,7 @@ set compared {
     clipped_lg_mv clipped_lg_mv clipped_lg_error_pct
     tail_hg_mv tail_hg_mv tail_hg_error
     tail_lg_mv tail_lg_mv tail_lg_error
+    late_6ns_mv late_6ns_mv late_6ns_error_pct
 }
 set figures {}
 foreach {model_name point_name error_name} $compared {
@@ -176,4 +177,11 @@ foreach {model_name point_name error_name} $compared {
     lappend figures "$error_name = [format %.4g $error]"
 }
 
+# the charges that the transistors were given, each within 0.3% of its nominal
+foreach name {small full_scale clipped_hg clipped_lg tail_hg tail_lg} {
+    if {![regexp "(?n)^charge_${name}_fc\\s*=\\s*(\\S+)" $points -> charge] || ![string is double -strict $charge]} {
+        fail "the points run printed no charge_${name}_fc"
+    }
+    lappend figures "charge_${name}_fc = $charge"
+}
 puts [join $figures \n]

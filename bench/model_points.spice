@@ -21,9 +21,9 @@ let track_fc[2] = 1600
 let tpeak = vector(3)
 
 * points: 20 fC at its peak, 2 fC at its peak, 20 fC 3 ns late, 1600 fC at its
-* peak, 400 fC and 4000 fC at the peak of 20 fC and of 1600 fC, and 2000 fC and
-* 16000 fC held 1 us after the injection
-let point_track = vector(8)
+* peak, 400 fC and 4000 fC at the peak of 20 fC and of 1600 fC, 2000 fC and
+* 16000 fC held 1 us after the injection, and 20 fC 6 ns late
+let point_track = vector(9)
 let point_track[0] = 0
 let point_track[1] = 1
 let point_track[2] = 0
@@ -32,7 +32,8 @@ let point_track[4] = 0
 let point_track[5] = 2
 let point_track[6] = 0
 let point_track[7] = 2
-let point_fc = vector(8)
+let point_track[8] = 0
+let point_fc = vector(9)
 let point_fc[0] = 20
 let point_fc[1] = 2
 let point_fc[2] = 20
@@ -41,13 +42,16 @@ let point_fc[4] = 400
 let point_fc[5] = 4000
 let point_fc[6] = 2000
 let point_fc[7] = 16000
-let point_late = 0 * vector(8)
+let point_fc[8] = 20
+let point_late = 0 * vector(9)
 let point_late[2] = 3n
-let point_after = 0 * vector(8)
+let point_late[8] = 6n
+let point_after = 0 * vector(9)
 let point_after[6] = 1u
 let point_after[7] = 1u
-let held_mv = vector(8)
-let measured = vector(8)
+let held_mv = vector(9)
+let point_charge_fc = vector(9)
+let measured = vector(9)
 
 * last held baseline: its range, its hold instant and its level
 let base = vector(3)
@@ -79,7 +83,7 @@ end
 * A held baseline, then the held pulse, at the same hold instant. The step is
 * tried up to three times, each scaled by the charge that the last one gave,
 * because the cinj capacitance follows the corner and an overload lifts in.
-foreach p 0 4 2 1 3 5 6 7
+foreach p 0 4 2 8 1 3 5 6 7
   let k = point_track[$p]
   let set_range = track_range[$&k]
   alterparam range = $&set_range
@@ -134,6 +138,7 @@ foreach p 0 4 2 1 3 5 6 7
         meas tran injected integ i(vstep) from=0 to=200n
         let charge_fc = -injected * 1e15
         let held_mv[$p] = 1000 * (base[2] - vheld)
+        let point_charge_fc[$p] = charge_fc
         if vheld lt 1e98 and injected lt 1e98 and base[2] lt 1e98
           if abs(charge_fc / point_fc[$p] - 1) lt 3m
             let measured[$p] = 1
@@ -155,6 +160,7 @@ let point_clipped_hg_mv = held_mv[4]
 let point_clipped_lg_mv = held_mv[5]
 let point_tail_hg_mv = held_mv[6]
 let point_tail_lg_mv = held_mv[7]
+let point_late_6ns_mv = held_mv[8]
 if measured[0] = 1
   print point_peak_mv
 end
@@ -179,5 +185,22 @@ end
 if measured[7] = 1
   print point_tail_lg_mv
 end
+if measured[8] = 1
+  print point_late_6ns_mv
+end
+
+* the charge that each point injected
+let charge_small_fc = point_charge_fc[1]
+let charge_full_scale_fc = point_charge_fc[3]
+let charge_clipped_hg_fc = point_charge_fc[4]
+let charge_clipped_lg_fc = point_charge_fc[5]
+let charge_tail_hg_fc = point_charge_fc[6]
+let charge_tail_lg_fc = point_charge_fc[7]
+print charge_small_fc
+print charge_full_scale_fc
+print charge_clipped_hg_fc
+print charge_clipped_lg_fc
+print charge_tail_hg_fc
+print charge_tail_lg_fc
 .endc
 .end
