@@ -18,6 +18,7 @@ let full_fc[0] = 200
 let full_fc[1] = 1600
 let tpeak = vector(2)
 let reference = vector(2)
+let scale = vector(2)
 let peak = vector(2)
 
 * meas keeps six digits, so levels on held are taken against the range's tracked
@@ -44,6 +45,7 @@ foreach r 0 1
   meas tran peak_run min held_less from=50n to=353n
   let peak[$r] = peak_run
   let charge_fc = -injected * 1e15
+  let scale[$r] = mid_fc[$r] / charge_fc
   echo "{$gain}_charge_fc $&charge_fc" >> frontend.txt
   linearize v(xchannel.xcore.shaped) v(xchannel.held) v(out)
   wrdata pulse_{$gain}.txt v(xchannel.xcore.shaped) v(xchannel.held) v(out)
@@ -85,10 +87,12 @@ foreach r 0 1
   meas tran after find v(xchannel.held) at=$&read_at
   echo "aperture $gain $&hold_at $&after" >> aperture.txt
 
-  * over full scale, held at the same instant and read 50 ns later on the capacitor,
-  * with the run cut short because the clipped shaper behind the switch is slow to simulate
+  * Over full scale, held at the same instant and read 50 ns later on the capacitor,
+  * with the run cut short because the clipped shaper behind the switch is slow to
+  * simulate. The step is scaled to the nominal charge by the mid-scale run, since
+  * the injection capacitor follows the corner.
   foreach times 1.5 1.75 2.25 2.75 3.5 5 10
-    let set_fc = $times * full_fc[$r]
+    let set_fc = $times * full_fc[$r] * scale[$r]
     let hold_at = tpeak[$r]
     let stop = tpeak[$r] + 60n
     alterparam qfc = $&set_fc

@@ -28,9 +28,16 @@ foreach r 0 1
   linearize v(xchannel.xcore.shaped) v(out)
   wrdata swing_{$gain}.txt v(xchannel.xcore.shaped) v(out)
 
-  * the tail lasts while the csa sits at its rail, so this run is long and coarse
+  * The tail lasts while the csa sits at its rail, so this run is long and coarse.
+  * Its step is scaled to the nominal charge by the run above, because the tail
+  * does not grow in proportion to the charge.
+  let set_fc = over_fc[$r] * over_fc[$r] / charge_fc
+  alterparam qfc = $&set_fc
   reset
   tran 0.1n 20.05u 0 10n
+  meas tran injected integ i(vstep) from=0 to=200n
+  let charge_fc = -injected * 1e15
+  echo "{$gain}_tail_charge_fc $&charge_fc" >> swing.txt
   wrdata tail_{$gain}.txt v(xchannel.xcore.shaped)
 end
 .endc

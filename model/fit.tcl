@@ -584,7 +584,8 @@ proc fit::all {paths} {
         }
         dict set params ${range}_output_floor_v $output_floor
 
-        dict for {name number} [tail [waveform [dict get $paths tail_$range]] $over $tail_reference_s] {
+        set tail_charge [value $swing ${range}_tail_charge_fc [dict get $paths swing]]
+        dict for {name number} [tail [waveform [dict get $paths tail_$range]] $tail_charge $tail_reference_s] {
             dict set params ${range}_$name $number
         }
     }

@@ -421,7 +421,8 @@ proc whole_fit {args} {
         hold [scratch_file whole_hold.txt [hold_rows forward]] \
         aperture [scratch_file whole_aperture.txt [aperture_rows $pulse_hg $pulse_lg 0.43e-9]] \
         clip [scratch_file whole_clip.txt [clip_rows forward]] \
-        swing [scratch_file whole_swing.txt {"hg_charge_fc 2000" "lg_charge_fc 16000"}] \
+        swing [scratch_file whole_swing.txt {"hg_charge_fc 2000" "lg_charge_fc 16000" "hg_tail_charge_fc 2000" \
+            "lg_tail_charge_fc 16000"}] \
         swing_hg [clipped whole_swing_hg 1.77 -10.0 12e-9 0.008 0.075] \
         swing_lg [clipped whole_swing_lg 1.66 -10.0 12e-9 0.009 0.076] \
         tail_hg [tail_run whole_tail_hg.txt -0.0036 1.7e-6] \
@@ -473,7 +474,8 @@ test fit-all-2 {the parameter file holds every name once, as the model reads it}
 } -result {48 48}
 
 test fit-all-3 {a swing run that did not clip fails} -body {
-    whole_fit swing [scratch_file whole_swing_small.txt {"hg_charge_fc 2000" "lg_charge_fc 160"}] \
+    whole_fit swing [scratch_file whole_swing_small.txt {"hg_charge_fc 2000" "lg_charge_fc 160" "hg_tail_charge_fc 2000" \
+            "lg_tail_charge_fc 160"}] \
         swing_lg [clipped whole_unclipped 1.66 -0.1 12e-9 0.009 0.076]
 } -returnCodes error -match glob -result {the lg run of 160 fC did not clip*}
 
@@ -488,6 +490,10 @@ test fit-input-2 {a garbled charge fails} -body {
 test fit-input-6 {a swing charge missing for one range fails} -body {
     whole_fit swing [case swing_no_low.txt]
 } -returnCodes error -match glob -result {*has no lg_charge_fc}
+
+test fit-input-12 {a tail run without its charge fails} -body {
+    whole_fit swing [scratch_file whole_swing_no_tail.txt {"hg_charge_fc 2000" "lg_charge_fc 16000" "hg_tail_charge_fc 2000"}]
+} -returnCodes error -match glob -result {*has no lg_tail_charge_fc}
 
 test fit-input-7 {a missing swing waveform fails} -body {
     whole_fit swing_hg [case no_such_swing.txt]
