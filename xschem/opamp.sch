@@ -34,13 +34,13 @@ C {lab_pin.sym} 1040 0 0 0 {name=l19 lab=pbias_f}
 C {lab_pin.sym} 1080 30 0 1 {name=l20 lab=tail}
 C {lab_pin.sym} 1080 0 0 1 {name=l21 lab=vdd}
 T {25 units, 500 ua tail} 1120 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 0 0 0 {name=M1 l=0.4u w=1600u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 0 0 0 {name=M1 l=0.5u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 1 {name=l22 lab=tail}
 C {lab_pin.sym} 1360 0 0 0 {name=l23 lab=inn}
 C {lab_pin.sym} 1400 30 0 1 {name=l24 lab=mirror}
 C {lab_pin.sym} 1400 0 0 1 {name=l25 lab=tail}
-T {1600 um in weak inversion, gm 4.7 ms, 4.05 ms at ss_hot} 1440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M2 l=0.4u w=1600u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak inversion, gm 4.7 ms, 4.05 ms at ss_hot. rated 0.5 um at the w/l of 1600 / 0.4, because vref rises to vdd in power-down with the drains near vss} 1440 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M2 l=0.5u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 1 {name=l26 lab=tail}
 C {lab_pin.sym} 1680 0 0 0 {name=l27 lab=inp}
 C {lab_pin.sym} 1720 30 0 1 {name=l28 lab=stage1}
@@ -58,12 +58,12 @@ C {lab_pin.sym} 400 220 0 0 {name=l35 lab=mirror}
 C {lab_pin.sym} 440 250 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 440 220 0 1 {name=l37 lab=vss}
 T {same as m3} 480 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 220 0 0 {name=M6 l=0.45u w=170u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 220 0 0 {name=M6 l=0.6u w=226.7u ng=23 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 190 0 1 {name=l38 lab=out}
 C {lab_pin.sym} 720 220 0 0 {name=l39 lab=stage1}
 C {lab_pin.sym} 760 250 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 760 220 0 1 {name=l41 lab=vss}
-T {short l, gm2 sets the second pole, density of m7 kept} 800 160 0 0 0.2 0.2 {}
+T {gm2 sets the second pole, density of m7 kept. rated 0.6 um at the w/l of 170 / 0.45, because an output at its top rail puts the supply across gate and drain} 800 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 220 0 0 {name=M7 l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 190 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 1040 220 0 0 {name=l43 lab=pbias_f}
@@ -104,9 +104,9 @@ C {lab_pin.sym} 1700 470 0 0 {name=l92 lab=pbias_f}
 C {lab_pin.sym} 1700 530 0 0 {name=l93 lab=vdd}
 T {5 pf to vdd, pole at 330 khz} 1720 490 0 0 0.2 0.2 {}
 T {output clamp} 80 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 700 0 0 {name=M8 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 700 0 0 {name=M8 l=0.6u w=53.3u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 670 0 1 {name=l94 lab=inn}
 C {lab_pin.sym} 80 700 0 0 {name=l95 lab=iref}
 C {lab_pin.sym} 120 730 0 1 {name=l96 lab=out}
 C {lab_pin.sym} 120 700 0 1 {name=l97 lab=vss}
-T {40 um, gate on the iref diode, takes the 0.4 ma that r2 brings from a1 at its rail near 0.2 v so a2 stays in its loop, under 1 ua above 0.5 v} 160 640 0 0 0.2 0.2 {}
+T {gate on the iref diode, takes the 0.4 ma that r2 brings from a1 at its rail near 0.2 v so a2 stays in its loop, under 1 ua above 0.5 v. rated 0.6 um at the w/l of 40 / 0.45, because out floats to vdd in power-down with the gate at vss} 160 640 0 0 0.2 0.2 {}
