@@ -1,4 +1,4 @@
-* overload: ten times full scale in each range, tracked, rise above the baseline and recovery
+* overload: ten times full scale in each range, tracked, rise above the baseline, recovery and dip
 
 .include ../spice/ishape.spice
 .include fixture.spice
@@ -61,6 +61,43 @@ foreach r 0 1
   else
     let recovery_us = (settled - 50n) * 1e6
     echo "recovery_{$gain}_us = $&recovery_us"
+  end
+
+  * back within 1 mV. The crossing is searched only once out has come back, because a
+  * failed measure would void the run and with it lobe_mv.
+  let settled_fine = 1e99
+  let late_fine = 1e99
+  meas tran late_fine max error from=38u to=40.3u
+  if vbase lt 1e98 and late_fine lt 1m
+    meas tran settled_fine when error=1m fall=last
+  end
+  if settled_fine gt 1e98
+    echo "recovery_1mv_{$gain}_us not measured, out not back within 1 mV by 38 us"
+  else
+    let recovery_fine_us = (settled_fine - 50n) * 1e6
+    echo "recovery_1mv_{$gain}_us = $&recovery_fine_us"
+  end
+
+  * lowest output of a1, whose clamp conducts only near vss
+  let a1_low = 1e99
+  meas tran a1_low min v(xchannel.xcore.xshaper.out1) from=20n to=40.3u
+  if a1_low gt 1e98
+    echo "a1_low_{$gain}_v not measured"
+  else
+    echo "a1_low_{$gain}_v = $&a1_low"
+  end
+
+  * in low gain the csa rests on its rail for microseconds, and out sits under its
+  * baseline meanwhile. The window opens 300 ns after the hit, once the pulse has passed.
+  if $r = 1
+    let vlow = 1e99
+    meas tran vlow min v(out) from=350n to=40.3u
+    if vbase gt 1e98 or vlow gt 1e98
+      echo "dip_lg_mv not measured"
+    else
+      let dip_mv = 1000 * (vbase - vlow)
+      echo "dip_lg_mv = $&dip_mv"
+    end
   end
 end
 
