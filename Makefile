@@ -20,7 +20,7 @@ CROSSING_RUNS = $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossin
 
 MISMATCH_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: all netlists layout picture test check channel signoff crossings mismatch leakage model-records enc-cdet plots area characterisation clean
+.PHONY: all netlists layout picture test check channel signoff crossings mismatch mismatch-draws leakage leakage-amplitude leakage-noise leakage-baseline model-records enc-cdet noise-shares clamp plots area characterisation clean
 
 all: netlists
 
@@ -97,21 +97,84 @@ mismatch: netlists layout
 	  $(RECORD) mismatch build/mismatch/baseline/spec/baseline $(MISMATCH_CORNERS) baseline_mv \
 		build/mismatch/channel/spec/channel tt,ss_hot,ff_cold held_mv \
 		build/mismatch/pulse/spec/pulse tt,ss_hot peaking_hg_ns,peaking_lg_ns; } > build/mismatch/record.rst || status=1; \
-	cat build/mismatch/record.rst; exit $$status
+	cat build/mismatch/record.rst; \
+	$(MAKE) --no-print-directory mismatch-draws || status=1; exit $$status
+
+# outside CI: three draws of 30 baseline samples, seeds N, 20000 + N and 30000 + N
+DRAW_CORNERS = tt,ss_cold,ff_cold
+mismatch-draws: netlists layout
+	rm -rf build/mismatch_draws
+	@mkdir -p build/mismatch_draws
+	@status=0; \
+	for seed in 1 2 3; do \
+		option=$$(test $$seed = 1 || echo "--seed $$seed"); \
+		echo "signoff sim $(CONFIG) baseline --samples 30 $$option --corner $(DRAW_CORNERS) -j 2"; \
+		signoff sim $(CONFIG) baseline --samples 30 $$option --corner $(DRAW_CORNERS) -j 2 \
+			--out build/mismatch_draws/seed$$seed > build/mismatch_draws/seed$$seed.log 2>&1 || status=1; \
+		grep -E '^(baseline|row) ' build/mismatch_draws/seed$$seed.log; \
+	done; \
+	{ echo "Made by \`\`make mismatch-draws\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
+	  $(RECORD) draws baseline_mv $(DRAW_CORNERS) "seeds 1 to 30" build/mismatch_draws/seed1/spec/baseline \
+		"seeds 20001 to 20030" build/mismatch_draws/seed2/spec/baseline \
+		"seeds 30001 to 30030" build/mismatch_draws/seed3/spec/baseline; } \
+		> build/mismatch_draws/record.rst || status=1; \
+	cat build/mismatch_draws/record.rst; exit $$status
 
 # outside CI: pad leakage in both directions, positive into in, at tt and at the
 # corners where each direction costs most (ff_hot for current drawn out, ss_cold for
 # current pushed in)
 LEAKAGE = -300n,-200n,-100n,-30n,0,30n,100n,200n,300n
-leakage: netlists layout
+LEAKAGE_CORNERS = tt,ff_hot,ss_cold
+LEAKAGE_TEMPERATURES = -20,0,27,55,85
+leakage:
+	@status=0; \
+	for part in amplitude noise baseline; do \
+		$(MAKE) --no-print-directory leakage-$$part || status=1; \
+	done; exit $$status
+
+leakage-amplitude: netlists layout
 	rm -rf build/leakage
 	@mkdir -p build/leakage
 	@status=0; \
 	for bench in channel linearity; do \
-		signoff sim $(CONFIG) $$bench --corner tt,ff_hot,ss_cold --at ileak=$(LEAKAGE) -j 2 \
+		signoff sim $(CONFIG) $$bench --corner $(LEAKAGE_CORNERS) --at ileak=$(LEAKAGE) -j 2 \
 			--out build/leakage/$$bench > build/leakage/$$bench.log 2>&1 || status=1; \
 		grep -E "^$$bench " build/leakage/$$bench.log; \
 	done; exit $$status
+
+# ENC with the pad's shot noise and the gain that the leakage costs. signoff sim exits
+# 1 because the enc rows miss at the largest currents, so only the record judges
+# the run.
+leakage-noise: netlists layout
+	rm -rf build/leakage_noise
+	@mkdir -p build/leakage_noise
+	@status=0; \
+	signoff sim $(CONFIG) noise --corner $(LEAKAGE_CORNERS) --at ileak=$(LEAKAGE) -j 2 \
+		--out build/leakage_noise/noise > build/leakage_noise/noise.log 2>&1; \
+	grep -E '^noise ' build/leakage_noise/noise.log | sed 's/, inoise_total=.*//'; \
+	{ echo "Made by \`\`make leakage-noise\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
+	  $(RECORD) sweep enc_e ileak nA build/leakage_noise/noise/spec/noise $(LEAKAGE_CORNERS); } \
+		> build/leakage_noise/record.rst || status=1; \
+	cat build/leakage_noise/record.rst; exit $$status
+
+# tracked baseline in both ranges against the pad leakage and against temperature
+leakage-baseline: netlists layout
+	rm -rf build/leakage_baseline
+	@mkdir -p build/leakage_baseline
+	@status=0; \
+	signoff sim $(CHARACTERISATION) range_baseline --corner $(LEAKAGE_CORNERS) --at ileak=$(LEAKAGE) -j 2 \
+		--out build/leakage_baseline/leakage > build/leakage_baseline/leakage.log 2>&1 || status=1; \
+	signoff sim $(CHARACTERISATION) range_baseline --corner $(FIVE_CORNERS) --at temp=$(LEAKAGE_TEMPERATURES) -j 2 \
+		--out build/leakage_baseline/temperature > build/leakage_baseline/temperature.log 2>&1 || status=1; \
+	grep -hE '^range_baseline ' build/leakage_baseline/leakage.log build/leakage_baseline/temperature.log; \
+	{ echo "Made by \`\`make leakage-baseline\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
+	  for figure in baseline_hg_mv baseline_lg_mv; do \
+		echo "\`\`$$figure\`\` against the leakage:"; echo; \
+		$(RECORD) sweep $$figure ileak nA build/leakage_baseline/leakage/spec/range_baseline $(LEAKAGE_CORNERS) || status=1; echo; \
+		echo "\`\`$$figure\`\` against temperature:"; echo; \
+		$(RECORD) sweep $$figure temp C build/leakage_baseline/temperature/spec/range_baseline $(FIVE_CORNERS) || status=1; echo; \
+	  done; } > build/leakage_baseline/record.rst; \
+	cat build/leakage_baseline/record.rst; exit $$status
 
 # outside CI: the model, fitted by the model bench at tt, held at its peak for 100
 # charges a range with noise and for 200 hits at each of seven charges a range
@@ -127,27 +190,61 @@ model-records: netlists layout
 	  tclsh model/records.tcl build/model/held.txt build/model/resolution.txt; } > build/model/record.rst
 	@cat build/model/record.rst
 
-# outside CI: ENC against detector capacitance, high gain at the five corners and low
-# gain at tt. signoff sim exits 1 here because the enc rows, whose limit holds at
+# outside CI: ENC against detector capacitance, high gain at the five corners and at
+# ff, 3.6 V, 85 C with bcs passives (the condition of enc_fast_hot), and low gain at
+# tt. signoff sim exits 1 here because the enc rows, whose limit holds at
 # 33 pF, miss at 42 and 52 pF, so a run counts as failed only when the record finds
 # a figure missing.
 ENC_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 ENC_CDET = 0,5p,10p,15p,22p,33p,42p,52p
+ENC_RECORD = enc build/enc_cdet/spec/values.csv enc_fast_hot build/enc_cdet_hot/spec/values.csv \
+	enc_low_gain build/enc_cdet_low/spec/values.csv
 enc-cdet: netlists layout
 	rm -rf build/enc_cdet build/enc_cdet_low
 	@status=0; \
 	signoff sim $(CONFIG) noise --corner $(ENC_CORNERS) --at cdet=$(ENC_CDET) -j 2 \
 		--out build/enc_cdet > build/enc_cdet.log 2>&1; \
 	grep -E '^noise ' build/enc_cdet.log | sed 's/, inoise_total=.*//'; \
+	signoff sim $(CONFIG) noise --corner ff_cold --at temp=85 --at cdet=$(ENC_CDET) -j 2 \
+		--out build/enc_cdet_hot > build/enc_cdet_hot.log 2>&1; \
+	grep -E '^noise ' build/enc_cdet_hot.log | sed 's/, inoise_total=.*//'; \
 	signoff sim verify/enc_low_gain.toml noise --corner tt_low_gain --at cdet=$(ENC_CDET) -j 2 \
 		--out build/enc_cdet_low > build/enc_cdet_low.log 2>&1 || status=1; \
 	grep -E '^noise ' build/enc_cdet_low.log | sed 's/, inoise_total=.*//'; \
 	{ echo "Made by \`\`make enc-cdet\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
-	  $(RECORD) enc enc build/enc_cdet/spec/values.csv enc_low_gain build/enc_cdet_low/spec/values.csv; } \
-		> build/enc_cdet/record.rst || status=1; \
-	$(RECORD) enc-data enc build/enc_cdet/spec/values.csv enc_low_gain build/enc_cdet_low/spec/values.csv \
-		> build/enc_cdet/enc.dat || status=1; \
+	  $(RECORD) enc $(ENC_RECORD); } > build/enc_cdet/record.rst || status=1; \
+	$(RECORD) enc-data $(ENC_RECORD) > build/enc_cdet/enc.dat || status=1; \
 	cat build/enc_cdet/record.rst; exit $$status
+
+# outside CI: each device's share of the output noise at tt and ss_hot, on the
+# extracted csa and on its schematic
+SHARES_CORNERS = tt,ss_hot
+noise-shares: netlists layout
+	rm -rf build/noise_shares
+	@mkdir -p build/noise_shares
+	@status=0; \
+	for netlist in extracted schematic; do \
+		option=$$(test $$netlist = extracted || echo --schematic); \
+		signoff sim $(CONFIG) noise --corner $(SHARES_CORNERS) $$option -j 2 \
+			--out build/noise_shares/$$netlist > build/noise_shares/$$netlist.log 2>&1 || status=1; \
+		grep -E '^(noise|row) ' build/noise_shares/$$netlist.log | sed 's/, inoise_total=.*//'; \
+	done; \
+	{ echo "Made by \`\`make noise-shares\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
+	  $(RECORD) shares 8 $$(for corner in $$(echo $(SHARES_CORNERS) | tr , " "); do \
+		for netlist in extracted schematic; do \
+			echo "$$corner,$$netlist build/noise_shares/$$netlist/spec/noise/$$corner"; \
+		done; done); } > build/noise_shares/record.rst || status=1; \
+	cat build/noise_shares/record.rst; exit $$status
+
+# outside CI: the devices that join an amplifier's inverting input to its output, the
+# output clamp, in the netlists of the op-amp and the buffer
+clamp: netlists
+	@echo "Made by make clamp on the netlists of commit $(NETLIST_COMMIT)."
+	@for cell in opamp buffer; do \
+		awk -v cell=$$cell '/^X/ && (($$2 == "inn" && $$4 == "out") || ($$2 == "out" && $$4 == "inn")) \
+			{ print cell ": " $$1 " " $$6 ", drain " $$2 ", gate " $$3 ", source " $$4 ", " $$7 " " $$8; found = 1 } \
+			END { if (!found) print cell ": none" }' build/xschem/$$cell.spice; \
+	done
 
 # datasheet plots, each labelled with its run and the netlists' commit
 PULSES_RUN = signoff sim verify/plots.toml pulses --corner tt -j 1 --out build/plots/pulses
@@ -185,6 +282,7 @@ area: netlists layout
 # all have ended.
 CHARACTERISATION = verify/characterisation.toml
 FIVE_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+OVERLOAD_FIGURES = recovery_hg_us,recovery_lg_us,recovery_1mv_hg_us,recovery_1mv_lg_us,dip_lg_mv,a1_low_hg_v,a1_low_lg_v
 STROBE_FIGURES = $(foreach gain,hg lg,$(foreach side,early late,$(foreach step,10 8 6 4 2,strobe_$(gain)_$(side)_$(step)ns_pct)))
 characterisation: netlists layout
 	rm -rf build/characterisation
@@ -195,6 +293,7 @@ characterisation: netlists layout
 		signoff sim $(CHARACTERISATION) "$$@" -j 2 --out $$out > $$out.log 2>&1 || status=1; \
 		cat $$out.log; }; \
 	run overload overload --corner $(FIVE_CORNERS); \
+	run overload_85 overload --corner ff_cold --at temp=85; \
 	run overload_probe overload_probe --corner $(FIVE_CORNERS); \
 	run pileup pileup --corner $(FIVE_CORNERS); \
 	run strobe strobe --corner tt,ss_hot,ff_cold; \
@@ -205,8 +304,9 @@ characterisation: netlists layout
 	run wake wake --corner $(FIVE_CORNERS); \
 	table() { echo "$$1"; echo; shift; $(RECORD) figures "$$@" || status=1; echo; }; \
 	{ echo "Made by \`\`make characterisation\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
-	  table "Overload, \`\`overload\`\`:" recovery_hg_us,recovery_lg_us \
-		build/characterisation/overload/spec/overload $(FIVE_CORNERS); \
+	  table "Overload, \`\`overload\`\`:" $(OVERLOAD_FIGURES) \
+		build/characterisation/overload/spec/overload $(FIVE_CORNERS) \
+		build/characterisation/overload_85/spec/overload ff_cold_temp_85.0; \
 	  table "Probe after an overload, \`\`overload_probe\`\`:" probe_1us_hg_pct,probe_2us_hg_pct,probe_1us_lg_pct,probe_2us_lg_pct \
 		build/characterisation/overload_probe/spec/overload_probe $(FIVE_CORNERS); \
 	  table "Pile-up, \`\`pileup\`\`:" pileup_200ns_hg_pct,pileup_500ns_hg_pct,pileup_200ns_lg_pct,pileup_500ns_lg_pct \

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 
-namespace eval record {}
+namespace eval record {
+    variable enc_limit 2000
+}
 
 source [file join [file dirname [file normalize [info script]]] .. measure linearity.tcl]
 
@@ -253,6 +255,14 @@ proc record::values {path row} {
     return $found
 }
 
+# a number with an SI prefix, in its base unit
+proc record::quantity {text} {
+    if {![regexp {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)([fpnumk]?)$} $text -> mantissa - - prefix]} {
+        error "unreadable quantity: $text"
+    }
+    return [expr {$mantissa * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 {} 1.0} $prefix]}]
+}
+
 proc record::picofarads {text} {
     if {![regexp {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)([fpnu]?)$} $text -> mantissa - - prefix]} {
         error "unreadable capacitance: $text"
@@ -326,7 +336,30 @@ proc record::enc_slope {grid column} {
     return [format %.4g [lindex [linearity::fit $points] 0]]
 }
 
+# The capacitance at which the ENC first reaches the limit, interpolated linearly
+# between the two capacitances around it. A gap in the column gives no figure.
+proc record::enc_reach {grid column} {
+    variable enc_limit
+    set previous {}
+    foreach cdet [dict get $grid capacitances] {
+        if {![dict exists $grid cells $column $cdet]} {
+            return "no figure"
+        }
+        set value [dict get $grid cells $column $cdet]
+        if {$value >= $enc_limit} {
+            if {$previous eq ""} {
+                return "at $cdet or below"
+            }
+            lassign $previous low low_value
+            return [format %.3g [expr {$low + ($cdet - $low) * ($enc_limit - $low_value) / ($value - $low_value)}]]
+        }
+        set previous [list $cdet $value]
+    }
+    return "above [lindex $previous 0]"
+}
+
 proc record::enc {pairs} {
+    variable enc_limit
     set grid [enc_grid $pairs]
     set columns [dict get $grid columns]
     set lines {}
@@ -342,6 +375,7 @@ proc record::enc {pairs} {
         lappend lines $line
     }
     lappend lines [list "slope (e/pF)" {*}[lmap column $columns {enc_slope $grid $column}]]
+    lappend lines [list "$enc_limit e reached at (pF)" {*}[lmap column $columns {enc_reach $grid $column}]]
     set header [list "cdet (pF)" {*}[lmap column $columns {string cat "``$column``"}]]
     return [list [table $header $lines] [dict get $grid empty]]
 }
@@ -412,6 +446,158 @@ proc record::figures {figures groups} {
     return [list [table [list figure {*}$runs] $lines] $empty]
 }
 
+# The figure that a log prints, or nothing. The noise deck prints it again with
+# print all, so repeats of one value are one figure.
+proc record::repeated {path figure} {
+    set values [lsort -unique [printed [slurp $path] $figure]]
+    if {[llength $values] > 1} {
+        error "$path prints [llength $values] values of $figure"
+    }
+    if {[llength $values] == 1 && ![finite [lindex $values 0]]} {
+        error "unreadable number for $figure in $path"
+    }
+    return [lindex $values 0]
+}
+
+# One figure from the run.log of every run of a sweep of PARAM at each corner, whose
+# folders signoff sim names CORNER_PARAM_VALUE. UNIT sets the scale of the first
+# column, and the least-squares slope is given a UNIT.
+proc record::sweep {figure param unit folder corners} {
+    if {[regexp {^[fpnumk].} $unit]} {
+        set scale [quantity "1[string index $unit 0]"]
+    } else {
+        set scale 1.0
+    }
+    set steps {}
+    set cells [dict create]
+    set paths [dict create]
+    foreach corner [split $corners ,] {
+        set found 0
+        foreach path [glob -nocomplain -directory $folder -- ${corner}_${param}_*/run.log] {
+            set name [file tail [file dirname $path]]
+            if {![regexp "^[string map {. \\.} $corner]_${param}_(\[^_\]+)\$" $name -> text]} continue
+            set step [format %g [expr {[quantity $text] / $scale}]]
+            set value [repeated $path $figure]
+            if {$value ne ""} {
+                dict set cells $corner $step $value
+            } elseif {[regexp -line "^\\s*$figure not measured" [slurp $path]]} {
+                dict set cells $corner $step "not measured"
+            } else {
+                dict set cells $corner $step "no figure"
+            }
+            if {$step ni $steps} {
+                lappend steps $step
+            }
+            incr found
+        }
+        if {$found == 0} {
+            error "no runs of $param at $corner under $folder"
+        }
+    }
+    set steps [lsort -real $steps]
+    set lines {}
+    set empty {}
+    set points [dict create]
+    foreach step $steps {
+        set line [list $step]
+        foreach corner [split $corners ,] {
+            set cell "no figure"
+            if {[dict exists $cells $corner $step]} {
+                set cell [dict get $cells $corner $step]
+            }
+            if {[finite $cell]} {
+                dict lappend points $corner [list $step $cell]
+                set cell [format %.4g $cell]
+            } else {
+                lappend empty "$figure at $corner $param=$step"
+            }
+            lappend line $cell
+        }
+        lappend lines $line
+    }
+    set slopes [list "slope per $unit"]
+    foreach corner [split $corners ,] {
+        if {[dict exists $points $corner] && [llength [dict get $points $corner]] >= 3} {
+            lappend slopes [format %.4g [lindex [linearity::fit [dict get $points $corner]] 0]]
+        } else {
+            lappend slopes "no figure"
+        }
+    }
+    lappend lines $slopes
+    set header [list "$param ($unit)" {*}[lmap corner [split $corners ,] {string cat "``$corner``"}]]
+    return [list [table $header $lines] $empty]
+}
+
+# Sigma of the same figure over separate draws of samples, one column a draw, pairs
+# of a draw's label and its runs folder after the figure and the corners.
+proc record::draws {figure corners groups} {
+    if {[llength $groups] < 4 || [llength $groups] % 2} {
+        error "draws takes FIGURE CORNERS and then LABEL FOLDER, twice or more"
+    }
+    set labels {}
+    foreach {label folder} $groups {
+        lappend labels $label
+    }
+    set lines {}
+    foreach corner [split $corners ,] {
+        set sigmas {}
+        set counts {}
+        foreach {label folder} $groups {
+            set result [statistics [samples $folder $corner $figure]]
+            lappend sigmas [dict get $result sigma]
+            lappend counts [dict get $result count]
+        }
+        if {[llength [lsort -unique $counts]] != 1} {
+            error "the draws of $figure at $corner have [join $counts {, }] samples"
+        }
+        set least [tcl::mathfunc::min {*}$sigmas]
+        set greatest [tcl::mathfunc::max {*}$sigmas]
+        lappend lines [list $corner [lindex $counts 0] {*}[lmap sigma $sigmas {format %.4g $sigma}] \
+            [format %.4g $least] [format %.4g $greatest] \
+            [format %.3g [expr {100.0 * ($greatest - $least) / $greatest}]]]
+    }
+    set header [list corner samples {*}[lmap label $labels {string cat "sigma, $label"}] \
+        least greatest "spread (% of greatest)"]
+    return [table $header $lines]
+}
+
+# The ENC of a noise run and its largest shares, as measure/noise_shares.tcl wrote
+# them into post.log beside run.log, for pairs of a label and a run's folder.
+proc record::shares {count groups} {
+    if {![string is integer -strict $count] || $count < 1 || [llength $groups] == 0 || [llength $groups] % 2} {
+        error "shares takes COUNT and then LABEL FOLDER, once or more"
+    }
+    set lines {}
+    foreach {label folder} $groups {
+        set path [file join $folder run.log]
+        set value [repeated $path enc_e]
+        if {$value eq ""} {
+            error "no enc_e in $path"
+        }
+        set enc [format %.4g $value]
+        set path [file join $folder post.log]
+        set text [slurp $path]
+        if {![regexp -line {^noise shares of onoise_total} $text]} {
+            error "no noise shares in $path"
+        }
+        set found 0
+        foreach line [split $text \n] {
+            if {![regexp {^\s*(\S+)%\s+(\S+)\s*$} $line -> share device]} continue
+            if {![finite $share]} {
+                error "unreadable share in $path: $line"
+            }
+            if {$found < $count} {
+                lappend lines [list [expr {$found ? "" : $label}] [expr {$found ? "" : $enc}] "``$device``" $share]
+            }
+            incr found
+        }
+        if {$found < $count} {
+            error "$path gives $found shares, fewer than $count"
+        }
+    }
+    return [table {run "ENC (e rms)" device "share (%)"} $lines]
+}
+
 # a table, and a failure when some run left no figure
 proc record::report {result} {
     lassign $result text empty
@@ -441,8 +627,20 @@ proc record::main {arguments} {
         enc-data {
             puts -nonewline [enc_data $words]
         }
+        sweep {
+            if {[llength $words] != 5} {
+                error "sweep takes FIGURE PARAM UNIT FOLDER CORNERS"
+            }
+            return [report [sweep {*}$words]]
+        }
+        draws {
+            puts -nonewline [draws [lindex $words 0] [lindex $words 1] [lrange $words 2 end]]
+        }
+        shares {
+            puts -nonewline [shares [lindex $words 0] [lrange $words 1 end]]
+        }
         default {
-            error "usage: record.tcl crossings LOG... | mismatch FOLDER CORNERS FIGURES... | enc ROW VALUES_CSV... | enc-data ROW VALUES_CSV... | figures FIGURES FOLDER RUNS..."
+            error "usage: record.tcl crossings LOG... | mismatch FOLDER CORNERS FIGURES... | enc ROW VALUES_CSV... | enc-data ROW VALUES_CSV... | figures FIGURES FOLDER RUNS... | sweep FIGURE PARAM UNIT FOLDER CORNERS | draws FIGURE CORNERS LABEL FOLDER... | shares COUNT LABEL FOLDER..."
         }
     }
     return 0
