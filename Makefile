@@ -170,9 +170,9 @@ leakage-baseline: netlists layout
 	{ echo "Made by \`\`make leakage-baseline\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
 	  for figure in baseline_hg_mv baseline_lg_mv; do \
 		echo "\`\`$$figure\`\` against the leakage:"; echo; \
-		$(RECORD) sweep $$figure ileak nA build/leakage_baseline/leakage/spec/range_baseline $(LEAKAGE_CORNERS) || status=1; echo; \
+		$(RECORD) sweep $$figure ileak nA build/leakage_baseline/leakage/spec/range_baseline $(LEAKAGE_CORNERS) slope || status=1; echo; \
 		echo "\`\`$$figure\`\` against temperature:"; echo; \
-		$(RECORD) sweep $$figure temp C build/leakage_baseline/temperature/spec/range_baseline $(FIVE_CORNERS) || status=1; echo; \
+		$(RECORD) sweep $$figure temp C build/leakage_baseline/temperature/spec/range_baseline $(FIVE_CORNERS) slope || status=1; echo; \
 	  done; } > build/leakage_baseline/record.rst; \
 	cat build/leakage_baseline/record.rst; exit $$status
 
@@ -230,10 +230,11 @@ noise-shares: netlists layout
 		grep -E '^(noise|row) ' build/noise_shares/$$netlist.log | sed 's/, inoise_total=.*//'; \
 	done; \
 	{ echo "Made by \`\`make noise-shares\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
-	  $(RECORD) shares 8 $$(for corner in $$(echo $(SHARES_CORNERS) | tr , " "); do \
-		for netlist in extracted schematic; do \
-			echo "$$corner,$$netlist build/noise_shares/$$netlist/spec/noise/$$corner"; \
-		done; done); } > build/noise_shares/record.rst || status=1; \
+	  $(RECORD) shares 8 "tt, extracted" build/noise_shares/extracted/spec/noise/tt \
+		"tt, schematic" build/noise_shares/schematic/spec/noise/tt \
+		"ss_hot, extracted" build/noise_shares/extracted/spec/noise/ss_hot \
+		"ss_hot, schematic" build/noise_shares/schematic/spec/noise/ss_hot; } \
+		> build/noise_shares/record.rst || status=1; \
 	cat build/noise_shares/record.rst; exit $$status
 
 # outside CI: the devices that join an amplifier's inverting input to its output, the

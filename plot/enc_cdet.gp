@@ -22,7 +22,11 @@ set arrow 1 from 33, graph 0 to 33, graph 1 nohead dt 3 lc rgb "#888888"
 set arrow 2 from graph 0, first 2000 to graph 1, first 2000 nohead dt 3 lc rgb "#888888"
 set label 2 "limit at 33 pF" at 34, first 2080 font ",8" tc rgb "#555555"
 
-# columns in the order of make enc-cdet: the five corners in high gain, then tt in low gain
+set linetype 6 lc rgb "#8c564b"
+
+# columns in the order of make enc-cdet: the five corners in high gain, ff_cold at
+# 85 C in high gain, then tt in low gain
 plot for [column = 2:6] data using 1:column with linespoints lw 1.5 pt 7 ps 0.7 \
         title columnheader(column).", high gain", \
-     data using 1:7 with linespoints lw 1.5 pt 5 ps 0.7 dt 2 lc rgb "black" title "tt, low gain"
+     data using 1:7 with linespoints lw 1.5 pt 9 ps 0.7 lt 6 title "ff, 3.6 V, 85 C, bcs, high gain", \
+     data using 1:8 with linespoints lw 1.5 pt 5 ps 0.7 dt 2 lc rgb "black" title "tt, low gain"

@@ -189,7 +189,24 @@ test enc-table-1 {capacitances sorted, one column a corner, the least-squares sl
      - 20
      - 40
      - 10.05
+   * - 2000 e reached at (pF)
+     - above 10
+     - above 10
+     - at 0 or below
 }
+
+test enc-reach-1 {the limit reached between two capacitances, at the first point, and not at all} -body {
+    set grid [record::enc_grid [list enc [enc_case reach.csv]]]
+    lmap column {tt ss_hot ff_cold} {record::enc_reach $grid $column}
+} -result {15 {at 0 or below} {above 30}}
+
+test enc-reach-2 {a column that rises, falls and rises again gives its first crossing} -body {
+    record::enc_reach [record::enc_grid [list enc [enc_case reach.csv]]] ff_hot
+} -result 5.45
+
+test enc-reach-3 {a gap in the column gives no figure} -body {
+    record::enc_reach [record::enc_grid [list enc [enc_case gap.csv]]] ss_hot
+} -result {no figure}
 
 test enc-row-1 {only the named row is read, and other parameters name their own column} -body {
     set grid [record::enc_grid [list enc_fast_hot [enc_case high.csv]]]
@@ -255,6 +272,169 @@ test enc-missing-3 {a row that the file lacks fails} -body {
 test enc-usage-1 {a row without its file fails} -body {
     exec tclsh $script enc enc
 } -returnCodes error -match glob -result {*ROW VALUES_CSV*}
+
+proc sweep_case {name} {
+    return [file join $::here cases sweep $name]
+}
+
+test sweep-table-1 {values sorted in the unit given, repeats of one value kept once, other parameters left out} -body {
+    lindex [record::sweep enc_e ileak nA [sweep_case known] tt,ff_hot slope] 0
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - ileak (nA)
+     - ``tt``
+     - ``ff_hot``
+   * - -100
+     - 1600
+     - 2000
+   * - 0
+     - 1500
+     - 1800
+   * - 100
+     - 1450
+     - 1700
+   * - slope per nA
+     - -0.75
+     - -1.5
+}
+
+test sweep-slope-1 {without the word slope the table ends at the last step} -body {
+    lrange [split [lindex [record::sweep enc_e ileak nA [sweep_case known] tt] 0] \n] end-2 end
+} -result {{   * - 100} {     - 1450} {}}
+
+test sweep-usage-2 {another last word fails} -body {
+    exec tclsh $script sweep enc_e ileak nA [sweep_case known] tt slopes
+} -returnCodes error -match glob -result {*then slope or nothing}
+
+test sweep-order-1 {the corners the other way round swap their columns} -body {
+    set text [lindex [record::sweep enc_e ileak nA [sweep_case known] ff_hot,tt] 0]
+    lrange [split $text \n] 4 8
+} -result {{     - ``ff_hot``} {     - ``tt``} {   * - -100} {     - 2000} {     - 1600}}
+
+test sweep-units-1 {a unit without a prefix keeps the base unit} -body {
+    lindex [split [lindex [record::sweep enc_e ileak A [sweep_case known] tt] 0] \n] 5
+} -result {   * - -1e-07}
+
+test sweep-empty-1 {a figure not measured and a run without it are written as such and fail the command} -body {
+    exec tclsh $script sweep enc_e ileak nA [sweep_case broken] ff_cold
+} -returnCodes error -match glob -result {*- not measured*- no figure*no figure for enc_e at ff_cold ileak=0, enc_e at ff_cold ileak=1}
+
+test sweep-empty-2 {a corner missing a step of another is written as no figure} -body {
+    lindex [record::sweep enc_e ileak nA [sweep_case broken] ff_cold,ss_hot] 1
+} -result {{enc_e at ff_cold ileak=0} {enc_e at ff_cold ileak=1} {enc_e at ss_hot ileak=1} {enc_e at ss_hot ileak=2}}
+
+test sweep-garbled-1 {a garbled number fails} -body {
+    record::sweep enc_e ileak nA [sweep_case broken] tt
+} -returnCodes error -match glob -result {unreadable number for enc_e in *tt_ileak_0.0*}
+
+test sweep-garbled-2 {two different values in one run fail} -body {
+    record::sweep enc_e ileak nA [sweep_case broken] ss_cold
+} -returnCodes error -match glob -result {*ss_cold_ileak_0.0/run.log prints 2 values of enc_e}
+
+test sweep-missing-1 {a corner that was not run fails} -body {
+    exec tclsh $script sweep enc_e ileak nA [sweep_case known] ss_cold
+} -returnCodes error -match glob -result {*no runs of ileak at ss_cold under*}
+
+test sweep-usage-1 {a missing word fails} -body {
+    exec tclsh $script sweep enc_e ileak nA [sweep_case known]
+} -returnCodes error -match glob -result {*FIGURE PARAM UNIT FOLDER CORNERS and then slope or nothing}
+
+proc draws_case {name} {
+    return [file join $::here cases draws $name]
+}
+
+test draws-table-1 {one column a draw, the least and greatest sigma and their spread} -body {
+    record::draws baseline_mv tt,ff_cold [list one [draws_case first] two [draws_case second]]
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - sigma, one
+     - sigma, two
+     - least
+     - greatest
+     - spread (% of greatest)
+   * - tt
+     - 3
+     - 2
+     - 1
+     - 1
+     - 2
+     - 50
+   * - ff_cold
+     - 3
+     - 3
+     - 6
+     - 3
+     - 6
+     - 50
+}
+
+test draws-order-1 {the draws the other way round swap their columns and keep the least and greatest} -body {
+    set text [record::draws baseline_mv tt [list two [draws_case second] one [draws_case first]]]
+    lrange [split $text \n] end-7 end-1
+} -result {{   * - tt} {     - 3} {     - 1} {     - 2} {     - 1} {     - 2} {     - 50}}
+
+test draws-missing-1 {draws of different sizes fail} -body {
+    record::draws baseline_mv tt [list one [draws_case first] short [draws_case short]]
+} -returnCodes error -result {the draws of baseline_mv at tt have 3, 2 samples}
+
+test draws-missing-2 {a corner that a draw lacks fails} -body {
+    exec tclsh $script draws baseline_mv ff_cold one [draws_case first] short [draws_case short]
+} -returnCodes error -match glob -result {*fewer than two samples of baseline_mv at ff_cold*}
+
+test draws-usage-1 {a single draw fails} -body {
+    exec tclsh $script draws baseline_mv tt one [draws_case first]
+} -returnCodes error -match glob -result {*LABEL FOLDER, twice or more}
+
+proc shares_case {name} {
+    return [file join $::here cases shares $name]
+}
+
+test shares-table-1 {the ENC once and the largest shares in their order} -body {
+    record::shares 2 [list "tt, extracted" [shares_case known]]
+} -result {.. list-table::
+   :header-rows: 1
+
+   * - run
+     - ENC (e rms)
+     - device
+     - share (%)
+   * - tt, extracted
+     - 1520
+     - ``xchannel.xcore.xcsa.x0``
+     - 67.25
+   * -
+     -
+     - ``xchannel.xcore.xcsa.x362``
+     - 5.96
+}
+
+test shares-missing-1 {fewer shares than asked fail} -body {
+    record::shares 4 [list tt [shares_case known]]
+} -returnCodes error -match glob -result {*post.log gives 3 shares, fewer than 4}
+
+test shares-missing-2 {a run without post.log fails} -body {
+    exec tclsh $script shares 1 tt [shares_case no_post]
+} -returnCodes error -match glob -result {*no_post/post.log*no such file*}
+
+test shares-missing-3 {a post.log without shares, as after a failed sum, fails} -body {
+    record::shares 1 [list tt [shares_case empty_post]]
+} -returnCodes error -match glob -result {no noise shares in *}
+
+test shares-missing-4 {a run without an ENC fails} -body {
+    record::shares 1 [list tt [shares_case no_enc]]
+} -returnCodes error -match glob -result {no enc_e in *no_enc/run.log}
+
+test shares-garbled-1 {a garbled share fails} -body {
+    record::shares 1 [list tt [shares_case garbled]]
+} -returnCodes error -match glob -result {unreadable share in *}
+
+test shares-usage-1 {a count that is not a number fails} -body {
+    exec tclsh $script shares x tt [shares_case known]
+} -returnCodes error -match glob -result {*COUNT and then LABEL FOLDER*}
 
 set figures [file join $here cases figures]
 

@@ -351,7 +351,7 @@ proc record::enc_reach {grid column} {
                 return "at $cdet or below"
             }
             lassign $previous low low_value
-            return [format %.3g [expr {$low + ($cdet - $low) * ($enc_limit - $low_value) / ($value - $low_value)}]]
+            return [format %.3g [expr {$low + ($cdet - $low) * double($enc_limit - $low_value) / ($value - $low_value)}]]
         }
         set previous [list $cdet $value]
     }
@@ -461,8 +461,11 @@ proc record::repeated {path figure} {
 
 # One figure from the run.log of every run of a sweep of PARAM at each corner, whose
 # folders signoff sim names CORNER_PARAM_VALUE. UNIT sets the scale of the first
-# column, and the least-squares slope is given a UNIT.
-proc record::sweep {figure param unit folder corners} {
+# column, and with the word slope the least-squares slope is given a UNIT.
+proc record::sweep {figure param unit folder corners {slope ""}} {
+    if {$slope ni {"" slope}} {
+        error "sweep takes FIGURE PARAM UNIT FOLDER CORNERS and then slope or nothing"
+    }
     if {[regexp {^[fpnumk].} $unit]} {
         set scale [quantity "1[string index $unit 0]"]
     } else {
@@ -515,15 +518,17 @@ proc record::sweep {figure param unit folder corners} {
         }
         lappend lines $line
     }
-    set slopes [list "slope per $unit"]
-    foreach corner [split $corners ,] {
-        if {[dict exists $points $corner] && [llength [dict get $points $corner]] >= 3} {
-            lappend slopes [format %.4g [lindex [linearity::fit [dict get $points $corner]] 0]]
-        } else {
-            lappend slopes "no figure"
+    if {$slope ne ""} {
+        set slopes [list "slope per $unit"]
+        foreach corner [split $corners ,] {
+            if {[dict exists $points $corner] && [llength [dict get $points $corner]] >= 3} {
+                lappend slopes [format %.4g [lindex [linearity::fit [dict get $points $corner]] 0]]
+            } else {
+                lappend slopes "no figure"
+            }
         }
+        lappend lines $slopes
     }
-    lappend lines $slopes
     set header [list "$param ($unit)" {*}[lmap corner [split $corners ,] {string cat "``$corner``"}]]
     return [list [table $header $lines] $empty]
 }
@@ -628,8 +633,8 @@ proc record::main {arguments} {
             puts -nonewline [enc_data $words]
         }
         sweep {
-            if {[llength $words] != 5} {
-                error "sweep takes FIGURE PARAM UNIT FOLDER CORNERS"
+            if {[llength $words] ni {5 6}} {
+                error "sweep takes FIGURE PARAM UNIT FOLDER CORNERS and then slope or nothing"
             }
             return [report [sweep {*}$words]]
         }
@@ -640,7 +645,7 @@ proc record::main {arguments} {
             puts -nonewline [shares [lindex $words 0] [lrange $words 1 end]]
         }
         default {
-            error "usage: record.tcl crossings LOG... | mismatch FOLDER CORNERS FIGURES... | enc ROW VALUES_CSV... | enc-data ROW VALUES_CSV... | figures FIGURES FOLDER RUNS... | sweep FIGURE PARAM UNIT FOLDER CORNERS | draws FIGURE CORNERS LABEL FOLDER... | shares COUNT LABEL FOLDER..."
+            error "usage: record.tcl crossings LOG... | mismatch FOLDER CORNERS FIGURES... | enc ROW VALUES_CSV... | enc-data ROW VALUES_CSV... | figures FIGURES FOLDER RUNS... | sweep FIGURE PARAM UNIT FOLDER CORNERS [slope] | draws FIGURE CORNERS LABEL FOLDER... | shares COUNT LABEL FOLDER..."
         }
     }
     return 0
