@@ -126,6 +126,8 @@ mismatch-draws: netlists layout
 LEAKAGE = -300n,-200n,-100n,-30n,0,30n,100n,200n,300n
 LEAKAGE_CORNERS = tt,ff_hot,ss_cold
 LEAKAGE_TEMPERATURES = -20,0,27,55,85
+# ss_cold is ss_hot's condition at another temperature, so it is left out of the sweep
+DRIFT_CORNERS = tt,ss_hot,ff_cold,ff_hot
 leakage:
 	@status=0; \
 	for part in amplitude noise baseline; do \
@@ -164,7 +166,7 @@ leakage-baseline: netlists layout
 	@status=0; \
 	signoff sim $(CHARACTERISATION) range_baseline --corner $(LEAKAGE_CORNERS) --at ileak=$(LEAKAGE) -j 2 \
 		--out build/leakage_baseline/leakage > build/leakage_baseline/leakage.log 2>&1 || status=1; \
-	signoff sim $(CHARACTERISATION) range_baseline --corner $(FIVE_CORNERS) --at temp=$(LEAKAGE_TEMPERATURES) -j 2 \
+	signoff sim $(CHARACTERISATION) range_baseline --corner $(DRIFT_CORNERS) --at temp=$(LEAKAGE_TEMPERATURES) -j 2 \
 		--out build/leakage_baseline/temperature > build/leakage_baseline/temperature.log 2>&1 || status=1; \
 	grep -hE '^range_baseline ' build/leakage_baseline/leakage.log build/leakage_baseline/temperature.log; \
 	{ echo "Made by \`\`make leakage-baseline\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo; \
@@ -172,7 +174,7 @@ leakage-baseline: netlists layout
 		echo "\`\`$$figure\`\` against the leakage:"; echo; \
 		$(RECORD) sweep $$figure ileak nA build/leakage_baseline/leakage/spec/range_baseline $(LEAKAGE_CORNERS) slope || status=1; echo; \
 		echo "\`\`$$figure\`\` against temperature:"; echo; \
-		$(RECORD) sweep $$figure temp C build/leakage_baseline/temperature/spec/range_baseline $(FIVE_CORNERS) slope || status=1; echo; \
+		$(RECORD) sweep $$figure temp C build/leakage_baseline/temperature/spec/range_baseline $(DRIFT_CORNERS) slope || status=1; echo; \
 	  done; } > build/leakage_baseline/record.rst; \
 	cat build/leakage_baseline/record.rst; exit $$status
 
