@@ -285,7 +285,7 @@ area: netlists layout
 # all have ended.
 CHARACTERISATION = verify/characterisation.toml
 FIVE_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
-OVERLOAD_FIGURES = recovery_hg_us,recovery_lg_us,recovery_1mv_hg_us,recovery_1mv_lg_us,dip_lg_mv,a1_low_hg_v,a1_low_lg_v
+OVERLOAD_FIGURES = lobe_hg_mv,lobe_lg_mv,held_rise_hg_mv,held_rise_lg_mv,recovery_hg_us,recovery_lg_us,recovery_1mv_hg_us,recovery_1mv_lg_us,dip_lg_mv,a1_low_hg_v,a1_low_lg_v
 STROBE_FIGURES = $(foreach gain,hg lg,$(foreach side,early late,$(foreach step,10 8 6 4 2,strobe_$(gain)_$(side)_$(step)ns_pct)))
 characterisation: netlists layout
 	rm -rf build/characterisation

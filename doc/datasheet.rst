@@ -34,8 +34,10 @@ differentiates its output into the first integrator A1, and the second integrato
 drives the hold switch. The range pin switches a resistor and a capacitor of A1's
 feedback together, so the gain changes eightfold while the peaking time stays put.
 The hold switch is complementary, with half-size dummies, onto a MIM hold capacitor,
-and the buffer A3 follows it at unity gain into the line. Each op-amp has an output
-clamp that keeps A2 in its loop when A1 rails after an overload. The bias cell
+and the buffer A3 follows it at unity gain into the line. The op-amp cell of the
+two integrators, A1 and A2, has an output clamp that keeps A2 in its loop when A1
+rails after an overload, and the buffer A3 has none (``make clamp``, which lists
+the devices joining each amplifier's inverting input to its output). The bias cell
 derives vref, the shaper's reference, from a resistive divider of ``vdd`` and cuts
 that divider in power-down.
 
@@ -457,16 +459,21 @@ ENC against detector capacitance
 
 The ENC rises by 26.7 e rms a pF in high gain at tt, from 676 e at no detector
 capacitance to 2045 e at 52 pF, and by 28.3 e rms a pF in low gain, from 2398 e to
-3858 e. Beyond the specified 33 pF it passes 2000 e at tt (2045 e at 52 pF), ss_hot
-(2178 e) and ff_hot (2152 e). Part of the rise is the loss of signal, since the
-tracked peak for 20 fC in high gain falls from 125.7 mV at 0 pF to 98.5 mV at 33 pF
-and 87.1 mV at 52 pF. The figures are from ``make enc-cdet`` on the netlists of
-commit ab47941 (section ENC against detector capacitance of the Verification
-document), which runs the ``noise`` bench at eight capacitances. The low-gain column
-takes its peak per electron from 160 fC, so at 33 pF it reads 3284 e against the
-3271 e of the model bench. The slopes are least-squares lines over 0 to 52 pF. The
-plot is from the same sweep, run again by ``make plots`` on the netlists of commit
-16f0e8f, whose circuits are those of 491efe4.
+3858 e. It rises fastest at ff, 3.6 V, 85 C with bcs passives, the condition of the
+row ``enc_fast_hot``, by 33.4 e rms a pF, and there it reaches the limit of 2000 e
+at 37.8 pF, 4.8 pF beyond the specified 33 pF. At the five corners it reaches
+2000 e at 45.9 pF (ss_hot), 46.7 pF (ff_hot) and 50.4 pF (tt), and it stays under
+2000 e up to 52 pF at ss_cold and ff_cold. Each of these capacitances is
+interpolated linearly between the two points of the sweep around it. Part of the
+rise is the loss of signal, since the tracked peak for 20 fC in high gain falls from
+125.7 mV at 0 pF to 98.5 mV at 33 pF and 87.1 mV at 52 pF at tt.
+
+The figures are from ``make enc-cdet`` on the netlists of commit COMMIT_X (section
+ENC against detector capacitance of the Verification document), which runs the
+``noise`` bench at eight capacitances at the five corners and at ff, 3.6 V, 85 C
+with bcs passives. The low-gain column takes its peak per electron from 160 fC, so
+at 33 pF it reads 3284 e against the 3271 e of the model bench. The slopes are
+least-squares lines over 0 to 52 pF. PLOT_SENTENCE
 
 .. list-table:: ENC (e rms)
    :header-rows: 1
@@ -477,6 +484,7 @@ plot is from the same sweep, run again by ``make plots`` on the netlists of comm
      - ss_hot
      - ff_cold
      - ff_hot
+     - ff, 3.6 V, 85 C, bcs
      - tt, low gain
    * - 0
      - 676
@@ -484,6 +492,7 @@ plot is from the same sweep, run again by ``make plots`` on the netlists of comm
      - 750
      - 620
      - 755
+     - 767
      - 2398
    * - 5
      - 777
@@ -491,6 +500,7 @@ plot is from the same sweep, run again by ``make plots`` on the netlists of comm
      - 852
      - 722
      - 856
+     - 902
      - 2513
    * - 10
      - 897
@@ -498,6 +508,7 @@ plot is from the same sweep, run again by ``make plots`` on the netlists of comm
      - 975
      - 841
      - 975
+     - 1056
      - 2636
    * - 15
      - 1026
@@ -505,6 +516,7 @@ plot is from the same sweep, run again by ``make plots`` on the netlists of comm
      - 1109
      - 969
      - 1106
+     - 1221
      - 2771
    * - 22
      - 1216
@@ -512,6 +524,7 @@ plot is from the same sweep, run again by ``make plots`` on the netlists of comm
      - 1306
      - 1155
      - 1298
+     - 1459
      - 2963
    * - 33
      - 1520
@@ -519,6 +532,7 @@ plot is from the same sweep, run again by ``make plots`` on the netlists of comm
      - 1626
      - 1450
      - 1610
+     - 1837
      - 3284
    * - 42
      - 1770
@@ -526,6 +540,7 @@ plot is from the same sweep, run again by ``make plots`` on the netlists of comm
      - 1888
      - 1691
      - 1868
+     - 2144
      - 3554
    * - 52
      - 2045
@@ -533,6 +548,7 @@ plot is from the same sweep, run again by ``make plots`` on the netlists of comm
      - 2178
      - 1957
      - 2152
+     - 2482
      - 3858
    * - slope (e/pF)
      - 26.7
@@ -540,10 +556,21 @@ plot is from the same sweep, run again by ``make plots`` on the netlists of comm
      - 27.9
      - 26.1
      - 27.3
+     - 33.4
      - 28.3
+   * - 2000 e reached at (pF)
+     - 50.4
+     - above 52
+     - 45.9
+     - above 52
+     - 46.7
+     - 37.8
+     -
+
+The low-gain column has no limit, and it lies above 2000 e at every capacitance.
 
 .. image:: enc_cdet.png
-   :alt: ENC against detector capacitance at the five corners and in low gain at tt
+   :alt: ENC against detector capacitance at the five corners, at ff, 3.6 V, 85 C and in low gain at tt
 
 Supply rejection
 ----------------
