@@ -97,8 +97,9 @@ mismatch: netlists layout
 	  $(RECORD) mismatch build/mismatch/baseline/spec/baseline $(MISMATCH_CORNERS) baseline_mv \
 		build/mismatch/channel/spec/channel tt,ss_hot,ff_cold held_mv \
 		build/mismatch/pulse/spec/pulse tt,ss_hot peaking_hg_ns,peaking_lg_ns; } > build/mismatch/record.rst || status=1; \
-	cat build/mismatch/record.rst; \
-	$(MAKE) --no-print-directory mismatch-draws || status=1; exit $$status
+	cat build/mismatch/record.rst; echo $$status > build/mismatch/status
+	$(MAKE) --no-print-directory mismatch-draws
+	@exit $$(cat build/mismatch/status)
 
 # outside CI: three draws of 30 baseline samples, seeds N, 20000 + N and 30000 + N
 DRAW_CORNERS = tt,ss_cold,ff_cold

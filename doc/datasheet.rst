@@ -275,7 +275,7 @@ stability bench. The other records are named in their sections.
      -
      - mV/V
      - characterisation, ``range_baseline``
-   * - untrimmed baseline sigma, seeds 1 to 30
+   * - untrimmed baseline sigma, one draw, seeds 1 to 30
      - high
      - 8.67
      - 11.65
@@ -439,10 +439,39 @@ the channel with A2 driving the switch, and it changes with the held level (see
 Real-number model). The idle power includes the 20 uA into ``ibias``, and the
 specification gives its limit of 20 mW at 3.3 V and 27 C only.
 
-The two draws of 30 mismatch samples give 11.65 and 9.54 mV in high gain at tt,
-which is about what two draws of 30 from one spread differ by, since a sigma from
-30 samples is itself uncertain by about 13% rms (section Mismatch of the
-Verification document). Two rows are kept at ff, 3.6 V,
+A sigma from 30 samples is itself uncertain by about 13% rms, so the figure of one
+draw is no bound. Three draws of 30 samples of ``baseline`` in high gain give, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - seeds 1 to 30
+     - seeds 20001 to 20030
+     - seeds 30001 to 30030
+   * - tt
+     - 11.65
+     - 10.44
+     - 10.15
+   * - ss_cold
+     - 9.744
+     - 8.795
+     - 8.639
+   * - ff_cold
+     - 14.72
+     - 13.09
+     - 12.65
+
+The two further draws lie 10 to 14% under the first, which is about what draws of
+30 from one spread differ by. A draw takes the same seeds at every corner, so its
+sigma moves alike at the three corners, and the first draw is the largest at each
+of them. The draw of seeds 101 to 130 of the ``model`` bench gives 9.54 mV at tt,
+18% under the first. The largest sigma of any draw, 14.72 mV at ff_cold, is 37%
+of the 40 mV limit. The draws are from ``make mismatch-draws`` on the netlists of
+commit COMMIT_D (section Mismatch of the Verification document), run at tt,
+ss_cold and ff_cold only.
+
+Two rows are kept at ff, 3.6 V,
 85 C with bcs passives, where the peaking is short while the devices are hot.
 There the ENC at 33 pF is 1837 e rms and the high-gain INL is 0.23% of range
 (sign-off, ``enc_fast_hot`` and ``inl_high_fast_hot``).
@@ -663,24 +692,143 @@ either range by 0.25% or less:
 
 The high-gain INL stays at 0.17% of range or less wherever the amplitude holds.
 
+The leakage also adds its shot noise, 2q times the current, at the input, and where
+it costs amplitude the ENC rises with the lost gain. Both are in the table below,
+from ``make leakage-noise`` on the netlists of commit COMMIT_X, which runs the
+``noise`` bench with the leakage's shot noise at each current (section Leakage of the
+Verification document). With 300 nA either way the shot noise is 1.1 to 2.9% of the
+output noise power, and 300 nA pushed in raises the ENC by 1.6% at most. A current
+drawn out costs gain as well. At ff_hot 300 nA drawn out halves the amplitude, and
+the ENC reaches 2107 e, above the 2000 e that the specification sets with no
+leakage, while 200 nA drawn out gives 1713 e.
+
+.. list-table:: ENC at 33 pF in high gain (e rms)
+   :header-rows: 1
+
+   * - leakage into ``in`` (nA)
+     - tt
+     - ff_hot
+     - ss_cold
+   * - -300
+     - 1554
+     - 2107
+     - 1406
+   * - -200
+     - 1530
+     - 1713
+     - 1301
+   * - -100
+     - 1525
+     - 1617
+     - 1295
+   * - -30
+     - 1522
+     - 1612
+     - 1291
+   * - 0
+     - 1520
+     - 1610
+     - 1289
+   * - 30
+     - 1522
+     - 1612
+     - 1291
+   * - 100
+     - 1526
+     - 1616
+     - 1296
+   * - 200
+     - 1531
+     - 1622
+     - 1302
+   * - 300
+     - 1536
+     - 1628
+     - 1309
+
+The leakage flows through Rf and the pole-zero network's DC path to ``out``, so the
+tracked baseline falls as the current into ``in`` rises, and it rises with
+temperature. The drifts are least-squares slopes over -300 to 300 nA and over -20,
+0, 27, 55 and 85 C, each at a corner's own supply and passives, from ``make
+leakage-baseline`` on the netlists of commit COMMIT_X (``range_baseline`` with no
+charge). ss_cold is the condition of ss_hot at another temperature, so its
+temperature drift is that of ss_hot. The leakage drift was run at tt, ff_hot and
+ss_cold only.
+
+.. list-table:: Baseline drift of the tracked ``out``
+   :header-rows: 1
+
+   * - drift
+     - range
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ss_cold
+   * - with the leakage into ``in`` (mV per 100 nA)
+     - high
+     - -17.5
+     -
+     -
+     - -19.5
+     - -19.2
+   * - with the leakage into ``in`` (mV per 100 nA)
+     - low
+     - -2.46
+     -
+     -
+     - -2.74
+     - -2.73
+   * - with temperature, -20 to 85 C (mV/K)
+     - high
+     - +0.468
+     - +0.352
+     - +0.642
+     - +0.387
+     -
+   * - with temperature, -20 to 85 C (mV/K)
+     - low
+     - +0.074
+     - +0.059
+     - +0.098
+     - +0.060
+     -
+
+At tt 300 nA pushed into ``in`` lowers the high-gain baseline by 53 mV (1778 to
+1725 mV), and 300 nA drawn out raises it by 52 mV. Over -20 to 85 C at tt the
+high-gain baseline rises by 49 mV (1758 to 1808 mV).
+
 Overload recovery
 -----------------
 
 After a hit of ten times full scale, 2000 fC in high gain or 16000 fC in low gain,
-the output clamp of the op-amps keeps A2 in its loop, so no positive lobe follows.
+the output clamp of A1 and A2 keeps A2 in its loop, so no positive lobe follows.
 The tracked ``out`` rises at most 0.475 mV above its baseline in either range, and
 the specification allows 50 mV (row ``overload_lobe``). The recovery time runs from
 the hit until the tracked ``out`` is back within 10 mV of its baseline (1% of the
-1 V full-scale output) and stays there to the end of the 40 us run. A probe (20 fC
-in high gain, 160 fC in low gain) held at its own peak 1 us or 2 us after the
-overload reads in error by the percentages given, against the same probe alone. In
-low gain 16000 fC drives the CSA's output to the bottom of its swing, where it stays
-until Rf has drained the excess, so a probe that arrives within the recovery time
-is lost.
+1 V full-scale output), or within 1 mV, and stays there to the end of the 40 us run.
+In high gain ``out`` is back within 10 mV after 0.16 to 0.56 us, but within 1 mV
+only after 2.5 to 3.7 us.
 
-The rises and recovery times are from the sign-off's ``overload`` bench, and the
-characterisation's run of the same bench gives the same recovery times. The probes
-are from the characterisation's ``overload_probe``.
+In low gain 16000 fC drives the CSA's output to the bottom of its swing, where it
+stays until Rf has drained the excess. Meanwhile ``out`` sits under its baseline,
+by 31 to 54 mV at the five corners and by 72.7 mV at ff, 3.6 V, 85 C with bcs
+passives. The pole-zero network passes the CSA's output level to A1 through Rpz,
+which after a normal hit cancels the CSA's own decay, and a CSA resting on its rail
+does not decay. The dip ends as the CSA leaves its rail, so it lies within the
+low-gain recovery time, and a probe that arrives within that time is lost.
+
+A probe (20 fC in high gain, 160 fC in low gain) held at its own peak 1 us or 2 us
+after the overload reads in error by the percentages given, against the same probe
+alone. A1's clamp conducts only with the output near ``vss``. A1's output stays
+above 1.45 V in high gain (1.453 V at ff_hot, the least), and falls to 1.365 V in
+low gain (ss_cold), each at the instant of the hit.
+
+The rises and the recovery times within 10 mV at the five corners are from the
+sign-off's ``overload`` bench. The characterisation's run of the same bench gives
+the same figures there, and it gives every other figure of the table but the probes
+(``overload`` at the five corners and at ff_cold with ``--at temp=85``), which are
+from the characterisation's ``overload_probe``.
 
 .. list-table::
    :header-rows: 1
@@ -691,68 +839,115 @@ are from the characterisation's ``overload_probe``.
      - ss_hot
      - ff_cold
      - ff_hot
+     - ff, 3.6 V, 85 C, bcs
    * - rise of ``out``, high gain (mV)
      - 0.015
      - 0.013
      - 0.011
      - 0.018
      - 0.014
+     - 0.020
    * - rise of ``out``, low gain (mV)
      - 0.286
      - 0.377
      - 0.436
      - 0.183
      - 0.475
+     - 0.261
    * - rise of the hold capacitor, high gain (mV)
      - 0.068
      - 0.058
      - 0.060
      - 0.079
      - 0.073
+     - 0.082
    * - rise of the hold capacitor, low gain (mV)
      - 0.695
      - 0.740
      - 0.948
      - 0.461
      - 1.025
-   * - recovery, high gain (us)
+     - 0.778
+   * - recovery within 10 mV, high gain (us)
      - 0.16
      - 0.56
      - 0.43
      - 0.16
      - 0.22
-   * - recovery, low gain (us)
+     - 0.38
+   * - recovery within 10 mV, low gain (us)
      - 7.60
      - 13.80
      - 10.93
      - 4.79
      - 10.22
+     - 3.68
+   * - recovery within 1 mV, high gain (us)
+     - 3.11
+     - 3.53
+     - 3.64
+     - 2.64
+     - 3.70
+     - 2.49
+   * - recovery within 1 mV, low gain (us)
+     - 7.84
+     - 15.09
+     - 11.50
+     - 4.93
+     - 10.69
+     - 3.99
+   * - dip of ``out`` under its baseline, low gain (mV)
+     - 46.0
+     - 31.1
+     - 42.8
+     - 54.2
+     - 43.8
+     - 72.7
+   * - lowest output of A1, high gain (V)
+     - 1.604
+     - 1.471
+     - 1.459
+     - 1.744
+     - 1.453
+     - 1.722
+   * - lowest output of A1, low gain (V)
+     - 1.496
+     - 1.365
+     - 1.377
+     - 1.680
+     - 1.410
+     - 1.695
    * - probe 1 us after, high gain (%)
      - +3.5
      - +2.4
      - +4.1
      - +3.7
      - +4.3
+     - not run
    * - probe 2 us after, high gain (%)
      - +1.8
      - +1.5
      - +2.1
      - +1.6
      - +2.3
+     - not run
    * - probe 1 us after, low gain (%)
      - -51.6
      - -70.4
      - -57.0
      - -39.7
      - -55.3
+     - not run
    * - probe 2 us after, low gain (%)
      - -50.6
      - -70.2
      - -56.4
      - -37.2
      - -54.7
+     - not run
 
-Probes later than 2 us after an overload were not run.
+Probes later than 2 us after an overload, and probes at ff, 3.6 V, 85 C, were not
+run.
 
 Pile-up
 -------

@@ -456,9 +456,12 @@ High-gain overload lobe
    from A1 at its rail, about 0.4 mA, with ``out`` near 0.2 V, so A2 stays in its
    loop, its summing node stays within 0.2 V of vref, and vref moves by 66 mV at
    most (the same hand runs at the five corners on the netlists of commit
-   9afe478). In A1 the output stays above 1.45 V, and the device stays off. A1
+   9afe478). A1's clamp stays off too. Its output falls no lower than 1.453 V in
+   high gain and 1.365 V in low gain, both at the instant of the hit (ff_hot and
+   ss_cold, ``a1_low_hg_v`` and ``a1_low_lg_v`` of ``overload`` in ``make
+   characterisation`` on the netlists of commit COMMIT_C). A1
    still reaches its rail in high gain, and leaves it without an undershoot once
-   vref holds. An NMOS diode of 20 um from out1 to sum1, which lowered A1's highest
+   vref holds. The buffer has no clamp (``make clamp``). An NMOS diode of 20 um from out1 to sum1, which lowered A1's highest
    output by 0.05 to 0.36 V, was also tried on a copy and left the lobe where the
    clamp alone puts it (0.003 to 0.006 mV in high gain, ``overload`` at the five
    corners, hand run), so it was not kept.
@@ -890,20 +893,24 @@ Between attempts 6 and 7 the later fixes for INL and margin took the row to
 and cascode bias resistors with it), for 1958 e.
 
 Attempts 10 to 12 were the ones that worked: R1's thermal noise is in series with
-the CSA's output, so its share falls with R1 whatever Cd is. With the extracted csa
-the input device gives 70.0% of the noise power at ff, 85 C and 68.2% at ss_hot.
-The next shares are the CSA's sink degeneration R2 (7.0% and 6.1%), R1 (3.0% and
-4.5%), Rf1 (2.7% and 3.3%), the CSA's load degeneration R4 (2.7% and 2.3%) and A1's
-input pair (4.5% and 4.8% for its two devices), from ``measure/noise_shares.tcl``
-in the sign-off run. In the extracted netlist the input device is ``x0``, R2
-``x368``, R4 ``x138``, the sink ``x4`` and the load ``x1``. The extracted input
-net carries 547 fF of wiring, yet the extracted ENC is lower than the schematic's
-(1729 e against 1796 e for the schematic with the same single fingers, ``noise``
-at ff_cold with ``--at temp=85`` and ``--schematic``), because the extracted
-transistors run with ``pre_layout=0``, which shortens the model's gate overlap and
-so lowers the capacitance at the input. The CSA's margin falls with it, from 80.3
-to 68.8 degrees at ss_cold with cdet = 0 (``stability`` at ss_cold, schematic and
-extracted).
+the CSA's output, so its share falls with R1 whatever Cd is. On the extracted csa,
+whose transistors keep their gate overlap (``pre_layout=1``), the input device gives
+67.3% of the output noise power at tt and 66.1% at ss_hot. The next shares are the
+CSA's sink degeneration R2 (6.0% and 5.9%), R1 (3.7% and 4.2%), Rf1 (3.0% and
+3.3%), the CSA's load degeneration R4 (2.7% at both) and A1's input pair (4.3% and
+4.6% for its two devices together). The schematic gives the same order and shares
+within 1.7 points (the input device 68.9% and 67.6%). In the extracted netlist the
+input device is ``x0``, R2 ``x362`` and R4 ``x411``, which are ``xm1``, ``xr2`` and
+``xr4`` of the schematic. The extracted ENC is above the schematic's, 1520 against
+1482 e at tt and 1626 against 1587 e at ss_hot, because the extraction adds its
+584 fF of wiring at the input to the same devices. These figures are from ``make
+noise-shares`` on the netlists of commit COMMIT_X, which runs the ``noise`` bench at
+tt and ss_hot on the extracted csa and with ``--schematic`` and tabulates the ENC
+and the largest shares that ``measure/noise_shares.tcl`` prints for each run (section
+Noise shares of the Verification document). The CSA's least margin is higher on the
+extraction, 83.5 against 80.3 degrees at ss_cold with cdet = 0, as more capacitance
+at the input gives at zero detector capacitance (the comparison of the extracted csa
+with its schematic under Layout of the CSA).
 
 Layout of the CSA
 -----------------
@@ -1484,3 +1491,60 @@ rests there until Rf has charged the 33 pF pad back to its awake level, which ta
 60 to 106 us. No row judged the figure. ``power`` now prints only the idle power and
 the supply in power-down, and the wake-up time comes from ``wake``, which waits for
 the baseline within 1 mV and for a 20 fC pulse within 1% of an awake channel.
+
+Leakage, overload and noise records
+-----------------------------------
+
+The notes below are from the records of ``make leakage-noise``, ``make enc-cdet``,
+``make characterisation``, ``make clamp`` and ``make mismatch-draws`` (see the
+Verification document), on the extracted csa with the other cells as schematics.
+
+Pad leakage silent in ``.noise``
+   Cause: the fixture's ``ipad`` is an ideal current source, which ``.noise`` treats
+   as noiseless, so the ENC with leakage carried only the gain that the leakage
+   costs and not its shot noise. Fix: the fixture adds the shot noise of ``ileak``,
+   2q times its magnitude, into ``in`` with no DC current (``rshot``, ``vshot`` and
+   ``fshot``). At 300 nA either way the shot noise is 1.1 to 2.9% of the output
+   noise power, and 300 nA drawn out at ff_hot gives 2107 e, most of its rise from
+   1610 e being the gain it costs. Nothing changes at ileak = 0 (1520 e at tt, and
+   11.65 mV of baseline sigma from the same 30 seeds as before).
+
+Resistor temperature in ngspice's noise
+   Cause: in ngspice 45 a resistor's instance ``temp`` does not set the
+   temperature of its thermal noise. ``temp=0`` gave the noise of 27 C, ``temp=27``
+   that of 54 C and ``temp=100`` that of 127 C, whatever ``.temp`` was, while
+   ``dtemp`` and the run's temperature acted as documented (a deck of one resistor
+   into a noiseless load, not kept). Fix: ``rshot`` runs at the circuit temperature
+   with ``tc1`` of 1/300.15 a kelvin, so its resistance is proportional to the
+   absolute temperature and 4kT/R is the same at -20 and 85 C.
+
+ENC at the fast hot condition beyond 33 pF
+   Cause: the datasheet gave the ENC against capacitance at the five corners only,
+   where it reaches 2000 e at 45.9 pF or more. At ff, 3.6 V, 85 C with bcs passives,
+   the condition of ``enc_fast_hot``, it rises by 33.4 e/pF and reaches 2000 e at
+   37.8 pF, 4.8 pF beyond the specified pad. Fix: ``make enc-cdet`` runs that
+   condition too, and its record gives the capacitance at which each column
+   reaches 2000 e.
+
+Low-gain dip while the CSA rests on its rail
+   Cause: after 16000 fC the CSA output stays at the bottom of its swing for 3.7 to
+   15 us. The pole-zero network passes the CSA's output level to A1 through Rpz,
+   which after a normal hit cancels the CSA's decay through Rf, and a CSA resting
+   on its rail does not decay. The tracked ``out`` therefore sits 31 to 54 mV under
+   its baseline at the five corners, and 72.7 mV at ff, 3.6 V, 85 C, until the CSA
+   leaves the rail. Fix: none. The dip lies within the low-gain recovery time, in
+   which a probe is lost anyway, and the datasheet gives it.
+
+Output clamp claimed for the buffer
+   Cause: the datasheet said that each op-amp has an output clamp, and these notes
+   that A1's output stays above 1.45 V. Only the op-amp cell of A1 and A2 has the
+   clamp M8, and the buffer has none. A1's output falls to 1.365 V in low gain at
+   ss_cold, and stays above 1.45 V in high gain only (1.453 V at ff_hot). Fix: both
+   documents say so, from ``make clamp`` and the ``overload`` bench's
+   ``a1_low_hg_v`` and ``a1_low_lg_v``.
+
+Baseline sigma from one draw
+   Cause: the sigma of 30 samples is uncertain by about 13% rms, and the figures of
+   the datasheet came from seeds 1 to 30 alone. Fix: ``make mismatch-draws`` takes
+   two further draws of 30 at tt, ss_cold and ff_cold, which lie 10 to 14% under the
+   first, and the datasheet gives all three.

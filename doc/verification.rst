@@ -4,21 +4,29 @@ Verification
 The channel is signed off at the five corners of ``signoff/ishape.limits.toml`` by
 ``make check``. The records below are made outside CI: runs at the crossings of the
 supply, temperature, device and passive ranges that those five corners miss
-(``make crossings``), fixed-seed mismatch runs at the corners (``make mismatch``),
-runs with detector leakage (``make leakage``), the runs that the datasheet needs
-beside the locked rows (``make characterisation``), the long runs on the
-real-number model (``make model-records``), the ENC against detector capacitance
-(``make enc-cdet``) and the area (``make area``). None of these targets is a
-sign-off, and none changes what ``make check`` judges.
+(``make crossings``), fixed-seed mismatch runs at the corners with three draws of
+the baseline (``make mismatch``, ``make mismatch-draws``), runs with detector
+leakage (``make leakage``, ``make leakage-noise``, ``make leakage-baseline``), the
+runs that the datasheet needs beside the locked rows (``make characterisation``),
+the long runs on the real-number model (``make model-records``), the ENC against
+detector capacitance (``make enc-cdet``), each device's share of the noise (``make
+noise-shares``), the output clamps in the netlists (``make clamp``) and the area
+(``make area``). None of these targets is a sign-off, and none changes what ``make
+check`` judges.
 
 Every transistor figure here is simulated in ngspice through ``signoff sim``, with
 the other cells as schematics and the csa as drawn. Its netlist is Magic's
 extraction with wire resistance, with the parallel fingers merged and the wires of
 each terminal reduced to one resistor by ``layout/merge.tcl``, and its MOS devices
 run with ``pre_layout=1``. The crossings and mismatch records were made on the
-netlists of commit 9b75c70, every other record on those of commit ab47941, and the
-plots on those of commit 16f0e8f. The three commits have the circuits and layout of
-commit 2265566, and its bench decks but for a comment in the stability bench.
+netlists of commit 9b75c70, and the first two leakage tables, the model records and
+the area on those of commit ab47941. The three commits have the circuits and layout
+of commit 2265566, and its bench decks but for a comment in the stability bench.
+The records of the draws, the leakage's noise and baseline, the characterisation,
+the ENC against capacitance, the noise shares and the clamp, and the plots, were
+made on netlists with the same circuits and layout, whose fixture adds the shot
+noise of the leakage and whose ``overload`` bench prints more figures. Each record
+names its commit.
 
 Crossings
 ---------
@@ -416,7 +424,62 @@ The two draws give 11.65 and 9.54 mV in high gain, 18% apart, which is about wha
 two draws of 30 from the same spread differ by (18% rms for two independent
 estimates of 13% rms each). ``baseline`` averages ``out`` over 800 ns to 1 us of a
 run with a 1 ns step, and the ``model`` bench over 400 to 500 ns of a run with a
-10 ns step. The second seeds were not run at the other corners.
+10 ns step.
+
+``make mismatch-draws``, which ``make mismatch`` also runs, takes three draws of 30
+samples of ``baseline`` itself at tt, ss_cold and ff_cold: ``signoff sim
+signoff/ishape.toml baseline --samples 30 --corner tt,ss_cold,ff_cold -j 2``, then
+the same with ``--seed 2`` and ``--seed 3``, which give sample N the seeds
+20000 + N and 30000 + N. Each draw has its own folder,
+``build/mismatch_draws/seed1`` to ``seed3``. ``verify/record.tcl`` takes each draw's
+sigma from the samples' ``run.log`` as the mismatch table does, and fails unless
+every draw has the same number of samples at a corner. The spread is the greatest
+sigma less the least, in % of the greatest.
+
+Made by ``make mismatch-draws`` on the netlists of commit 23340c3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - sigma, seeds 1 to 30
+     - sigma, seeds 20001 to 20030
+     - sigma, seeds 30001 to 30030
+     - least
+     - greatest
+     - spread (% of greatest)
+   * - tt
+     - 30
+     - 11.65
+     - 10.44
+     - 10.15
+     - 10.15
+     - 11.65
+     - 12.9
+   * - ss_cold
+     - 30
+     - 9.744
+     - 8.795
+     - 8.639
+     - 8.639
+     - 9.744
+     - 11.3
+   * - ff_cold
+     - 30
+     - 14.72
+     - 13.09
+     - 12.65
+     - 12.65
+     - 14.72
+     - 14.1
+
+The two further draws lie 10.4 and 12.9% under the first at tt, 9.7 and 11.3% at
+ss_cold and 11.1 and 14.1% at ff_cold. A draw takes the same seeds at every corner,
+so the three corners do not give independent draws, and the first draw is the
+largest at all three. Every draw meets the 40 mV of ``baseline_sigma``, by 25 mV at
+least (ff_cold, seeds 1 to 30). The draws were not run at ss_hot and ff_hot, nor in
+low gain.
 
 Leakage
 -------
@@ -582,6 +645,55 @@ at ``ss_cold``, where 300 nA takes the low-gain INL to 2.90%, and 300 nA or more
 tt and ``ff_hot``. The high-gain INL stays at 0.17% of range or less wherever the
 amplitude holds, and reads 1.30% at ``ff_hot`` with 200 nA drawn out.
 
+``make leakage`` runs three targets in turn. ``make leakage-amplitude`` makes the
+tables above. ``make leakage-noise`` runs ``signoff sim signoff/ishape.toml noise
+--corner tt,ff_hot,ss_cold --at ileak=...`` over the same nine currents, and ``make
+leakage-baseline`` runs ``range_baseline`` of ``verify/characterisation.toml`` over
+them at the same corners and over -20, 0, 27, 55 and 85 C at tt, ss_hot, ff_cold
+and ff_hot, whose slopes ``verify/record.tcl`` fits by least squares. ss_cold is
+left out of the temperature sweep because, with the temperature set, it is the
+condition of ss_hot. The first two tables above predate the shot noise of the
+fixture and were not rerun, since that source carries no DC current.
+
+The bench's ``ipad`` is an ideal current source, which ``.noise`` treats as silent.
+The fixture therefore gives the leakage its shot noise, 2q times the magnitude of
+``ileak``, into ``in``. A resistor ``rshot`` whose thermal noise is that of 2q times
+1 nA is shorted by the zero-volt source ``vshot``, and the current-controlled source
+``fshot`` copies its current into ``in`` with a gain of the square root of the
+magnitude of ``ileak`` over 1 nA. ``rshot`` has a first-order coefficient of
+1/300.15 a kelvin about 27 C, so its resistance grows in step with the absolute
+temperature and 4kT/R, its noise, is the same at every temperature. Neither source
+carries DC current, and at ileak = 0 the gain is zero, so every row without leakage
+reads as before: ENC 1520 e at tt and 1610 e at ff_hot (``make leakage-noise``), and
+the baseline sigma of seeds 1 to 30 at tt 11.65 mV (``make mismatch-draws``), as in
+the sign-off and the mismatch record. The three lines, driving a noiseless 1 ohm
+load in ngspice at -20 and 85 C with ileak = -300 nA, give 3.1005e-13 A/rtHz, which
+is the square root of 2q times 300 nA. That check was a deck of those lines alone
+and is not kept.
+
+The ENC is the ``noise`` bench's own, the output noise over the tracked peak per
+electron of the same run, so it carries the gain that the leakage costs as well as
+the shot noise. The shot noise is ``onoise_total_rshot`` of each run's ``run.log``,
+1.1 to 2.9% of the output noise power at 300 nA either way at the three corners.
+The ``noise`` runs exit with a failure because ``enc`` misses at ff_hot with 300 nA
+drawn out. The rows ``enc_stretch`` and ``enc_fast_hot`` also repeat each point, the
+latter at 85 C, and those runs are not tabulated.
+
+LEAKAGE_NOISE_RECORD
+
+The ENC rises by 1.6% at most with 300 nA pushed in. Drawn out, the current also
+lowers the gain, most at ff_hot, where 300 nA takes the ENC to 2107 e.
+
+The baseline is ``range_baseline``'s tracked ``out`` with no charge in each range.
+
+LEAKAGE_BASELINE_RECORD
+
+In high gain the baseline falls by 17.5 mV a 100 nA into ``in`` at tt and by 19.5
+and 19.2 mV at ff_hot and ss_cold, and in low gain by 2.5 to 2.7 mV. It rises with
+temperature by 0.35 (ss_hot) to 0.64 mV/K (ff_cold) in high gain and by 0.06 to
+0.10 mV/K in low gain. The rise with leakage is not quite linear, since 300 nA
+moves the high-gain baseline at tt by -53 mV pushed in and +52 mV drawn out.
+
 Characterisation
 ----------------
 
@@ -590,7 +702,7 @@ locked rows. They belong to ``verify/characterisation.toml``, which includes the
 locked limits for their five corners and adds the cells, the simulator options and
 seven benches. ``overload`` is the sign-off's own bench, whose rise above the
 baseline the row ``overload_lobe`` of ``signoff/ishape.toml`` judges in CI, and it
-is run here for its recovery times. The other six are benches of the datasheet
+is run here for its other figures and at ff, 3.6 V, 85 C with bcs passives. The other six are benches of the datasheet
 alone. No locked row names one of these benches, so nothing is judged. Each run is
 one ``signoff sim verify/characterisation.toml BENCH --corner CORNERS -j 2 --out
 build/characterisation/NAME``, which the target prints before it starts it, and its
@@ -605,9 +717,9 @@ fails does not stop the others, and the target fails once all have ended.
      - corners
      - ``NAME``
    * - ``overload``
-     - recovery from ten times full scale
-     - tt, ss_cold, ss_hot, ff_cold, ff_hot
-     - ``overload``
+     - recovery from ten times full scale, the low-gain dip and A1's lowest output
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot, and ff_cold with ``--at temp=85``
+     - ``overload``, ``overload_85``
    * - ``overload_probe``
      - a probe 1 us and 2 us after ten times full scale
      - tt, ss_cold, ss_hot, ff_cold, ff_hot
@@ -651,37 +763,28 @@ printed every figure, and the target exited with 0. The tables are those of
 Overload
 ~~~~~~~~
 
-A hit of 2000 fC in high gain or 16000 fC in low gain is injected at 50 ns. The
-recovery time runs from the hit until the tracked ``out`` is back within 10 mV of
-its level before the hit (1% of the 1 V full-scale output) and stays there to the
-end of the 40 us run.
+A hit of 2000 fC in high gain or 16000 fC in low gain is injected at 50 ns. The rise
+is the highest tracked ``out`` (``lobe``) or hold capacitor (``held_rise``) less its
+level before the hit. The recovery time runs from the hit until the tracked ``out``
+is back within 10 mV of its level before the hit (1% of the 1 V full-scale output),
+or within 1 mV for ``recovery_1mv``, and stays there to the end of the 40 us run.
+The bench searches the 1 mV crossing only once ``out`` is within 1 mV over 38 to
+40.3 us, since a failed measure would void the run and with it ``lobe_mv``. The dip
+is the level before the hit less the lowest ``out`` from 300 ns after the hit to the
+end, once the pulse itself has passed. ``a1_low`` is the lowest output of A1 over
+the run.
 
-.. list-table::
-   :header-rows: 1
+OVERLOAD_RECORD
 
-   * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - ``recovery_hg_us``
-     - 0.1612
-     - 0.5607
-     - 0.4267
-     - 0.1553
-     - 0.2177
-   * - ``recovery_lg_us``
-     - 7.603
-     - 13.8
-     - 10.93
-     - 4.788
-     - 10.22
-
-In high gain the tracked ``out`` is back within 10 mV in 0.16 to 0.56 us. In low
-gain 16000 fC drives the CSA output to the bottom of its swing, where it stays until
-Rf has drained the excess charge, so the channel takes 4.8 us at ff_cold to 13.8 us
-at ss_cold to recover.
+In high gain the tracked ``out`` is back within 10 mV in 0.16 to 0.56 us, and
+within 1 mV in 2.49 to 3.70 us. In low gain 16000 fC drives the CSA output to the
+bottom of its swing, where it stays until Rf has drained the excess charge, so the
+channel takes 3.7 us at ff, 3.6 V, 85 C to 13.8 us at ss_cold to recover within
+10 mV and 4.0 to 15.1 us within 1 mV. While the CSA rests there ``out`` sits under
+its level before the hit, by 31.1 mV (ss_cold) to 54.2 mV (ff_cold) at the five
+corners and 72.7 mV at ff, 3.6 V, 85 C. A1's output falls no lower than 1.453 V
+(ff_hot) in high gain and 1.365 V (ss_cold) in low gain, each at the instant of the
+hit.
 
 The probe of ``overload_probe`` follows 1 us or 2 us after the same hit, and its
 error includes whatever the overload still leaves on ``out`` at the hold.
@@ -1103,9 +1206,15 @@ line says so when ``xschem/``, ``spice/``, ``bench/``, ``layout/`` or ``model/``
 differ from the commit. ``verify/record.tcl`` formats them, the crossings from the
 row lines that ``signoff sim`` prints, the mismatch from the figure that ngspice
 prints in each sample's ``run.log`` and the characterisation from the figures in
-each run's ``run.log``. It fails on a missing or unreadable input and on a row line
-with more than one value, and a crossing or a run with no figure is written as such
-and fails the target. Its tests are in ``tests/record.test``.
+each run's ``run.log``. The sweeps of the leakage and temperature take one figure
+from the ``run.log`` of each run of the sweep, the draws the figure of each sample,
+and the noise shares the ENC of ``run.log`` with the shares of ``post.log``. It
+fails on a missing or unreadable input and on a row line with more than one value,
+and a crossing or a run with no figure is written as such and fails the target. The
+records of the draws, the leakage's noise and baseline and the noise shares are
+left in ``record.rst`` of ``build/mismatch_draws``, ``build/leakage_noise``,
+``build/leakage_baseline`` and ``build/noise_shares``. Its tests are in
+``tests/record.test``.
 
 Model records
 -------------
@@ -1279,120 +1388,85 @@ ENC against detector capacitance
 ``make enc-cdet`` runs the ``noise`` bench at detector capacitances of 0, 5, 10,
 15, 22, 33, 42 and 52 pF, in high gain at the five corners with ``signoff sim
 signoff/ishape.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
-cdet=0,5p,10p,15p,22p,33p,42p,52p -j 2 --out build/enc_cdet``, and in low gain at
-tt with the same sweep on ``verify/enc_low_gain.toml``. That configuration runs the
-unchanged bench at a corner of its own, ``tt_low_gain`` (tt, 3.3 V, 27 C), whose
-parameters set ``range`` to 1 and ``qfc`` to 160, so the peak per electron is taken
-from 160 fC in low gain. Its single row ``enc_low_gain`` is a stretch row with no
-limit, which prints the figure and judges nothing.
+cdet=0,5p,10p,15p,22p,33p,42p,52p -j 2 --out build/enc_cdet``, in high gain at ff,
+3.6 V, 85 C with bcs passives, the condition of the row ``enc_fast_hot``, with
+``signoff sim signoff/ishape.toml noise --corner ff_cold --at temp=85 --at
+cdet=... -j 2 --out build/enc_cdet_hot``, and in low gain at tt with the same sweep
+on ``verify/enc_low_gain.toml``. That configuration runs the unchanged bench at a
+corner of its own, ``tt_low_gain`` (tt, 3.3 V, 27 C), whose parameters set
+``range`` to 1 and ``qfc`` to 160, so the peak per electron is taken from 160 fC in
+low gain. Its single row ``enc_low_gain`` is a stretch row with no limit, which
+prints the figure and judges nothing.
 
 Each ENC is the output noise of ``.noise`` over the tracked peak per electron of the
 same run, so it also carries the loss of signal with capacitance. For 20 fC in high
 gain at tt the tracked peak is 125.7 mV at 0 pF, 98.5 mV at 33 pF and 87.1 mV at
 52 pF. The slope is that of the least-squares line over the eight capacitances,
-fitted as in the linearity measurement.
+fitted as in the linearity measurement. The last line gives the capacitance at
+which each column first reaches 2000 e, interpolated linearly between the two
+capacitances around it, or the end of the sweep that it stays on the near side of.
 
-The high-gain run exits with a failure because the rows ``enc``, ``enc_stretch``
+The high-gain runs exit with a failure because the rows ``enc``, ``enc_stretch``
 and ``enc_fast_hot``, whose limits hold at 33 pF, are judged at every capacitance.
-``enc`` misses at 52 pF at tt, ss_hot and ff_hot, and ``enc_stretch`` (1500 e) at
-33 pF and above at tt, ss_hot and ff_hot, at 42 pF and above at ff_cold and at
-52 pF at ss_cold. The
-target therefore takes the figures from ``spec/values.csv`` of each run and fails
-only when a capacitance has no figure at a corner. The row ``enc_fast_hot`` makes
-the same run repeat every point at 85 C, and those runs are not tabulated. At ff,
-3.6 V, 85 C with bcs passives, the condition of that row, the ENC is 1837 e at
-33 pF, 2144 e at 42 pF and 2482 e at 52 pF.
+The target therefore takes the figures from ``spec/values.csv`` of each run and
+fails only when a capacitance has no figure in a column. The row ``enc_fast_hot``
+also makes the run at the five corners repeat every point at 85 C, and those runs
+are not tabulated. The column at 85 C is the row ``enc_fast_hot`` of its own run.
 
-Made by ``make enc-cdet`` on the netlists of commit ab47941.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cdet (pF)
-     - ``tt``
-     - ``ss_cold``
-     - ``ss_hot``
-     - ``ff_cold``
-     - ``ff_hot``
-     - ``tt_low_gain``
-   * - 0
-     - 676.2
-     - 610.7
-     - 749.6
-     - 619.5
-     - 755.4
-     - 2398
-   * - 5
-     - 777.4
-     - 688.7
-     - 852.2
-     - 721.9
-     - 855.8
-     - 2513
-   * - 10
-     - 896.8
-     - 782.4
-     - 974.6
-     - 841.1
-     - 975.1
-     - 2636
-   * - 15
-     - 1026
-     - 885.7
-     - 1109
-     - 969
-     - 1106
-     - 2771
-   * - 22
-     - 1216
-     - 1039
-     - 1306
-     - 1155
-     - 1298
-     - 2963
-   * - 33
-     - 1520
-     - 1289
-     - 1626
-     - 1450
-     - 1610
-     - 3284
-   * - 42
-     - 1770
-     - 1495
-     - 1888
-     - 1691
-     - 1868
-     - 3554
-   * - 52
-     - 2045
-     - 1724
-     - 2178
-     - 1957
-     - 2152
-     - 3858
-   * - slope (e/pF)
-     - 26.7
-     - 21.74
-     - 27.9
-     - 26.06
-     - 27.26
-     - 28.26
+ENC_RECORD
 
 At tt the ENC rises by 26.7 e/pF in high gain, from 676 e at 0 pF to 2045 e at
 52 pF, and by 28.3 e/pF in low gain, from 2398 e to 3858 e. The slopes at the other
-corners lie within 21.7 to 27.9 e/pF. The limit of 2000 e applies at 33 pF and is
-met there at every corner (1626 e at most, at ss_hot). At 52 pF it is exceeded at
-tt (2045 e), ss_hot (2178 e) and ff_hot (2152 e). In low gain the ENC at 33 pF is
-3284 e, 2.2 times that of high gain.
+corners lie within 21.7 to 27.9 e/pF, and at ff, 3.6 V, 85 C with bcs passives the
+slope is 33.4 e/pF. The limit of 2000 e applies at 33 pF in high gain and is met
+there in every column (1837 e at most, at 85 C). The ENC reaches 2000 e at 37.8 pF
+at ff, 3.6 V, 85 C, at 45.9 pF at ss_hot, 46.7 pF at ff_hot and 50.4 pF at tt, and
+not by 52 pF at ss_cold and ff_cold. In low gain, which has no limit, the ENC at
+33 pF is 3284 e, 2.2 times that of high gain.
 
 .. image:: enc_cdet.png
-   :alt: ENC against detector capacitance at the five corners and in low gain at tt
+   :alt: ENC against detector capacitance at the five corners, at ff, 3.6 V, 85 C and in low gain at tt
 
-The plot is from the same sweep, run again by ``make plots`` on the netlists of
-commit 16f0e8f, whose figures are those of the table. The record is left in
-``build/enc_cdet/record.rst`` with the plot's data in ``build/enc_cdet/enc.dat``,
-both written by ``verify/record.tcl``, whose tests are in ``tests/record.test``.
+PLOT_SENTENCE The record is left in ``build/enc_cdet/record.rst`` with the plot's
+data in ``build/enc_cdet/enc.dat``, both written by ``verify/record.tcl``, whose
+tests are in ``tests/record.test``.
+
+Noise shares
+------------
+
+``make noise-shares`` runs the ``noise`` bench at tt and ss_hot on the extracted
+csa (``signoff sim signoff/ishape.toml noise --corner tt,ss_hot -j 2``) and on its
+schematic (the same with ``--schematic``). After each run ``measure/noise_shares.tcl``
+sums the powers of each device's noise components, checks that they add up to
+``onoise_total`` within 1%, and prints the largest shares in ``post.log``.
+``verify/record.tcl`` tabulates the ENC of each run and its eight largest shares.
+In the extracted netlist the input device is ``x0``, the CSA's sink degeneration R2
+is ``x362`` and its load degeneration R4 is ``x411``, which are ``xm1``, ``xr2``
+and ``xr4`` of the schematic. R1, Rf1 and R2 of the shaper are ``xr1``, ``xrf1`` and
+``xr2`` of ``xrc``, and ``xm1`` and ``xm2`` of ``xa1`` are A1's input pair. The
+rows ``enc_fast_hot`` and ``enc_stretch`` make the same runs repeat at 85 C, and
+those runs are not tabulated.
+
+SHARES_RECORD
+
+The extracted ENC is 2.6% above the schematic's at tt (1520 against 1482 e) and
+2.5% at ss_hot (1626 against 1587 e). The shares are alike on both netlists, within
+1.7 points of the schematic's, with the input device at 66 to 69% of the noise
+power and the CSA's R2 next at about 6%.
+
+Output clamp
+------------
+
+``make clamp`` lists, in the netlists of the op-amp and of the buffer, every device
+whose drain and source are the cell's inverting input ``inn`` and its output
+``out``, and prints ``none`` for a cell without one.
+
+CLAMP_RECORD
+
+Only the op-amp cell, which is A1 and A2, has the clamp M8, and the buffer A3 has
+none. The lowest output of A1 in each overload (``a1_low_hg_v`` and
+``a1_low_lg_v``, section Characterisation) is 1.453 V in high gain and 1.365 V in
+low gain, so A1's output stays above 1.45 V in high gain only.
 
 Area
 ----
