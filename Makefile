@@ -243,11 +243,12 @@ noise-shares: netlists layout
 # outside CI: the devices that join an amplifier's inverting input to its output, the
 # output clamp, in the netlists of the op-amp and the buffer
 clamp: netlists
-	@echo "Made by make clamp on the netlists of commit $(NETLIST_COMMIT)."
+	@echo "Made by \`\`make clamp\`\` on the netlists of commit $(NETLIST_COMMIT)."; echo
+	@printf '.. list-table::\n   :header-rows: 1\n\n   * - cell\n     - clamp\n     - model\n     - drain, gate, source\n     - size\n'
 	@for cell in opamp buffer; do \
 		awk -v cell=$$cell '/^X/ && (($$2 == "inn" && $$4 == "out") || ($$2 == "out" && $$4 == "inn")) \
-			{ print cell ": " $$1 " " $$6 ", drain " $$2 ", gate " $$3 ", source " $$4 ", " $$7 " " $$8; found = 1 } \
-			END { if (!found) print cell ": none" }' build/xschem/$$cell.spice; \
+			{ printf "   * - %s\n     - %s\n     - %s\n     - %s, %s, %s\n     - %s %s\n", cell, $$1, $$6, $$2, $$3, $$4, $$7, $$8; found = 1 } \
+			END { if (!found) printf "   * - %s\n     - none\n     -\n     -\n     -\n", cell }' build/xschem/$$cell.spice; \
 	done
 
 # datasheet plots, each labelled with its run and the netlists' commit
