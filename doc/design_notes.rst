@@ -839,6 +839,37 @@ Cascode gate in power-down
    ff_cold is 1448 e and 1835 e at 85 C (``noise``), bench at a corner, commit
    7cf9ec3.
 
+Op-amp devices above the gate rating
+   Cause: three devices of the op-amp cell were drawn shorter than rated. The
+   output NMOS M6 (0.45 um) met 3.43 V of |VGD| at ff_cold while 2000 fC in high
+   gain held A1's output at its top rail, and the input device M2 of A2 (0.4 um) met
+   3.30 V at ff_cold and 85 C in power-down, where ``vref`` rises to vdd while the
+   pair's drains fall towards vss (``stress``, commit 7cf9ec3).
+   First fix: M6 at 0.6 um with W/L kept, and three NMOS diodes from ``inp`` to
+   ``stage1`` that hold the pair's gate-to-drain voltage under 3 V in power-down.
+   With the diodes in, the supply current in power-down was 3.3 to 3.7 uA against
+   the row's 1 uA (``power`` on that netlist, which was not kept).
+   Fix: the pair at 0.5 um, 2000 um each (W/L of 1600 / 0.4 kept), and M6 at 0.6 um,
+   226.7 um. The output clamp M8 (0.45 um) then met 3.57 V of |VGS| and |VGD| at
+   85 C in power-down in both op-amps, because the output now floats to vdd with
+   the clamp's gate at vss, so M8 is 53.3 um at 0.6 um as well. No device shorter
+   than rated then meets more than 3.15 V at ff_cold or 3.23 V at 85 C, the CSA's
+   input device being the largest (``stress``, commit 7fea710).
+   The larger pair loads A1's summing node and raises the held amplitude at tt from
+   98.60 to 103.01 mV and the high-gain peaking time from 25.8 to 26.6 ns, and the
+   larger M6 lowers the second pole, so A1's least margin at tt falls from 73.6 to
+   64.4 degrees (60.8 at ff_cold, 62.2 at ss_cold). Run separately, the pair alone
+   gives 102.59 mV and 69.9 degrees at tt, and M6 alone 98.89 mV and 67.7 degrees
+   (``channel`` and ``stability``, bench at a corner on commit f0da913 with each
+   change applied). Over the five corners the held amplitude is 94.7 to 111.9 mV,
+   the high-gain gain at most 5.618 mV/fC (ff_cold, limit 5.75), the peaking time
+   at most 32.6 ns (ss_hot), A1's least margin 60.7 degrees (ff_cold) and the ENC
+   1303 to 1645 e, 1.4% above the figures before the change (1542 against 1520 e at
+   tt, 1869 against 1837 e at ff, 3.6 V, 85 C). The larger pair lowers the
+   baseline sigma at tt from 11.6 to 8.4 mV. Every row is met (``signoff run
+   signoff/ishape.toml -j 4`` on commit 1e8c285, whose netlists are those of
+   7fea710).
+
 Poly resistor warnings
 ----------------------
 
