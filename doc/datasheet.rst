@@ -171,20 +171,21 @@ The supply reaches 3.6 V, so every gate that swings from rail to rail meets 3.6 
 of |VGS| or |VGD|, 0.3 V above the rating. These are the power-down switches and
 inverter of the bias cell, the range switches and inverter of the shaper, the hold
 switch, its dummies and its drivers, all drawn at the rated lengths (NMOS 0.6 um,
-PMOS 0.5 um), and the bias mirrors, cascodes and op-amp output devices, which meet
-the full supply across gate and drain in power-down or overload. A few exceed the
+PMOS 0.5 um), and the bias mirrors, cascodes and op-amp devices, which meet most
+of the supply across gate and drain in power-down or overload. A few exceed the
 supply. The off Cx switch meets 4.0 V of |VGD| at ff_cold and 4.1 V at 85 C,
 because a high-gain overload kicks its floating node through Cx above vdd, and the
 range inverter meets up to 3.8 V during a low-gain overload. In power-down the
 clamp of the CSA holds ``in`` at vdd, and its PMOS (0.5 um) meets the full supply.
+At 85 C the idle op-amps' inner nodes reach the rails in power-down, which puts
+3.44 to 3.59 V on their input pair, output devices and clamp.
 
-Devices shorter than rated are held to 3.3 V, and three of them exceed it. The
-CSA's cascode (0.45 um) meets 3.34 V of |VGS| at ff_cold and 3.47 V at 85 C in
-power-down with 300 nA drawn out of ``in``. The output NMOS of A1 (0.45 um) meets
-3.43 V of |VGD| while a 2000 fC hit in high gain drives A1 to its rail, and the
-input device of A2 (0.4 um) meets 3.30 V at 85 C in power-down, where ``vref``
-rises to vdd. The rows of the short devices therefore fail, and the largest |VDS|
-meets the breakdown with margin.
+Two devices are shorter than rated, and both stay under 3.3 V. The CSA's input
+device (0.4 um, whose length sets the noise) meets 3.15 V of |VGD| at ff_cold and
+3.23 V at 85 C while 16000 fC in low gain drives the CSA's output to its rail.
+The buffer's output NMOS (0.45 um) meets 0.90 V of |VGS|, and its |VGD| stays
+under the input device's. The largest |VDS| meets the
+breakdown with 1.6 V of margin.
 
 .. list-table::
    :header-rows: 1
@@ -194,45 +195,45 @@ meets the breakdown with margin.
      - ff_cold at 85 C
      - limit
    * - largest |VGS|, any MOS (V)
-     - 3.802
-     - 3.787
+     - 3.792
+     - 3.779
      -
    * - largest |VGD|, any MOS (V)
-     - 4.007
-     - 4.090
+     - 4.010
+     - 4.087
      -
    * - largest |VDS|, any MOS (V)
-     - 3.684
-     - 3.701
+     - 3.680
+     - 3.697
      - 5.3 at most
    * - largest |VGS|, MOS shorter than rated (V)
-     - 3.340
-     - 3.468
+     - 0.902
+     - 0.882
      - 3.3 at most
    * - largest |VGD|, MOS shorter than rated (V)
-     - 3.426
-     - 3.301
+     - 3.146
+     - 3.233
      - 3.3 at most
-   * - MOS shorter than rated, of 87
-     - 12
-     - 12
+   * - MOS shorter than rated, of 89
+     - 2
+     - 2
      -
    * - MOS above a rating
      - 43
-     - 42
+     - 54
      -
 
-The figures are from ``signoff sim signoff/ishape.toml stress --corner ff_cold``
-(ff, 3.6 V, -20 C with bcs passives, and the same corner at 85 C) on commit
-c648336, with the extracted csa and the other cells as schematics. The bench takes
-each MOS of the channel from ngspice's expanded netlist, the csa's from its
-extraction, and finds the largest voltage between each pair of its terminals over
-eight transients: 200 and 2000 fC in high gain and 1600 and 16000 fC in low gain,
-held near the peak and released 1.4 us later, and power-down solved from the start
-in each range with 300 nA into ``in`` and out of it, with a hold pulse. It lists
-each device above a rating with its length, the run and the time. Both conditions
-took 46 s on one thread, about 23 s each, of which the measurement takes 4 s. The channel was not run at other corners for
-stress, and the gate-to-bulk voltage is not reported.
+The figures are from the sign-off's ``stress`` bench (``signoff run
+signoff/ishape.toml -j 4`` on commit 1e8c285), at ff, 3.6 V, -20 C with bcs
+passives and the same corner at 85 C, with the extracted csa and the other cells
+as schematics. The bench takes each MOS of the channel from ngspice's expanded
+netlist, the csa's from its extraction, and finds the largest voltage between each
+pair of its terminals over eight transients: 200 and 2000 fC in high gain and 1600
+and 16000 fC in low gain, held near the peak and released 1.4 us later, and
+power-down solved from the start in each range with 300 nA into ``in`` and out of
+it, with a hold pulse. It lists each device above a rating with its length, the
+run and the time. The channel was not run at other corners for stress, and the
+gate-to-bulk voltage is not reported.
 
 Electrical characteristics
 --------------------------

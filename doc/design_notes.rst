@@ -1883,9 +1883,12 @@ ff_cold, which also runs 85 C) three remain:
 - the input device of A2 (M2, 0.4 um), 3.30 V of |VGD| at 85 C in power-down, where
   ``vref`` rises to vdd while the op-amps' inner nodes fall.
 
-The rows ``stress_short_vgs_cold``, ``stress_short_vgd_cold``,
-``stress_short_vgs_hot`` and ``stress_short_vgd_hot`` fail until these are mended.
-The benches above were not run again on the merged commit.
+The cascode was moved to 0.6 um next (Design failures, Cascode gate in power-down),
+and the op-amp's pair, output NMOS and output clamp after it (Design failures, Op-
+amp devices above the gate rating). On commit 1e8c285 two devices remain shorter
+than rated, the CSA's input device and the buffer's output NMOS, at 3.15 V of |VGD|
+at most at ff_cold and 3.23 V at 85 C, and the four rows of the short devices are
+met.
 
 Leakage, overload and noise records
 -----------------------------------
