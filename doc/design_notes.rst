@@ -1884,8 +1884,8 @@ ff_cold, which also runs 85 C) three remain:
   ``vref`` rises to vdd while the op-amps' inner nodes fall.
 
 The cascode was moved to 0.6 um next (Design failures, Cascode gate in power-down),
-and the op-amp's pair, output NMOS and output clamp after it (Design failures, Op-
-amp devices above the gate rating). On commit 1e8c285 two devices remain shorter
+and the op-amp's pair, output NMOS and output clamp after it (Design failures,
+Op-amp devices above the gate rating). On commit 1e8c285 two devices remain shorter
 than rated, the CSA's input device and the buffer's output NMOS, at 3.15 V of |VGD|
 at most at ff_cold and 3.23 V at 85 C, and the four rows of the short devices are
 met.
