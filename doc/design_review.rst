@@ -5,14 +5,17 @@ The plan of the channel was reviewed before any circuit was drawn. Each case was
 worked by hand from the specification and the plan alone, and a second reading of
 the plan later added two cases (S1 and S2). The figures in those failing cases are
 hand estimates, not simulations. Eight more cases (L1 to L8) were found later by
-running the first channel, on its schematic netlists, with the project's benches
-or decks like them, and their figures are from those runs. A reading of the channel
+running the first channel, on its schematic netlists, with the project's benches or
+decks like them, and their figures are from those runs. A reading of the channel
 with its drawn csa, its netlists, layout and waveforms, added cases T1 to T10, whose
-figures are from runs made then and again here. Cases P1 to P8 come from a reading of
-the work beyond the specification (leakage compensation and a multiplexer for a
-chip of 36 channels), and each names the block that will cover it. Each finding is listed with
-the case that failed, its fix and the run that covers it. The runs named are benches
-of ``signoff/ishape.toml``. Where a run still misses its row, the row stands in
+figures are from runs made then and again here. Cases U1 to U8 come from a later
+reading of the channel, which reran its figures from decks of its own and read its
+netlists, layout and waveforms, and their failing figures are those of that reading.
+Cases P1 to P8 come from a reading of the work beyond the specification (leakage
+compensation and a multiplexer for a chip of 36 channels), and each names the block
+that will cover it. Each finding is listed with the case that failed, its fix and
+the run that covers it. The runs named are benches of ``signoff/ishape.toml``, or
+make targets run outside CI. Where a run still misses its row, the row stands in
 ``signoff/pending`` with its figure.
 
 .. list-table::
@@ -291,6 +294,75 @@ of ``signoff/ishape.toml``. Where a run still misses its row, the row stands in
      - minor
      - ``make leakage`` sweeps 200 nA either way.
      - ``make leakage`` (outside CI)
+   * - U1
+     - In power-down nothing held ``in``: with 300 nA drawn out at ff, 3.6 V the
+       input device met 4.01 V of |VGS| at -20 C and 3.92 V at 85 C, and the
+       wake-up ran from 27 to 130 us at tt as the pad's current varied.
+     - serious
+     - A PMOS clamp in the csa, gated by the bias cell's ``enable``, holds ``in`` at
+       vdd in power-down (0.7 mV of |VGS| at most).
+     - ``sleep`` at every corner with 300 nA either way and none (row
+       ``sleep_input``)
+   * - U2
+     - The ``powerdown`` row read the supply with ``hold`` static. Strobed every
+       2 us the hold drivers drew 0.62 to 0.77 uA.
+     - minor
+     - The first driver stage of the track-and-hold is a NAND with ``enable``, and
+       the row takes the largest of the static, strobed and settled currents.
+     - ``power`` at every corner (row ``powerdown``)
+   * - U3
+     - After wake-up ``out`` swings about 1.4 V either way and readings are wrong
+       for 10 to 16 us, which the datasheet did not say.
+     - minor
+     - The datasheet gives the swing, the time spent more than 100 mV off and the
+       time to an awake baseline and pulse, at 0 and 100 nA either way.
+     - ``wake`` in ``make characterisation`` (outside CI)
+   * - U4
+     - Many devices were drawn at 0.4 and 0.45 um, shorter than the lengths for
+       which the kit rates a gate at 3.3 V, and the channel runs at 3.6 V.
+     - serious
+     - Rail-to-rail switches, the CSA's cascode and the op-amp's pair, output NMOS
+       and clamp at the rated lengths with W/L kept. Two short devices remain,
+       under 3.3 V. The datasheet quotes the ratings and the stress, and the design
+       notes give the kit's current densities.
+     - ``stress`` at ff_cold and at ff_cold with 85 C (rows ``stress_*``)
+   * - U5
+     - The model held a flat 1613 mV for a clipped high-gain charge where the
+       transistors hold 1459 mV at 400 fC, +4% at 4000 and 16000 fC in low gain, and
+       injected 1764 fC for its low-gain full scale at ss_hot.
+     - minor
+     - The clipped held value is fitted from a held run over full scale, and every
+       point is injected at its nominal charge.
+     - ``model`` at every corner (rows ``model_clipped_high``, ``model_clipped_low``
+       and ``model_full_scale``)
+   * - U6
+     - The model had no memory of an overload (the transistors still hold 45.9 mV
+       off 1 us after 16000 fC), and it drew the two ranges' offsets independently
+       where on the transistors they correlate at about 0.99.
+     - minor
+     - An overload tail fitted from a run after ten times full scale, and one offset
+       a channel with a fitted range difference.
+     - ``model`` at every corner (rows ``model_tail_high`` and ``model_tail_low``)
+       and the model's testbench
+   * - U7
+     - The datasheet's ENC against capacitance left out the ``enc_fast_hot``
+       condition, where 2000 e is reached near 38 pF.
+     - minor
+     - ``make enc-cdet`` runs that condition, and the datasheet gives where each
+       column reaches 2000 e.
+     - ``make enc-cdet`` (outside CI)
+   * - U8
+     - Claims without a run: the ENC with leakage and its shot noise, the
+       baseline's drift with temperature and leakage, the high-gain return within
+       1 mV, the low-gain dip of ``out``, an output clamp in every op-amp, the
+       design notes' noise shares from an old extraction, and one draw of baseline
+       sigma given as a bound.
+     - minor
+     - Each claim rewritten from a run: the shot noise in the fixture's ``.noise``,
+       the drift and the sweeps, new figures of ``overload``, a listing of the
+       clamps, the shares of today's extraction and three draws of 30 samples.
+     - ``make leakage``, ``make characterisation``, ``make clamp``, ``make
+       noise-shares`` and ``make mismatch-draws`` (outside CI)
    * - P1
      - A leakage step drives the CSA output at 0.63 V/us a uA, so any step above
        about 0.7 uA rails the CSA at ss_cold before a slow loop can answer, and an
