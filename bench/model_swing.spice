@@ -11,6 +11,7 @@ save v(out) v(xchannel.xcore.shaped) vstep#branch
 let over_fc = vector(2)
 let over_fc[0] = 2000
 let over_fc[1] = 16000
+let scale = vector(2)
 
 foreach r 0 1
   set gain = hg
@@ -24,20 +25,21 @@ foreach r 0 1
   tran 0.1n 263n 0 0.2n
   meas tran injected integ i(vstep) from=0 to=200n
   let charge_fc = -injected * 1e15
+  let scale[$r] = over_fc[$r] / charge_fc
   echo "{$gain}_charge_fc $&charge_fc" >> swing.txt
   linearize v(xchannel.xcore.shaped) v(out)
   wrdata swing_{$gain}.txt v(xchannel.xcore.shaped) v(out)
 
   * The tail lasts while the csa sits at its rail, so this run is long and coarse.
   * Its step is scaled to the nominal charge by the run above, because the tail
-  * does not grow in proportion to the charge.
-  let set_fc = over_fc[$r] * over_fc[$r] / charge_fc
+  * does not grow in proportion to the charge. Its steps are too coarse to
+  * integrate the injection, so it is taken as the nominal charge.
+  let set_fc = over_fc[$r] * scale[$r]
+  let tail_fc = over_fc[$r]
+  echo "{$gain}_tail_charge_fc $&tail_fc" >> swing.txt
   alterparam qfc = $&set_fc
   reset
   tran 0.1n 20.05u 0 10n
-  meas tran injected integ i(vstep) from=0 to=200n
-  let charge_fc = -injected * 1e15
-  echo "{$gain}_tail_charge_fc $&charge_fc" >> swing.txt
   wrdata tail_{$gain}.txt v(xchannel.xcore.shaped)
 end
 .endc
