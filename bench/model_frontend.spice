@@ -91,7 +91,7 @@ foreach r 0 1
   * with the run cut short because the clipped shaper behind the switch is slow to
   * simulate. The step is scaled to the nominal charge by the mid-scale run, since
   * the injection capacitor follows the corner.
-  foreach times 1.5 1.75 2.25 2.75 3.5 5 10
+  foreach times 1.5 1.7 1.9 2.2 2.6 3.2 4.5 6.5 10
     let set_fc = $times * full_fc[$r] * scale[$r]
     let hold_at = tpeak[$r]
     let stop = tpeak[$r] + 60n

@@ -425,11 +425,11 @@ proc fit::aperture {path traces hold} {
 }
 
 # Rows "clip RANGE CHARGE_FC HOLD_AT_S HELD_V", three or more a range, held over
-# full scale at the strobe and read on the hold capacitor. Each gives the shaper's
-# linear level as the switch opens, from the fitted pulse and aperture delay, and
-# the level that the capacitor holds, less the pedestal that the model adds at the
-# hold.
-proc fit::clamp {path pulses hold apertures} {
+# full scale at the strobe and read on the hold capacitor. Each gives the level that
+# the capacitor holds, less the pedestal that the model adds at the hold, and the
+# shaper's linear level from the fitted pulse one track lag before the switch opens,
+# because the capacitor follows a clamp that moves with the pulse.
+proc fit::clamp {path pulses hold apertures track_tau} {
     variable injection_s
     set channel [open $path]
     set lines [split [string trim [read $channel]] "\n"]
@@ -461,7 +461,7 @@ proc fit::clamp {path pulses hold apertures} {
         set last Inf
         foreach row [lsort -real -index 0 [dict get $rows $range]] {
             lassign $row charge hold_at held
-            set u [expr {($hold_at + $aperture - $injection_s - $delay_s) / ($peaking_s - $delay_s)}]
+            set u [expr {($hold_at + $aperture - $track_tau - $injection_s - $delay_s) / ($peaking_s - $delay_s)}]
             set drive [expr {$baseline_v + $gain_v_per_fc * $charge * [shape $u $order]}]
             set level [expr {($held - $pedestal + $slope * $reference) / (1.0 + $slope)}]
             if {$level <= $drive} {
@@ -590,7 +590,7 @@ proc fit::all {paths} {
         }
     }
     set apertures [aperture [dict get $paths aperture] $traces $hold]
-    set clamp [clamp [dict get $paths clip] $pulses $hold $apertures]
+    set clamp [clamp [dict get $paths clip] $pulses $hold $apertures [dict get $lags track_tau_s]]
     return [dict merge $params $hold $lags $apertures $clamp]
 }
 

@@ -164,9 +164,30 @@ module ishape_tb;
         return larger(peak.track.output_floor_v[r], buffer_gain * held + buffer_offset);
     endfunction
 
+    // The hold capacitor of one hit as the switch opens, the clamped pulse through the
+    // track lag in the model's own steps. The clamp is steep over full scale, so the
+    // lag moves the held level by about 1 mV.
+    function automatic real clamped(input integer r, input real charge_fc, input real hold_ns);
+        real level;
+        real now_ns;
+        real step_ns;
+        real open_ns;
+        real drive;
+        level = peak.track.baseline_v[r];
+        open_ns = hold_ns + 1e9 * peak.track.aperture_s[r];
+        now_ns = 0.0;
+        while (now_ns < open_ns) begin
+            step_ns = open_ns - now_ns < 0.1 ? open_ns - now_ns : 0.1;
+            now_ns += step_ns;
+            drive = peak.track.baseline_v[r] + charge_fc * (peak.track.gain_v_per_fc[r] * peak.track.shape(r, 1e-9 * now_ns)
+                + peak.track.tail_v_per_fc[r] * peak.track.tail(r, 1e-9 * now_ns));
+            level += (peak.track.clamp(r, drive) - level) * (1.0 - $exp(-1e-9 * step_ns / peak.track.track_tau_s));
+        end
+        return level;
+    endfunction
+
     initial begin
         real expected;
-        real drive;
         real lowest;
         wait (all_done);
         gain_v_per_fc[0] = peak.track.gain_v_per_fc[0];
@@ -227,16 +248,12 @@ module ishape_tb;
         check(magnitude(later.held_mv - expected) < 0.002 * expected, "a hold 6 ns late samples one aperture delay after its edge");
         check(peak.track.aperture_s[0] >= 0.0 && peak.track.aperture_s[1] >= 0.0, "the switch opens no sooner than the edge");
 
-        // over full scale: held at the strobe, read through the clamp, and the tracked output no lower
-        drive = peak.track.baseline_v[0] + gain_v_per_fc[0] * 400.0
-            * peak.track.shape(0, 1e-9 * clipped_high.peak_ns + peak.track.aperture_s[0]);
-        expected = 1000.0 * (clipped_high.base_out - held_out(0, peak.track.clamp(0, drive)));
+        // over full scale: held at the strobe through the clamp and the track lag, and the tracked output no lower
+        expected = 1000.0 * (clipped_high.base_out - held_out(0, clamped(0, 400.0, clipped_high.peak_ns)));
         check(magnitude(clipped_high.held_mv - expected) < 0.5, "400 fC in high gain holds the clamp at its drive");
         check(clipped_high.held_mv < 1000.0 * 400.0 * magnitude(gain_v_per_fc[0]) * buffer_gain,
               "400 fC in high gain holds less than its linear amplitude");
-        drive = peak.track.baseline_v[1] + gain_v_per_fc[1] * 4000.0
-            * peak.track.shape(1, 1e-9 * clipped_low.peak_ns + peak.track.aperture_s[1]);
-        expected = 1000.0 * (clipped_low.base_out - held_out(1, peak.track.clamp(1, drive)));
+        expected = 1000.0 * (clipped_low.base_out - held_out(1, clamped(1, 4000.0, clipped_low.peak_ns)));
         check(magnitude(clipped_low.held_mv - expected) < 0.5, "4000 fC in low gain holds the clamp at its drive");
         lowest = buffer_gain * smallest(0) + buffer_offset;
         check(over_high.lowest_out >= larger(peak.track.output_floor_v[0], lowest) - 1e-6

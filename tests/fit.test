@@ -259,7 +259,7 @@ proc no_aperture {} {
 
 test fit-clamp-1 {drives and levels of each range, in order of charge} -body {
     set clamp [fit::clamp [scratch_file clip.txt [clip_rows forward]] [clamp_pulses] \
-        [fit::hold [scratch_file clip_hold.txt [hold_rows forward]]] [no_aperture]]
+        [fit::hold [scratch_file clip_hold.txt [hold_rows forward]]] [no_aperture] 0.0]
     list [within [dict get $clamp hg_clamp_drive_1_v] 0.27 1e-9] \
         [within [dict get $clamp hg_clamp_drive_3_v] -8.23 1e-9] \
         [within [dict get $clamp hg_clamp_level_1_v] [unpedestalled 0.37] 1e-12] \
@@ -271,7 +271,7 @@ test fit-clamp-1 {drives and levels of each range, in order of charge} -body {
 
 test fit-clamp-2 {the same rows in the other order} -body {
     set clamp [fit::clamp [scratch_file clip_reversed.txt [clip_rows reversed]] [clamp_pulses] \
-        [fit::hold [scratch_file clip_hold_reversed.txt [hold_rows forward]]] [no_aperture]]
+        [fit::hold [scratch_file clip_hold_reversed.txt [hold_rows forward]]] [no_aperture] 0.0]
     list [within [dict get $clamp hg_clamp_drive_1_v] 0.27 1e-9] \
         [within [dict get $clamp hg_clamp_level_2_v] [unpedestalled 0.26] 1e-12] \
         [within [dict get $clamp lg_clamp_drive_3_v] -8.34 1e-9]
@@ -279,17 +279,17 @@ test fit-clamp-2 {the same rows in the other order} -body {
 
 test fit-clamp-3 {a level held below its unclipped drive did not clip} -body {
     fit::clamp [scratch_file clip_linear.txt [lreplace [clip_rows forward] 0 0 "clip hg 200 7.4e-08 0.60"]] \
-        [clamp_pulses] [fit::hold [scratch_file clip_hold_linear.txt [hold_rows forward]]] [no_aperture]
+        [clamp_pulses] [fit::hold [scratch_file clip_hold_linear.txt [hold_rows forward]]] [no_aperture] 0.0
 } -returnCodes error -match glob -result {the hg run of 200 fC did not clip*}
 
 test fit-clamp-4 {two rows of a range are not enough} -body {
     fit::clamp [case clip_two_low.txt] [clamp_pulses] [fit::hold [scratch_file clip_hold_two.txt [hold_rows forward]]] \
-        [no_aperture]
+        [no_aperture] 0.0
 } -returnCodes error -match glob -result {*three lg rows or more are needed, got 2}
 
 test fit-clamp-5 {a row short of its held level fails} -body {
     fit::clamp [case clip_garbled.txt] [clamp_pulses] [fit::hold [scratch_file clip_hold_garbled.txt [hold_rows forward]]] \
-        [no_aperture]
+        [no_aperture] 0.0
 } -returnCodes error -match glob -result {*not a clip row*}
 
 test fit-clamp-6 {seven rows of a range, as the bench holds them, each a point of the clamp} -body {
@@ -297,7 +297,7 @@ test fit-clamp-6 {seven rows of a range, as the bench holds them, each a point o
         "clip hg 350 7.4e-08 0.35" "clip hg 450 7.4e-08 0.31" "clip hg 550 7.4e-08 0.28" "clip hg 1000 7.4e-08 0.21"
     }]
     set clamp [fit::clamp [scratch_file clip_seven.txt $rows] [clamp_pulses] \
-        [fit::hold [scratch_file clip_hold_seven.txt [hold_rows forward]]] [no_aperture]]
+        [fit::hold [scratch_file clip_hold_seven.txt [hold_rows forward]]] [no_aperture] 0.0]
     list [dict get $clamp hg_clamp_points] [dict get $clamp lg_clamp_points] \
         [within [dict get $clamp hg_clamp_drive_3_v] -0.48 1e-9] \
         [within [dict get $clamp hg_clamp_level_3_v] [unpedestalled 0.31] 1e-12] \
@@ -307,9 +307,17 @@ test fit-clamp-6 {seven rows of a range, as the bench holds them, each a point o
 test fit-clamp-7 {the drive is the pulse one aperture delay after the hold's edge} -body {
     set clamp [fit::clamp [scratch_file clip_late.txt [clip_rows forward]] [clamp_pulses] \
         [fit::hold [scratch_file clip_hold_late.txt [hold_rows forward]]] \
-        [dict create hg_aperture_s 2e-9 lg_aperture_s 0.0]]
+        [dict create hg_aperture_s 2e-9 lg_aperture_s 0.0] 0.0]
     list [within [dict get $clamp hg_clamp_drive_1_v] [expr {1.77 - 1.5 * [fit::shape [expr {26.0 / 24.0}] 2.0]}] 1e-9] \
         [within [dict get $clamp lg_clamp_drive_1_v] [expr {1.66 - 0.000625 * 2400}] 1e-9]
+} -result {1 1}
+
+test fit-clamp-8 {the drive is taken one track lag before the switch opens} -body {
+    set clamp [fit::clamp [scratch_file clip_lag.txt [clip_rows forward]] [clamp_pulses] \
+        [fit::hold [scratch_file clip_hold_lag.txt [hold_rows forward]]] \
+        [dict create hg_aperture_s 0.5e-9 lg_aperture_s 0.5e-9] 2.5e-9]
+    list [within [dict get $clamp hg_clamp_drive_2_v] [expr {1.77 - 3.0 * [fit::shape [expr {22.0 / 24.0}] 2.0]}] 1e-9] \
+        [within [dict get $clamp lg_clamp_drive_3_v] [expr {1.66 - 10.0 * [fit::shape [expr {22.0 / 24.0}] 2.0]}] 1e-9]
 } -result {1 1}
 
 # Aperture rows held 6 ns after the peak of the tracked pulses of channel_pulse,
