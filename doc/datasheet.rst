@@ -544,26 +544,25 @@ draw is no bound. Three draws of 30 samples of ``baseline`` in high gain give, i
      - seeds 20001 to 20030
      - seeds 30001 to 30030
    * - tt
-     - 11.65
-     - 10.44
-     - 10.15
+     - 8.394
+     - 7.047
+     - 7.200
    * - ss_cold
-     - 9.744
-     - 8.795
-     - 8.639
+     - 7.380
+     - 6.052
+     - 6.446
    * - ff_cold
-     - 14.72
-     - 13.09
-     - 12.65
+     - 9.643
+     - 8.139
+     - 8.114
 
-The two further draws lie 10 to 14% under the first, which is about what draws of
+The two further draws lie 13 to 18% under the first, which is about what draws of
 30 from one spread differ by. A draw takes the same seeds at every corner, so its
 sigma moves alike at the three corners, and the first draw is the largest at each
-of them. The draw of seeds 101 to 130 of the ``model`` bench gives 9.54 mV at tt,
-18% under the first. The largest sigma of any draw, 14.72 mV at ff_cold, is 37%
-of the 40 mV limit. The draws are from ``make mismatch-draws`` on the netlists of
-commit COMMIT_D (section Mismatch of the Verification document), run at tt,
-ss_cold and ff_cold only.
+of them. The largest sigma of any draw, 9.64 mV at ff_cold, is 24% of the 40 mV
+limit. The draws are from ``make mismatch-draws`` on the netlists of commit 1e8c285
+(section Mismatch of the Verification document), run at tt, ss_cold and ff_cold
+only.
 
 Two rows are kept at ff, 3.6 V,
 85 C with bcs passives, where the peaking is short while the devices are hot.

@@ -114,7 +114,7 @@ do not run. At the five corners it lies 4.2 to 9.6 degrees under the low-gain
 figure (``signoff sim signoff/ishape.toml stability --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on the netlists of commit ab47941).
 
-Made by ``make crossings`` on the netlists of commit 9b75c70.
+Made by ``make crossings`` on the netlists of commit 1e8c285.
 
 .. list-table::
    :header-rows: 1
@@ -134,121 +134,123 @@ Made by ``make crossings`` on the netlists of commit 9b75c70.
    * - ``function``
      - mV
      - 85 to 115
-     - 104.7
+     - 110.2
+     - 110.5
      - 105
-     - 98.93
-     - 99.25
-     - 95.03
-     - 94.39
-     - 102.4
-     - 101.2
-     - 100.8
+     - 105.3
+     - 99.75
+     - 98.07
+     - 108.2
+     - 105.7
+     - 105.2
    * - ``peaking_high``
      - ns
      - 18 to 35
-     - 21.8
-     - 21.6
-     - 23.8
-     - 23.4
-     - 27.6
-     - 29.6
-     - 22.4
-     - 25
-     - 25
+     - 22.6
+     - 22
+     - 24.6
+     - 24.2
+     - 28.4
+     - 30.2
+     - 23.2
+     - 25.6
+     - 25.6
    * - ``peaking_low``
      - ns
      - 18 to 35
-     - 22
-     - 21.4
-     - 23.59
-     - 23.2
-     - 27.38
-     - 29.4
-     - 22.4
-     - 24.98
-     - 25
+     - 22.2
+     - 21.8
+     - 23.8
+     - 23.4
+     - 27.79
+     - 29.8
+     - 22.6
+     - 25.39
+     - 25.4
    * - ``peaking_match``
      - %
      - 10 at most
-     - 0.9174
-     - 0.9259
-     - 0.8738
-     - 0.8547
-     - 0.7929
-     - 0.6757
-     - 0
-     - 0.06444
-     - 0
+     - 1.77
+     - 0.9091
+     - 3.252
+     - 3.306
+     - 2.161
+     - 1.325
+     - 2.586
+     - 0.8148
+     - 0.7812
    * - ``pm_csa``
      - deg
      - 55 at least
-     - 97.67
-     - 97.66
-     - 105.3
-     - 105.2
-     - 97.62
-     - 90.22
-     - 101
-     - 93.25
-     - 92.12
+     - 96.6
+     - 96.56
+     - 104.2
+     - 104
+     - 96.32
+     - 88.9
+     - 99.85
+     - 92.09
+     - 90.88
    * - ``pm_integrator1``
      - deg
      - 55 at least
-     - 68.22
-     - 69.53
-     - 69.79
-     - 70.89
-     - 73.48
-     - 74.7
-     - 70.18
-     - 70.62
-     - 71.04
+     - 58.33
+     - 60.05
+     - 61.44
+     - 62.64
+     - 64.49
+     - 66.24
+     - 61.12
+     - 61.39
+     - 61.72
    * - ``pm_integrator2``
      - deg
      - 55 at least
-     - 83.19
-     - 82.59
-     - 80.84
-     - 80.72
-     - 85.14
-     - 90.62
-     - 81.97
-     - 87.55
-     - 87.97
+     - 75.7
+     - 75.09
+     - 73.52
+     - 73.48
+     - 77.99
+     - 83.31
+     - 74.56
+     - 80.09
+     - 80.52
    * - ``pm_buffer``
      - deg
      - 55 at least
-     - 72.53
-     - 72.84
-     - 68.65
-     - 68.91
-     - 74.3
-     - 82.52
-     - 71.09
-     - 78.31
-     - 79.21
+     - 72.52
+     - 72.77
+     - 68.62
+     - 68.84
+     - 74.27
+     - 82.46
+     - 71.03
+     - 78.28
+     - 79.16
    * - ``enc``
      - e rms
      - 2000 at most
-     - 1467
-     - 1468
-     - 1838
-     - 1837
-     - 1720
-     - 1432
-     - 1632
-     - 1356
-     - 1364
+     - 1488
+     - 1492
+     - 1869
+     - 1869
+     - 1744
+     - 1450
+     - 1658
+     - 1374
+     - 1382
 
-Every row was met at every crossing. The least margins are the ENC at
-``ff_bcs_hot_3v0`` and ``ff_bcs_hot_3v6`` (1838 e and 1837 e against 2000 e, the
-same at both ends of the supply, as in the row ``enc_fast_hot``), the first
-integrator's margin at ``ss_bcs_cold_3v0`` (68.2 degrees against 55) and the
-buffer's margin at ``ff_bcs_hot_3v0`` (68.7 degrees). The CSA's margin in low gain
-lies within 90.2 degrees (``tt_wcs``) and 105.3 degrees (``ff_bcs_hot_3v0``). The
-held amplitude is lowest at ``tt_wcs`` (94.4 mV), where the larger Cf of wcs
-capacitance lowers the gain, and highest at ``ss_bcs_cold_3v6`` (105.0 mV).
-Peaking stays within 21.4 to 29.6 ns, with the ranges within 0.93% of each other.
+Every row was met at every crossing. The least margins are the first integrator's
+at ``ss_bcs_cold_3v0`` (58.3 degrees against 55), since the op-amp's larger input
+pair and output NMOS at their rated lengths cost A1 about 9 degrees, the ENC at
+``ff_bcs_hot_3v0`` and ``ff_bcs_hot_3v6`` (1869 e against 2000 e, the same at both
+ends of the supply, as in the row ``enc_fast_hot``) and the buffer's margin at
+``ff_bcs_hot_3v0`` (68.6 degrees). The CSA's margin in low gain lies within 88.9
+degrees (``tt_wcs``) and 104.2 degrees (``ff_bcs_hot_3v0``). The held amplitude is
+lowest at ``tt_wcs`` (98.1 mV), where the larger Cf of wcs capacitance lowers the
+gain, and highest at ``ss_bcs_cold_3v6`` (110.5 mV). Peaking stays within 21.8 to
+30.2 ns, with the ranges within 3.3% of each other. The target took 278 s on
+commit 1e8c285.
 
 Mismatch
 --------
@@ -279,19 +281,18 @@ ngspice seed N.
      - tt, ss_hot
 
 The held amplitude is run at ss_hot, where it is lowest at the five corners
-(91.0 mV against 85 mV), and at ff_cold, where it is highest (106.2 mV against
-115 mV). The peaking times
-are run at ss_hot, where both ranges peak latest (31.8 ns in both against 35 ns),
-the least margin of any peaking row at the five corners. These nominal figures are
-from ``signoff sim signoff/ishape.toml channel`` and ``pulse`` with ``--corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on the netlists of commit ab47941.
+(94.7 mV against 85 mV), and at ff_cold, where it is highest (111.9 mV against
+115 mV). The peaking times are run at ss_hot, where both ranges peak latest (32.6
+and 32.2 ns against 35 ns), the least margin of any peaking row at the five
+corners. These nominal figures are from ``signoff run signoff/ishape.toml -j 4`` on
+commit 1e8c285.
 
 The row ``baseline_sigma`` judges the spread of ``baseline_mv`` at each of the five
 corners. ``channel`` and ``pulse`` have no row with samples, so their samples are
 recorded and not judged, while their nominal rows are judged at the same corners.
 Sigma is taken over N - 1.
 
-Made by ``make mismatch`` on the netlists of commit 9b75c70.
+Made by ``make mismatch`` on the netlists of commit 1e8c285.
 
 .. list-table::
    :header-rows: 1
@@ -306,94 +307,95 @@ Made by ``make mismatch`` on the netlists of commit 9b75c70.
    * - ``baseline_mv``
      - tt
      - 30
-     - 1776
-     - 11.65
-     - 1747
-     - 1800
+     - 1778
+     - 8.394
+     - 1763
+     - 1799
    * - ``baseline_mv``
      - ss_cold
      - 30
-     - 1572
-     - 9.744
-     - 1547
+     - 1574
+     - 7.38
+     - 1561
      - 1592
    * - ``baseline_mv``
      - ss_hot
      - 30
-     - 1609
-     - 8.671
-     - 1586
-     - 1627
+     - 1611
+     - 7.209
+     - 1599
+     - 1629
    * - ``baseline_mv``
      - ff_cold
      - 30
-     - 1958
-     - 14.72
-     - 1923
-     - 1988
+     - 1961
+     - 9.643
+     - 1944
+     - 1984
    * - ``baseline_mv``
      - ff_hot
      - 30
-     - 1625
-     - 13.23
-     - 1592
-     - 1652
+     - 1628
+     - 9.293
+     - 1612
+     - 1650
    * - ``held_mv``
      - tt
      - 10
-     - 98.52
-     - 0.7988
-     - 97.42
-     - 99.49
+     - 103.2
+     - 0.6469
+     - 101.9
+     - 104.1
    * - ``held_mv``
      - ss_hot
      - 10
-     - 91.04
-     - 0.7219
-     - 90.04
-     - 91.89
+     - 94.86
+     - 0.5675
+     - 93.82
+     - 95.65
    * - ``held_mv``
      - ff_cold
      - 10
-     - 106.3
-     - 0.8789
-     - 105.2
-     - 107.5
+     - 112.1
+     - 0.7392
+     - 110.7
+     - 113.1
    * - ``peaking_hg_ns``
      - tt
      - 10
-     - 25.86
+     - 26.54
      - 0.135
-     - 25.6
-     - 26
+     - 26.2
+     - 26.6
    * - ``peaking_hg_ns``
      - ss_hot
      - 10
-     - 31.78
-     - 0.1751
-     - 31.6
-     - 32
+     - 32.56
+     - 0.1578
+     - 32.2
+     - 32.8
    * - ``peaking_lg_ns``
      - tt
      - 10
-     - 25.78
-     - 0.06325
-     - 25.6
-     - 25.8
+     - 26.14
+     - 0.09661
+     - 26
+     - 26.2
    * - ``peaking_lg_ns``
      - ss_hot
      - 10
-     - 31.74
-     - 0.09661
-     - 31.6
-     - 31.8
+     - 32.32
+     - 0.1033
+     - 32.2
+     - 32.4
 
-The baseline sigma is 14.7 mV at most (ff_cold), against 40 mV. Every held
-amplitude sample lies within 85 to 115 mV (90.0 to 107.5 mV), and every peaking
-sample within 18 to 35 ns (25.6 to 32.0 ns). The peaking times move on the 0.2 ns
-grid of the ``pulse`` bench's time step (the high-gain samples at tt take only
-25.6, 25.8 and 26.0 ns), so their sigma says only that mismatch moves the peak by
-about one step or less.
+The baseline sigma is 9.6 mV at most (ff_cold), against 40 mV. It fell from
+11.6 mV at tt (14.7 mV at ff_cold) when the op-amp's input pair was drawn at
+0.5 um with its area 1.56 times as large. Every held amplitude sample lies within
+85 to 115 mV (93.8 to 113.1 mV), and every peaking sample within 18 to 35 ns
+(26.0 to 32.8 ns). The peaking times move on the 0.2 ns grid of the ``pulse``
+bench's time step, so their sigma says only that mismatch moves the peak by about
+one step or less. The target took 932 s with ``make mismatch-draws``.
 
 Because sample N always takes seed N, the 30 samples of ``baseline_mv`` at a corner
 are one draw of 30, and every run of the record or of the row ``baseline_sigma``
@@ -436,7 +438,7 @@ sigma from the samples' ``run.log`` as the mismatch table does, and fails unless
 every draw has the same number of samples at a corner. The spread is the greatest
 sigma less the least, in % of the greatest.
 
-Made by ``make mismatch-draws`` on the netlists of commit 23340c3.
+Made by ``make mismatch-draws`` on the netlists of commit 1e8c285.
 
 .. list-table::
    :header-rows: 1
@@ -451,33 +453,33 @@ Made by ``make mismatch-draws`` on the netlists of commit 23340c3.
      - spread (% of greatest)
    * - tt
      - 30
-     - 11.65
-     - 10.44
-     - 10.15
-     - 10.15
-     - 11.65
-     - 12.9
+     - 8.394
+     - 7.047
+     - 7.2
+     - 7.047
+     - 8.394
+     - 16
    * - ss_cold
      - 30
-     - 9.744
-     - 8.795
-     - 8.639
-     - 8.639
-     - 9.744
-     - 11.3
+     - 7.38
+     - 6.052
+     - 6.446
+     - 6.052
+     - 7.38
+     - 18
    * - ff_cold
      - 30
-     - 14.72
-     - 13.09
-     - 12.65
-     - 12.65
-     - 14.72
-     - 14.1
+     - 9.643
+     - 8.139
+     - 8.114
+     - 8.114
+     - 9.643
+     - 15.9
 
-The two further draws lie 10.4 and 12.9% under the first at tt, 9.7 and 11.3% at
-ss_cold and 11.1 and 14.1% at ff_cold. A draw takes the same seeds at every corner,
+The two further draws lie 16.0 and 14.2% under the first at tt, 18.0 and 12.7% at
+ss_cold and 15.6 and 15.9% at ff_cold. A draw takes the same seeds at every corner,
 so the three corners do not give independent draws, and the first draw is the
-largest at all three. Every draw meets the 40 mV of ``baseline_sigma``, by 25 mV at
+largest at all three. Every draw meets the 40 mV of ``baseline_sigma``, by 30 mV at
 least (ff_cold, seeds 1 to 30). The draws were not run at ss_hot and ff_hot, nor in
 low gain.
 
