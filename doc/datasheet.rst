@@ -1258,8 +1258,8 @@ Area
 
 Only the CSA is drawn. The other cells are schematic, so their area is an estimate:
 the sum of each cell's device areas from the kit's instance parameters, times the
-ratio of the drawn CSA's area to its own device area (17,781 / 5621 = 3.16), from
-``make area`` on the netlists of commit ab47941 (section Area of the Verification
+ratio of the drawn CSA's area to its own device area (17,781 / 5693 = 3.12), from
+``make area`` on the netlists of commit 1e8c285 (section Area of the Verification
 document). The factor comes from a cell that is mostly transistors, while the other
 cells are mostly MIM capacitors (88% of their device area), so the estimate likely
 overstates them, csa_bias most. Wiring between the blocks is not included. The same
@@ -1275,52 +1275,52 @@ run reports 1764 fF of wiring capacitance in the drawn CSA.
      - area in the channel (um²)
      - source
    * - csa
-     - 5621
+     - 5693
      - 1387
      - 1
      - 17,781
      - drawn
    * - csa_bias
-     - 34,561
+     - 34,570
      - 33,293
      - 1
-     - 109,332
+     - 107,978
      - estimate
    * - bias
-     - 9407
+     - 9418
      - 8100
      - 1
-     - 29,759
+     - 29,417
      - estimate
    * - shaper_rc
-     - 8072
+     - 8133
      - 7783
      - 1
-     - 25,536
+     - 25,403
      - estimate
    * - opamp
-     - 6640
+     - 7433
      - 4353
      - 2
-     - 42,010
+     - 46,435
      - estimate
    * - track_hold
-     - 1034
+     - 1062
      - 999
      - 1
-     - 3272
+     - 3317
      - estimate
    * - buffer
      - 1019
      - 529
      - 1
-     - 3223
+     - 3182
      - estimate
    * - channel
      -
      -
      -
-     - 230,913
+     - 233,513
      - drawn csa and estimates
 
 The drawn CSA passes DRC and matches its schematic in LVS (sign-off of

@@ -1476,13 +1476,13 @@ Area
 Only the CSA is drawn. ``make area`` takes its area from ``signoff run
 signoff/csa.toml --only lvs,pex,goals`` and estimates every other cell as the sum
 of its device areas from the kit's instance parameters, times the ratio of the drawn
-CSA's area to its own device area (17,781 / 5621 = 3.16). The factor comes from a
+CSA's area to its own device area (17,781 / 5693 = 3.12). The factor comes from a
 cell that is mostly transistors, while the other cells are mostly MIM capacitors
 (88% of their device area), so the estimate likely overstates them, csa_bias most.
 Wiring between the blocks is not included. The same run reports 1764 fF of wiring
 capacitance in the drawn csa.
 
-Made by ``make area`` on the netlists of commit ab47941.
+Made by ``make area`` on the netlists of commit 1e8c285.
 
 .. list-table::
    :header-rows: 1
@@ -1494,50 +1494,50 @@ Made by ``make area`` on the netlists of commit ab47941.
      - area in the channel (um²)
      - source
    * - csa
-     - 5621
+     - 5693
      - 1387
      - 1
      - 17,781
      - drawn
    * - csa_bias
-     - 34,561
+     - 34,570
      - 33,293
      - 1
-     - 109,332
+     - 107,978
      - estimate
    * - bias
-     - 9407
+     - 9418
      - 8100
      - 1
-     - 29,759
+     - 29,417
      - estimate
    * - shaper_rc
-     - 8072
+     - 8133
      - 7783
      - 1
-     - 25,536
+     - 25,403
      - estimate
    * - opamp
-     - 6640
+     - 7433
      - 4353
      - 2
-     - 42,010
+     - 46,435
      - estimate
    * - track_hold
-     - 1034
+     - 1062
      - 999
      - 1
-     - 3272
+     - 3317
      - estimate
    * - buffer
      - 1019
      - 529
      - 1
-     - 3223
+     - 3182
      - estimate
    * - channel
      -
      -
      -
-     - 230,913
+     - 233,513
      - drawn csa and estimates
