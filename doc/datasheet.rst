@@ -1263,7 +1263,7 @@ ratio of the drawn CSA's area to its own device area (17,781 / 5693 = 3.12), fro
 document). The factor comes from a cell that is mostly transistors, while the other
 cells are mostly MIM capacitors (88% of their device area), so the estimate likely
 overstates them, csa_bias most. Wiring between the blocks is not included. The same
-run reports 1764 fF of wiring capacitance in the drawn CSA.
+run reports 1786 fF of wiring capacitance in the drawn CSA.
 
 .. list-table::
    :header-rows: 1

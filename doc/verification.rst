@@ -1479,7 +1479,7 @@ of its device areas from the kit's instance parameters, times the ratio of the d
 CSA's area to its own device area (17,781 / 5693 = 3.12). The factor comes from a
 cell that is mostly transistors, while the other cells are mostly MIM capacitors
 (88% of their device area), so the estimate likely overstates them, csa_bias most.
-Wiring between the blocks is not included. The same run reports 1764 fF of wiring
+Wiring between the blocks is not included. The same run reports 1786 fF of wiring
 capacitance in the drawn csa.
 
 Made by ``make area`` on the netlists of commit 1e8c285.
