@@ -544,26 +544,25 @@ draw is no bound. Three draws of 30 samples of ``baseline`` in high gain give, i
      - seeds 20001 to 20030
      - seeds 30001 to 30030
    * - tt
-     - 11.65
-     - 10.44
-     - 10.15
+     - 8.394
+     - 7.047
+     - 7.200
    * - ss_cold
-     - 9.744
-     - 8.795
-     - 8.639
+     - 7.380
+     - 6.052
+     - 6.446
    * - ff_cold
-     - 14.72
-     - 13.09
-     - 12.65
+     - 9.643
+     - 8.139
+     - 8.114
 
-The two further draws lie 10 to 14% under the first, which is about what draws of
+The two further draws lie 13 to 18% under the first, which is about what draws of
 30 from one spread differ by. A draw takes the same seeds at every corner, so its
 sigma moves alike at the three corners, and the first draw is the largest at each
-of them. The draw of seeds 101 to 130 of the ``model`` bench gives 9.54 mV at tt,
-18% under the first. The largest sigma of any draw, 14.72 mV at ff_cold, is 37%
-of the 40 mV limit. The draws are from ``make mismatch-draws`` on the netlists of
-commit COMMIT_D (section Mismatch of the Verification document), run at tt,
-ss_cold and ff_cold only.
+of them. The largest sigma of any draw, 9.64 mV at ff_cold, is 24% of the 40 mV
+limit. The draws are from ``make mismatch-draws`` on the netlists of commit 1e8c285
+(section Mismatch of the Verification document), run at tt, ss_cold and ff_cold
+only.
 
 Two rows are kept at ff, 3.6 V,
 85 C with bcs passives, where the peaking is short while the devices are hot.
@@ -1259,12 +1258,12 @@ Area
 
 Only the CSA is drawn. The other cells are schematic, so their area is an estimate:
 the sum of each cell's device areas from the kit's instance parameters, times the
-ratio of the drawn CSA's area to its own device area (17,781 / 5621 = 3.16), from
-``make area`` on the netlists of commit ab47941 (section Area of the Verification
+ratio of the drawn CSA's area to its own device area (17,781 / 5693 = 3.12), from
+``make area`` on the netlists of commit 1e8c285 (section Area of the Verification
 document). The factor comes from a cell that is mostly transistors, while the other
 cells are mostly MIM capacitors (88% of their device area), so the estimate likely
 overstates them, csa_bias most. Wiring between the blocks is not included. The same
-run reports 1764 fF of wiring capacitance in the drawn CSA.
+run reports 1786 fF of wiring capacitance in the drawn CSA.
 
 .. list-table::
    :header-rows: 1
@@ -1276,52 +1275,52 @@ run reports 1764 fF of wiring capacitance in the drawn CSA.
      - area in the channel (um²)
      - source
    * - csa
-     - 5621
+     - 5693
      - 1387
      - 1
      - 17,781
      - drawn
    * - csa_bias
-     - 34,561
+     - 34,570
      - 33,293
      - 1
-     - 109,332
+     - 107,978
      - estimate
    * - bias
-     - 9407
+     - 9418
      - 8100
      - 1
-     - 29,759
+     - 29,417
      - estimate
    * - shaper_rc
-     - 8072
+     - 8133
      - 7783
      - 1
-     - 25,536
+     - 25,403
      - estimate
    * - opamp
-     - 6640
+     - 7433
      - 4353
      - 2
-     - 42,010
+     - 46,435
      - estimate
    * - track_hold
-     - 1034
+     - 1062
      - 999
      - 1
-     - 3272
+     - 3317
      - estimate
    * - buffer
      - 1019
      - 529
      - 1
-     - 3223
+     - 3182
      - estimate
    * - channel
      -
      -
      -
-     - 230,913
+     - 233,513
      - drawn csa and estimates
 
 The drawn CSA passes DRC and matches its schematic in LVS (sign-off of
