@@ -47,6 +47,9 @@ module ishape #(
     real hit_time_s[hits_kept];
     real hit_charge_fc[hits_kept];
     integer hit_count = 0;
+    integer folded = 0;
+    real tail_sum_v[2] = '{0.0, 0.0};
+    real tail_sum_s = 0.0;
 
     integer seed = SEED;
     real offset_v;
@@ -130,13 +133,23 @@ module ishape #(
         return drive > level ? drive : level;
     endfunction
 
-    // a hit counts while its pulse or its tail lasts
-    function automatic real memory_s(input integer r);
+    // A hit whose pulse has died away, 50 peaking times on, leaves only its tail, a
+    // plain exponential, so it is folded into one sum a range. Each step then sums
+    // the few hits of the last microsecond or so, however long the tails last.
+    function automatic void fold(input real now_s);
         real pulse_s;
-        real tail_s;
-        pulse_s = 50.0 * peaking_s[r];
-        tail_s = tail_reference_s + 20.0 * tail_tau_s[r];
-        return pulse_s > tail_s ? pulse_s : tail_s;
+        real since_s;
+        pulse_s = 50.0 * (peaking_s[0] > peaking_s[1] ? peaking_s[0] : peaking_s[1]);
+        for (int r = 0; r < 2; r++)
+            tail_sum_v[r] *= $exp(-(now_s - tail_sum_s) / tail_tau_s[r]);
+        tail_sum_s = now_s;
+        if (folded < hit_count - hits_kept) folded = hit_count - hits_kept;
+        while (folded < hit_count && now_s - hit_time_s[folded % hits_kept] > pulse_s) begin
+            since_s = now_s - hit_time_s[folded % hits_kept];
+            for (int r = 0; r < 2; r++)
+                tail_sum_v[r] += hit_charge_fc[folded % hits_kept] * tail_v_per_fc[r] * tail(r, since_s);
+            folded++;
+        end
     endfunction
 
     function automatic real shaped(input real now_s);
@@ -144,12 +157,9 @@ module ishape #(
         real level;
         real since_s;
         r = selected();
-        level = baseline_v[r];
-
-        // newest first, up to the hit that no longer counts
-        for (int k = hit_count - 1; k >= 0 && k >= hit_count - hits_kept; k--) begin
+        level = baseline_v[r] + tail_sum_v[r] * $exp(-(now_s - tail_sum_s) / tail_tau_s[r]);
+        for (int k = hit_count - 1; k >= folded; k--) begin
             since_s = now_s - hit_time_s[k % hits_kept];
-            if (since_s > memory_s(r)) break;
             level += hit_charge_fc[k % hits_kept]
                 * (gain_v_per_fc[r] * shape(r, since_s) + tail_v_per_fc[r] * tail(r, since_s));
         end
@@ -185,6 +195,7 @@ module ishape #(
         end
         elapsed = now_s - last_s;
         if (elapsed <= 0.0) return;
+        fold(now_s);
         if (holding)
             held_v += droop_v_per_s * elapsed;
         else
