@@ -254,7 +254,11 @@ resistor a terminal by ``layout/merge.tcl``. Its transistors run with
   which runs the benches of ``verify/characterisation.toml`` (section
   Characterisation of the Verification document);
 - *mismatch*: ``make mismatch`` on the netlists of commit 9b75c70 (section Mismatch
-  of the Verification document).
+  of the Verification document);
+- *model*: the ``model`` bench at the five corners (``signoff sim
+  signoff/ishape.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``) on
+  commit eb382fb, whose circuits carry the sleep clamp, the strobed hold drivers and
+  the rated device lengths that commit 9925a2c lacks (section Real-number model).
 
 The schematics, layout and model of commits ab47941, 9b75c70 and 9925a2c are
 those of 491efe4, and their bench decks differ from it only by a comment in the
@@ -490,32 +494,60 @@ stability bench. The other records are named in their sections.
      - sign-off, ``supply_noise_stretch``
    * - model against transistors, held amplitude for 2 fC
      - high
-     - 0.094
-     - 0.134
-     - 0.182
+     - 0.016
+     - 0.122
+     - 0.159
      - %
-     - sign-off, ``model_small``
+     - model, ``model_small``
    * - model against transistors, held amplitude for 1600 fC
      - low
-     - 0.173
-     - 0.340
-     - 0.515
+     - 0.037
+     - 0.064
+     - 0.352
      - %
-     - sign-off, ``model_full_scale``
+     - model, ``model_full_scale``
    * - model against transistors, 20 fC held 3 ns after the peak
      - high
-     - 0.317
-     - 0.427
-     - 0.614
+     - 0.025
+     - 0.217
+     - 0.265
      - %
-     - sign-off, ``model_late``
+     - model, ``model_late``
+   * - model against transistors, 400 fC held at the strobe
+     - high
+     - 0.019
+     - 0.853
+     - 0.853
+     - %
+     - model, ``model_clipped_high``
+   * - model against transistors, 4000 fC held at the strobe
+     - low
+     - 0.139
+     - 0.139
+     - 0.911
+     - %
+     - model, ``model_clipped_low``
+   * - model against transistors, held 1 us after 2000 fC
+     - high
+     - 0.001
+     - 0.001
+     - 0.022
+     - of 10% or 1 mV
+     - model, ``model_tail_high``
+   * - model against transistors, held 1 us after 16000 fC
+     - low
+     - 0.016
+     - 0.022
+     - 0.028
+     - of 10% or 1 mV
+     - model, ``model_tail_low``
    * - model against transistors, held amplitude for 20 fC
      - high
      -
-     - 0.119
+     - 0.113
      -
      - %
-     - sign-off, ``model_peak`` (tt only)
+     - model, ``model_peak`` (tt only)
 
 Each phase margin is the least over a detector capacitance of 0 and 33 pF and both
 ranges at its corner, and for the second integrator and the buffer over tracking
@@ -1376,8 +1408,9 @@ channel at the bench's corner, into ``ishape.params`` of its run folder.
      - one Gaussian draw of the range's ENC lands on the hold capacitor at each hold
    * - ``SPREAD``
      - 1
-     - one Gaussian draw of the range's baseline sigma is added to ``out`` for the
-       instance's life
+     - one Gaussian draw of the channel's baseline sigma is added to ``out`` for the
+       instance's life, and in low gain a second draw of the sigma of the range
+       difference
    * - ``STEP_NS``
      - 0.1
      - time step of the tracked waveform, in ns
@@ -1385,26 +1418,48 @@ channel at the bench's corner, into ``ishape.params`` of its run folder.
 Each hit adds the range's gain times its charge times u^n exp(n (1 - u)) to the
 shaper's baseline, u being the time since the hit less the onset delay over the
 peaking time less that delay, so that the response peaks at the peaking time with
-exactly the gain. The sum is kept at or above the range's shaper floor. The hold
-capacitor follows that sum through a first-order lag in track and drifts at the
-droop rate in hold, and the pedestal, a line in the held level for each range,
-lands on it as ``hold`` rises. ``out`` follows the hold capacitor through a second
-lag with the buffer's gain and offset, kept at or above the range's output floor.
-The model keeps the last 64 hits, and a hit counts for 50 peaking times.
+exactly the gain. Once the peak has passed, a hit also adds its overload tail, the
+fitted level per fC 1 us after the hit falling with the fitted time constant and
+weighted by one less the shape, so that it enters as the pulse dies away. The sum
+passes through the range's clamp, a table of the levels that the channel holds
+over full scale against the sum that the linear pulse would give, with straight
+lines between its points and flat beyond its last one. A sum above the table's
+level passes unchanged. The hold capacitor follows the clamped sum through
+a first-order lag in track and drifts at the droop rate in hold. ``hold`` opens the
+switch one aperture delay after its rising edge, and the pedestal, a line in the
+held level for each range, lands on the capacitor then. ``out`` follows the hold
+capacitor through a second lag with the buffer's gain and offset and the channel's
+offset, kept at or above the range's output floor. The model keeps the last 64
+hits. A hit's pulse counts for 50 peaking times, and then its tail is folded into
+one decaying sum a range, so a step costs no more while long tails last.
 
 The fit takes every figure from the channel. The pulse of each range comes from
 the shaper's output in a tracked run at mid scale (100 fC and 800 fC). The same run
 is held at the peak of each pulse and, with no charge, at the same instant, which
 gives the pedestal of each range at two levels with A2 driving the switch, and the
 buffer's gain and offset. The two lags are fitted to the tracked 100 fC pulse by
-least squares, and the droop comes from a high-gain baseline held for 10 us. The
-floors are the lowest levels of the shaper's output and of ``out`` in tracked runs
-of ten times full scale (2000 fC and 16000 fC), so the model clips at each range's
-measured swing. The ENC of each range comes from ``.noise`` at ``out``, and the
-baseline sigma of each range from 30 mismatch samples of the tracked level, with
-seeds 101 to 130 (apart from the seeds 1 to 30 of the row ``baseline_sigma``).
+least squares, and the droop comes from a high-gain baseline held for 10 us. Each
+range is also held 6 ns after its mid-scale peak, where the pulse falls by about
+2% of its peak a nanosecond, and the aperture delay is the time from the hold's edge until the tracked
+hold capacitor reaches the held level less the pedestal.
 
-The parameters fitted at tt (sign-off, ``model`` bench) are:
+The clamp comes from holds at the same instant over full scale, at 1.5, 1.7, 1.9,
+2.2, 2.6, 3.2, 4.5, 6.5 and 10 times full scale in each range, each read on the hold
+capacitor 50 ns after the hold. Each point pairs the held level less the pedestal
+with the linear pulse one track lag before the switch opens. The output floor is
+the lowest level of ``out`` in a tracked run of ten times full scale (2000 fC and
+16000 fC), and the overload tail comes from the shaper's output in a 20 us tracked
+run of the same charge. The charges of the clamp and the tail are brought within 2.1%
+of nominal by the injection of an earlier run at the corner, since the injection
+capacitor follows the corner, and the clamp takes the charge that each hold
+injected. The ENC of each range comes from ``.noise``
+at ``out``. From the tracked level of 30 mismatch samples, with seeds 101 to 130
+(apart from the seeds 1 to 30 of the row ``baseline_sigma``), come the channel's
+baseline sigma, that of the high-gain level, and the sigma of the low-gain level
+less the high-gain one, which is far smaller because the two ranges of a channel
+share most of their offset.
+
+The parameters fitted at tt (``model`` bench, commit eb382fb) are:
 
 .. list-table::
    :header-rows: 1
@@ -1416,63 +1471,73 @@ The parameters fitted at tt (sign-off, ``model`` bench) are:
      - unit
    * - gain at the shaper
      - ``hg_gain_v_per_fc``, ``lg_gain_v_per_fc``
-     - -4.935
-     - -0.6052
+     - -5.167
+     - -0.6234
      - mV/fC
    * - baseline at the shaper
      - ``*_baseline_v``
-     - 1.7784
-     - 1.6668
+     - 1.7791
+     - 1.6677
      - V
    * - peaking time at the shaper
      - ``*_peaking_s``
-     - 23.99
-     - 23.86
+     - 24.57
+     - 24.07
      - ns
    * - onset delay
      - ``*_delay_s``
-     - 3.59
-     - 4.40
+     - 3.47
+     - 5.24
      - ns
    * - order n
      - ``*_order``
-     - 2.45
-     - 1.75
+     - 2.87
+     - 1.69
      -
    * - ENC
      - ``*_enc_e``
-     - 1515
-     - 3271
+     - 1536
+     - 3341
      - e rms
-   * - baseline sigma
-     - ``*_spread_v``
-     - 9.54
-     - 9.49
-     - mV
-   * - shaper floor
-     - ``*_shaper_floor_v``
-     - 74.8
-     - 185.5
-     - mV
    * - output floor
      - ``*_output_floor_v``
-     - 164.4
-     - 219.3
+     - 106.4
+     - 171.6
      - mV
+   * - overload tail 1 us after the hit
+     - ``*_tail_v_per_fc``
+     - -1.471
+     - -2.908
+     - uV/fC
+   * - time constant of the tail
+     - ``*_tail_tau_s``
+     - 1.34
+     - 6.38
+     - us
+   * - aperture delay of the switch
+     - ``*_aperture_s``
+     - 0.443
+     - 0.442
+     - ns
+   * - points of the clamp
+     - ``*_clamp_points``
+     - 9
+     - 9
+     -
    * - pedestal at the reference level
      - ``*_pedestal_v``
-     - -0.031
-     - +0.123
+     - -0.177
+     - +0.062
      - mV
    * - pedestal slope with the held level
      - ``*_pedestal_slope``
-     - 0.000159
-     - 0.000406
+     - -0.000144
+     - 0.000396
      - V/V
    * - reference level of the pedestal
      - ``*_pedestal_reference_v``
-     - 1.77843
-     - 1.66684
+     - 1.77906
+     - 1.66767
      - V
 
 .. list-table::
@@ -1482,17 +1547,25 @@ The parameters fitted at tt (sign-off, ``model`` bench) are:
      - file name
      - both ranges
      - unit
+   * - baseline sigma of the channel
+     - ``spread_v``
+     - 5.27
+     - mV
+   * - sigma of the low-gain offset less the high-gain one
+     - ``range_spread_v``
+     - 1.08
+     - mV
    * - buffer gain
      - ``buffer_gain``
      - 0.99965
      -
    * - buffer offset
      - ``buffer_offset_v``
-     - -0.146
+     - -0.145
      - mV
    * - track lag of the hold capacitor
      - ``track_tau_s``
-     - 0.469
+     - 0.551
      - ns
    * - buffer lag
      - ``buffer_tau_s``
@@ -1500,21 +1573,90 @@ The parameters fitted at tt (sign-off, ``model`` bench) are:
      - ns
    * - droop in hold
      - ``droop_v_per_s``
-     - 0.0033
+     - 0.0039
      - V/s
+   * - time of the tail's level after the hit
+     - ``tail_reference_s``
+     - 1
+     - us
 
-The reference level of the pedestal is the range's baseline. Over the five corners
-the output floor lies at 150 to 226 mV in high gain and 203 to 245 mV in low gain,
-the buffer lag at 1.08 to 1.66 ns and the droop at -0.0023 V/s (ss_cold) to
-4.43 V/s (ff_hot). Held at its peak, a hit of 2000 fC in high gain holds an
-amplitude of 1613 mV on the model at tt, and one of 16000 fC in low gain 1447 mV.
+The clamp at tt, each drive being the linear pulse at the shaper (file names
+``*_clamp_drive_K_v`` and ``*_clamp_level_K_v``, K from 1 to 9):
+
+.. list-table::
+   :header-rows: 1
+
+   * - times full scale
+     - high gain, drive (V)
+     - high gain, level (V)
+     - low gain, drive (V)
+     - low gain, level (V)
+   * - 1.5
+     - 0.226
+     - 0.345
+     - 0.170
+     - 0.355
+   * - 1.7
+     - 0.019
+     - 0.372
+     - -0.033
+     - 0.337
+   * - 1.9
+     - -0.188
+     - 0.313
+     - -0.230
+     - 0.270
+   * - 2.2
+     - -0.498
+     - 0.226
+     - -0.525
+     - 0.369
+   * - 2.6
+     - -0.912
+     - 0.208
+     - -0.918
+     - 0.301
+   * - 3.2
+     - -1.531
+     - 0.201
+     - -1.508
+     - 0.261
+   * - 4.5
+     - -2.870
+     - 0.064
+     - -2.775
+     - 0.280
+   * - 6.5
+     - -4.942
+     - 0.086
+     - -4.717
+     - 0.237
+   * - 10
+     - -8.556
+     - 0.089
+     - -8.125
+     - 0.211
+
+The held level over full scale does not fall steadily with the charge. At tt it
+rises from 1.5 to 1.7 times full scale in high gain and from 1.9 to 2.2 times in
+low gain before it falls again, and it lies at 64 to 372 mV in high gain and 211 to
+369 mV in low gain. The reference level of the pedestal is the range's baseline.
+Over the five corners the output floor lies at 82 to 168 mV in high gain and 163 to
+200 mV in low gain, the aperture delay at 0.34 to 0.58 ns, the buffer lag at 1.08
+to 1.66 ns and the droop at -0.0030 V/s (ss_cold) to 5.44 V/s (ff_hot).
 
 The model is fitted at the corner at which its bench runs, and it holds at the
-corner at which it was fitted. The sign-off runs the bench at each of the five
-corners and compares the model fitted there with the transistors at four held
-points, each held at the peak of its own tracked pulse on the hold capacitor (one
-of them 3 ns after it) and read 1 us later against a held baseline. The errors in %
-are:
+corner at which it was fitted. The ``model`` bench runs at each of the five corners
+and compares the model fitted there with the transistors at nine held points. Each
+is held at the peak of a tracked pulse on the hold capacitor (20 fC in high gain,
+1600 fC in low gain), 3 or 6 ns after it, or 1 us after the hit, and read 1 us later
+against a baseline held at the same instant. 400 fC and 4000 fC are held at the
+peak of 20 fC and of 1600 fC, which is where the channel's strobe falls. The charge
+of each point on the transistors is set by up to three tries of its step, and every
+point lay within 0.3% of its nominal charge (1597.6 to 1601.6 fC for 1600 fC).
+The figures below are from ``signoff sim signoff/ishape.toml model --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on commit eb382fb, with the extracted csa
+and the other cells as schematics. The errors are:
 
 .. list-table::
    :header-rows: 1
@@ -1525,48 +1667,159 @@ are:
      - ss_hot
      - ff_cold
      - ff_hot
-     - row
-   * - 20 fC, high gain
-     - 0.119
-     - 0.105
-     - 0.085
-     - 0.155
-     - 0.103
-     - ``model_peak``, judged at tt only
-   * - 2 fC, high gain
-     - 0.134
-     - 0.135
-     - 0.094
+     - row, limit
+   * - 20 fC, high gain (%)
+     - 0.113
+     - 0.128
+     - 0.019
+     - 0.104
+     - 0.058
+     - ``model_peak`` (tt only), 3
+   * - 2 fC, high gain (%)
+     - 0.122
+     - 0.159
+     - 0.016
+     - 0.117
+     - 0.057
+     - ``model_small``, 3
+   * - 1600 fC, low gain (%)
+     - 0.064
+     - 0.037
+     - 0.154
+     - 0.352
+     - 0.092
+     - ``model_full_scale``, 3
+   * - 20 fC, high gain, 3 ns after the peak (%)
+     - 0.217
      - 0.182
-     - 0.109
-     - ``model_small``
-   * - 1600 fC, low gain
-     - 0.340
-     - 0.381
-     - 0.173
-     - 0.276
-     - 0.515
-     - ``model_full_scale``
-   * - 20 fC, high gain, held 3 ns after the peak
-     - 0.427
-     - 0.461
-     - 0.407
-     - 0.614
-     - 0.317
-     - ``model_late``
+     - 0.085
+     - 0.265
+     - 0.025
+     - ``model_late``, 3
+   * - 400 fC, high gain, at the strobe (%)
+     - 0.853
+     - 0.717
+     - 0.019
+     - 0.144
+     - 0.034
+     - ``model_clipped_high``, 3
+   * - 4000 fC, low gain, at the strobe (%)
+     - 0.139
+     - 0.341
+     - 0.756
+     - 0.175
+     - 0.911
+     - ``model_clipped_low``, 3
+   * - 1 us after 2000 fC, high gain (of 10% or 1 mV)
+     - 0.001
+     - 0.014
+     - 0.022
+     - 0.011
+     - 0.018
+     - ``model_tail_high``, 1
+   * - 1 us after 16000 fC, low gain (of 10% or 1 mV)
+     - 0.022
+     - 0.018
+     - 0.016
+     - 0.028
+     - 0.020
+     - ``model_tail_low``, 1
+   * - 20 fC, high gain, 6 ns after the peak (%)
+     - 0.367
+     - 0.232
+     - 0.152
+     - 0.602
+     - 0.028
+     - none
 
-Every row allows 3%. The model reads high at every point and corner. At tt it holds
-98.61 mV against 98.49 mV on the transistors for 20 fC, 9.861 against 9.848 mV for
-2 fC, 96.15 against 95.74 mV held 3 ns late, and 967.9 against 964.6 mV for
-1600 fC in low gain, where the channel compresses near the bottom of its swing and
-the model stays linear from its fit at 800 fC.
+A tail row divides the model's error by 10% of the transistors' level or by 1 mV,
+whichever is larger. The held amplitudes over full scale and after an overload, in
+mV, are:
 
-The model leaves out what follows. It clips the level of an overload but returns
-from it at once, unlike the channel, whose low-gain recovery takes 4.8 to 13.8 us
-(see Overload recovery). Its noise lands only on the hold capacitor at each hold,
-so track-mode noise is not modelled, and neither is ``powerdown``. The supply, the
-detector's capacitance and leakage, and the corner are not inputs, since each is
-fixed by the fit.
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 400 fC, high gain, transistors
+     - 1505.3
+     - 1292.3
+     - 1222.4
+     - 1619.6
+     - 1237.0
+   * - 400 fC, high gain, model
+     - 1492.4
+     - 1301.6
+     - 1222.7
+     - 1621.9
+     - 1237.4
+   * - 4000 fC, low gain, transistors
+     - 1348.2
+     - 1301.7
+     - 1277.3
+     - 1646.8
+     - 1283.8
+   * - 4000 fC, low gain, model
+     - 1350.1
+     - 1297.2
+     - 1267.7
+     - 1643.9
+     - 1272.1
+   * - 1 us after 2000 fC, high gain, transistors
+     - 2.941
+     - 2.261
+     - 3.709
+     - 3.259
+     - 3.790
+   * - 1 us after 2000 fC, high gain, model
+     - 2.940
+     - 2.247
+     - 3.687
+     - 3.248
+     - 3.772
+   * - 1 us after 16000 fC, low gain, transistors
+     - 46.43
+     - 31.49
+     - 43.12
+     - 54.99
+     - 43.83
+   * - 1 us after 16000 fC, low gain, model
+     - 46.53
+     - 31.55
+     - 43.19
+     - 55.14
+     - 43.91
+
+Between its points the clamp is a straight line, and the channel's held level
+bends there, so the model's error over full scale comes from where 400 fC and
+4000 fC fall between two holds of the fit. It is largest at tt in high gain, where
+the model holds 12.8 mV (0.85%) less than the transistors. The tail is fitted at
+ten times full scale and grows in proportion to the charge on the model. The tail
+after a smaller overload was not compared.
+
+The model's pulse keeps the channel's shape near the peak. Held 3 and 6 ns after
+the peak, it reads at most 0.27% and 0.60% off the transistors (ff_cold). Before
+the aperture delay was fitted, the hold 3 ns late read 0.50% high at tt (``model``
+bench at tt on commit cb1979b), because the channel's switch opens about 0.4 ns
+after the edge of ``hold``. The baseline offsets
+of the two ranges of one channel correlate at 0.977 to 0.991 on the model
+(64 channels of the model's testbench) and at 0.979 to 0.992 on the 30 mismatch
+samples of the fit.
+
+The model leaves out what follows. The tail of an overload is one exponential a
+range, fitted at ten times full scale, and the clamp is fitted at the strobe of a
+mid-scale pulse, so a clipped pulse held well away from its peak, or tracked
+through its clipped part, is modelled coarsely. Its noise lands only on the hold
+capacitor at each hold, so track-mode noise is not modelled, and neither is
+``powerdown``. The supply, the detector's capacitance and leakage, and the corner
+are not inputs, since each is fixed by the fit.
+
+The bench took 3.7 to 4.2 minutes a corner with two corners at a time on one thread
+each, and 11.8 minutes for the five corners.
 
 Runs too long for CI use the model (``make model-records`` on the netlists of commit
 ab47941, with the model fitted at tt, section Model records of the Verification

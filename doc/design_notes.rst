@@ -1626,6 +1626,120 @@ model follows the circuit and holds 32.60 mV against 32.59 mV on the transistors
 for 20 fC at tt (bench ``model`` at tt on the copy). The fault's row,
 ``peaking_low``, is on the ``pulse`` bench, which was not changed or run here.
 
+A third round of repairs made the model hold what the channel holds over full
+scale and after an overload. Each note names its run. Runs named *hand run* here
+are bench decks of the ``model`` bench, or short decks like them, run by ngspice in
+a folder of their own with the corner's header of a ``model`` bench run.
+
+Clipped level from a tracked run
+   Cause: the floors came from the lowest levels of a tracked run at ten times full
+   scale, but a clipped pulse held at the strobe sits above them. The model held a
+   flat 1613 mV for any clipped high-gain charge at tt (sign-off on commit
+   9925a2c), where the transistors hold 1456.6 mV at 400 fC (bench ``model`` at tt
+   on commit cb1979b).
+   Fix: the front end holds the channel over full scale at the strobe of the
+   mid-scale pulse, and the model's shaper follows a clamp through the held levels
+   against the linear pulse. The shaper floor is gone, and the output floor stays.
+   The hold capacitor is read 50 ns after the hold to keep the clipped runs short.
+   At tt 400 fC held 0.321057, 0.321053 and 0.321054 V on it 50 ns, 150 ns and 1 us
+   after the hold (hand run on the netlists of cb1979b).
+
+No memory of an overload
+   Cause: 1 us after 16000 fC in low gain the transistors held 46.5 mV away from
+   the baseline, and 3.2 mV after 2000 fC in high gain (bench ``model`` at tt on
+   commit cb1979b), while the model was back at once.
+   Fix: the swing deck tracks each range for 20 us after ten times full scale, and
+   the fit takes the shaper's level per fC 1 us after the hit and its time to fall
+   to 1/e of that. A hit adds the tail weighted by one less its shape, so the pulse
+   keeps its peak.
+
+Offsets drawn apart
+   Cause: each range drew its own baseline offset, while the tracked levels of the
+   two ranges correlate at 0.979 to 0.992 over the 30 mismatch samples of the fit
+   (bench ``model`` at the five corners on commit eb382fb).
+   Fix: one offset a channel of the high-gain sigma, and in low gain a second draw
+   of the sigma of the low-gain level less the high-gain one (5.27 and 1.08 mV at
+   tt). The model's 64 channels then correlate at 0.977 to 0.991.
+
+Clamp of three holds
+   Cause: held at 1.5, 3 and 10 times full scale, the clamp was a straight line
+   from 300 to 600 fC in high gain, and the channel's held level bends there
+   (0.378, 0.321 and 0.256 V at 300, 400 and 600 fC, hand runs at tt on the
+   netlists of cb1979b). The model read 1.13% low at 400 fC and 1.67% low at
+   4000 fC (bench ``model`` at tt on commit cb1979b).
+   Fix: more holds. The op-amp at its rated lengths (merged in commit 678892c) made
+   the bend steeper: at tt the held level falls from 0.362 to 0.275 and 0.219 V at
+   350, 400 and 450 fC (hand runs on the netlists of 678892c). Seven holds a range
+   still left the model 1.42% high at 4000 fC at ff_hot and 1.36% high at 400 fC at
+   ff_cold (bench ``model`` at the five corners on commit 1714b37), so the front
+   end now holds nine a range, at 1.5, 1.7, 1.9, 2.2, 2.6, 3.2, 4.5, 6.5 and 10
+   times full scale. The largest error over full scale is now 0.91%.
+
+Late holds read high
+   Cause: held 3 ns after the peak, the model read 96.21 mV against 95.73 mV on the
+   transistors, 0.50% high (bench ``model`` at tt on commit cb1979b). The pulse's
+   shape was not the cause: from 3 to 15 ns after the peak the fitted shape lies
+   within 0.09% of the peak of the transistors' shaper output in high gain and
+   0.21% in low gain (the tracked pulses of the same run). The switch opens after
+   the edge of ``hold``: the mid-scale pulse held 3, 6 and 10 ns late holds the
+   level that the tracked capacitor reaches 0.42, 0.44 and 0.44 ns after the edge
+   in high gain, and 0.40, 0.43 and 0.44 ns after it in low gain (hand runs at tt
+   on the netlists of cb1979b).
+   Fix: the front end holds each range 6 ns after its peak, and the fit takes the
+   aperture delay from the tracked capacitor. The model opens its switch that long
+   after ``hold`` rises. The late error at tt fell to 0.057% (bench ``model`` at tt
+   on commit 3dcedc7).
+
+Peak read one step late
+   Cause: the testbench read its tracked copy at the model's own steps, before or
+   after that step's update, so the model's peak on the hold capacitor came out
+   0.1 ns late at tt (24.7 ns, and 24.6 ns read between steps), and a hold 6 ns
+   late missed its check by 0.25 mV (the model fitted by bench ``model`` at tt on
+   commit cb1979b).
+   Fix: the testbench reads halfway between the model's steps.
+
+Charges off nominal
+   Cause: the clipped holds and the tail runs set the step for their charge on the
+   nominal injection capacitor, which follows the corner. At ff_cold 1.5 times full
+   scale came to 271 fC, which did not clip (0.515 V held against 0.520 V
+   unclipped), so the fit stopped. At ss_cold the tail ran at 17258 fC, and the
+   tail grows less than the charge there, so the low-gain tail at 16000 fC read
+   about 7% low (``tail_lg_error`` of 0.70 at ss_cold and 0.66 at ss_hot and
+   ff_hot, bench ``model`` at the four corners but tt on commit 3dcedc7).
+   Fix: each step is scaled by the injection of the mid-scale run, or of the
+   tracked swing run for the tail.
+
+Scale lost to ``linearize``
+   Cause: the swing deck took the tail's scale from a vector of the tracked run
+   after ``linearize`` had made a new plot current, and ngspice stopped with 'RHS
+   invalid' at every corner (bench ``model`` at the five corners on commit 678892c).
+   Fix: the scale is kept in a vector made before the first run.
+
+Track lag left out of the clamp
+   Cause: over full scale the clamp is steep, and the hold capacitor lags the
+   shaper, so it does not hold the clamp of the pulse at the instant the switch
+   opens. The testbench's check of 400 fC at tt missed by 0.74 mV against its
+   0.5 mV (bench ``model`` at the five corners on commit 1714b37).
+   Fix: the fit pairs each held level with the pulse one track lag before the
+   switch opens, and the check runs the clamped pulse through the lag in the
+   model's steps.
+
+Every tail kept in the sum of hits
+   Cause: with its tail a hit counted until the tail had fallen through 20 time
+   constants, 128 us in low gain at tt, so with a hit every 1 us the model summed
+   all 64 kept hits at every 0.1 ns step, against about two before, and the
+   testbench of ``make model-records`` was stopped unfinished after 2 minutes.
+   Fix: a hit's pulse counts for 50 peaking times as before, and then its tail, by
+   then a plain exponential, is folded into one decaying sum a range. The model's
+   testbench printed the same figures to the last digit on the tt fit of commit
+   eb382fb, and the records' testbench ran in 10 min 54 s on that fit (hand runs of
+   both in Icarus).
+
+The bench now takes 3.7 to 4.2 minutes a corner, two corners at a time (bench
+``model`` at the five corners on commit eb382fb), against 2.6 minutes at tt alone
+on commit cb1979b. The nine holds a range over full scale, the late holds and the
+ninth held point (20 fC, 6 ns late) add to the front end and the points.
+
 Wake-up figure of the power bench
 ---------------------------------
 

@@ -11,8 +11,8 @@ runs that the datasheet needs beside the locked rows (``make characterisation``)
 the long runs on the real-number model (``make model-records``), the ENC against
 detector capacitance (``make enc-cdet``), each device's share of the noise (``make
 noise-shares``), the output clamps in the netlists (``make clamp``) and the area
-(``make area``). None of these targets is a sign-off, and none changes what ``make
-check`` judges.
+(``make area``), and the ``model`` bench at the five corners. None of these is a
+sign-off, and none changes what ``make check`` judges.
 
 Every transistor figure here is simulated in ngspice through ``signoff sim``, with
 the other cells as schematics and the csa as drawn. Its netlist is Magic's
@@ -25,8 +25,10 @@ of commit 2265566, and its bench decks but for a comment in the stability bench.
 The records of the draws, the leakage's noise and baseline, the characterisation,
 the ENC against capacitance, the noise shares and the clamp, and the plots, were
 made on netlists with the same circuits and layout, whose fixture adds the shot
-noise of the leakage and whose ``overload`` bench prints more figures. Each record
-names its commit.
+noise of the leakage and whose ``overload`` bench prints more figures. The model at
+the five corners was run on commit eb382fb, whose circuits carry the sleep clamp,
+the strobed hold drivers and the rated device lengths. Each record names its
+commit.
 
 Crossings
 ---------
@@ -1383,6 +1385,209 @@ against 1 V of range over 100 draws, since the model is linear. The rms in elect
 stays near the fitted ENC (1515 e in high gain, 3271 e in low gain) at every charge,
 because the model's noise does not depend on the charge, and 200 hits set it to
 about 5%.
+
+Model at the five corners
+-------------------------
+
+The ``model`` bench fits the model at its corner and compares it with the
+transistors there. These figures are from ``signoff sim signoff/ishape.toml model
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on commit
+eb382fb, with the extracted csa and the other cells as schematics. Every row of the
+bench was met at every corner. Each cell gives the model's held amplitude, then the
+transistors', in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 20 fC, high gain, at the peak
+     - 103.13, 103.01
+     - 99.728, 99.6
+     - 94.765, 94.747
+     - 112.05, 111.93
+     - 95.824, 95.769
+   * - 2 fC, high gain, at the peak
+     - 10.313, 10.3
+     - 9.9728, 9.957
+     - 9.4765, 9.475
+     - 11.205, 11.192
+     - 9.5824, 9.577
+   * - 20 fC, high gain, 3 ns after the peak
+     - 99.678, 99.462
+     - 97.219, 97.042
+     - 92.479, 92.558
+     - 106.72, 106.43
+     - 93.599, 93.575
+   * - 20 fC, high gain, 6 ns after the peak
+     - 92.281, 91.943
+     - 91.671, 91.459
+     - 87.607, 87.74
+     - 95.395, 94.824
+     - 88.674, 88.649
+   * - 1600 fC, low gain, at the peak
+     - 996.22, 995.58
+     - 985.22, 985.58
+     - 947.13, 948.59
+     - 1057.5, 1053.8
+     - 934.25, 935.11
+   * - 400 fC, high gain, at the peak of 20 fC
+     - 1492.4, 1505.3
+     - 1301.6, 1292.3
+     - 1222.7, 1222.4
+     - 1621.9, 1619.6
+     - 1237.4, 1237
+   * - 4000 fC, low gain, at the peak of 1600 fC
+     - 1350.1, 1348.2
+     - 1297.2, 1301.7
+     - 1267.7, 1277.3
+     - 1643.9, 1646.8
+     - 1272.1, 1283.8
+   * - 2000 fC, high gain, held 1 us after the hit
+     - 2.9398, 2.941
+     - 2.247, 2.261
+     - 3.6872, 3.709
+     - 3.248, 3.259
+     - 3.7721, 3.79
+   * - 16000 fC, low gain, held 1 us after the hit
+     - 46.529, 46.427
+     - 31.548, 31.493
+     - 43.185, 43.116
+     - 55.139, 54.985
+     - 43.913, 43.825
+
+The errors, in % for the held amplitudes and as a share of 10% of the transistors'
+level or 1 mV, whichever is larger, for the two tails:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - row
+   * - 20 fC, high gain, at the peak
+     - 0.113
+     - 0.128
+     - 0.019
+     - 0.104
+     - 0.058
+     - ``model_peak`` (tt)
+   * - 2 fC, high gain, at the peak
+     - 0.122
+     - 0.159
+     - 0.016
+     - 0.117
+     - 0.057
+     - ``model_small``
+   * - 20 fC, high gain, 3 ns after the peak
+     - 0.217
+     - 0.182
+     - 0.085
+     - 0.265
+     - 0.025
+     - ``model_late``
+   * - 20 fC, high gain, 6 ns after the peak
+     - 0.367
+     - 0.232
+     - 0.152
+     - 0.602
+     - 0.028
+     - none
+   * - 1600 fC, low gain, at the peak
+     - 0.064
+     - 0.037
+     - 0.154
+     - 0.351
+     - 0.092
+     - ``model_full_scale``
+   * - 400 fC, high gain, at the peak of 20 fC
+     - 0.853
+     - 0.717
+     - 0.019
+     - 0.144
+     - 0.034
+     - ``model_clipped_high``
+   * - 4000 fC, low gain, at the peak of 1600 fC
+     - 0.139
+     - 0.341
+     - 0.756
+     - 0.175
+     - 0.911
+     - ``model_clipped_low``
+   * - 2000 fC, high gain, held 1 us after the hit
+     - 0.001
+     - 0.014
+     - 0.022
+     - 0.011
+     - 0.018
+     - ``model_tail_high``
+   * - 16000 fC, low gain, held 1 us after the hit
+     - 0.022
+     - 0.018
+     - 0.016
+     - 0.028
+     - 0.020
+     - ``model_tail_low``
+
+The charge that each point injected on the transistors, in fC, set by up to three
+tries of its step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 2 fC
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - 1600 fC
+     - 1601
+     - 1600.5
+     - 1601.4
+     - 1597.6
+     - 1601.6
+   * - 400 fC
+     - 400.78
+     - 401.11
+     - 401.01
+     - 400.31
+     - 401.05
+   * - 4000 fC
+     - 3994
+     - 3999.9
+     - 3992.9
+     - 3995.3
+     - 3993.7
+   * - 2000 fC
+     - 2000.1
+     - 2000.2
+     - 2000.2
+     - 2000.6
+     - 2000.1
+   * - 16000 fC
+     - 16000
+     - 16013
+     - 16000
+     - 16000
+     - 16003
+
+The bench took 244, 252, 222, 229 and 239 s at tt, ss_cold, ss_hot, ff_cold and
+ff_hot, two corners at a time on one thread each, and 11 min 50 s for the five.
 
 ENC against detector capacitance
 --------------------------------
