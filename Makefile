@@ -325,7 +325,7 @@ characterisation: netlists layout
 		build/characterisation/supply/spec/range_baseline tt_vdd_3.0,tt_vdd_3.3,tt_vdd_3.6; \
 	  table "Baseline of each range, \`\`range_baseline\`\`:" baseline_hg_mv,baseline_lg_mv \
 		build/characterisation/baseline/spec/range_baseline $(FIVE_CORNERS); \
-	  for current in -100n 0 100n; do \
+	  for current in -100n 0.0 100n; do \
 		table "Wake-up after 200 us of power-down, \`\`wake\`\` with ileak = $$current:" $(WAKE_FIGURES) \
 			build/characterisation/wake/spec/wake $$(echo $(FIVE_CORNERS) | sed "s/\([a-z_]*\)/\1_ileak_$$current/g"); \
 	  done; \
