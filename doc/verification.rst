@@ -758,9 +758,14 @@ Every deck checks each measure before it prints a figure, and prints
 ``NAME not measured`` in its place when a measure fails. ``verify/record.tcl``
 writes such a figure as not measured and fails the target.
 
-Made by ``make characterisation`` on the netlists of commit ab47941. Every run
-printed every figure, and the target exited with 0. The tables are those of
-``build/characterisation/record.rst``.
+Made by ``make characterisation`` on the netlists of commit 1e8c285. Every run
+printed every figure. The target exited with an error because its wake-up tables
+named the runs with no leakage ``CORNER_ileak_0``, where ``signoff sim`` writes
+``CORNER_ileak_0.0``. That table was made afterwards from the same runs by the
+record's own command (``tclsh verify/record.tcl figures`` with the folders as
+written), and the Makefile now names them so. The other tables are those of
+``build/characterisation/record.rst``. The target took 50 minutes on two threads,
+36 of them in the wake-up runs.
 
 Overload
 ~~~~~~~~
@@ -776,17 +781,102 @@ is the level before the hit less the lowest ``out`` from 300 ns after the hit to
 end, once the pulse itself has passed. ``a1_low`` is the lowest output of A1 over
 the run.
 
-OVERLOAD_RECORD
+.. list-table::
+   :header-rows: 1
 
-In high gain the tracked ``out`` is back within 10 mV in 0.16 to 0.56 us, and
-within 1 mV in 2.49 to 3.70 us. In low gain 16000 fC drives the CSA output to the
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ff_cold_temp_85.0
+   * - ``lobe_hg_mv``
+     - 0.011
+     - 0.007
+     - 0.008
+     - 0.016
+     - 0.008
+     - 0.023
+   * - ``lobe_lg_mv``
+     - 0.173
+     - 0.195
+     - 0.182
+     - 0.171
+     - 0.179
+     - 0.185
+   * - ``held_rise_hg_mv``
+     - 0.053
+     - 0.041
+     - 0.036
+     - 0.075
+     - 0.046
+     - 0.063
+   * - ``held_rise_lg_mv``
+     - 0.249
+     - 0.361
+     - 0.285
+     - 0.264
+     - 0.313
+     - 0.223
+   * - ``recovery_hg_us``
+     - 0.1626
+     - 0.5928
+     - 0.4478
+     - 0.1512
+     - 0.2321
+     - 0.3564
+   * - ``recovery_lg_us``
+     - 7.636
+     - 13.84
+     - 10.97
+     - 4.813
+     - 10.25
+     - 3.697
+   * - ``recovery_1mv_hg_us``
+     - 2.478
+     - 2.625
+     - 3.038
+     - 2.16
+     - 3.077
+     - 2.143
+   * - ``recovery_1mv_lg_us``
+     - 7.857
+     - 15.14
+     - 11.53
+     - 4.924
+     - 10.7
+     - 3.835
+   * - ``dip_lg_mv``
+     - 46.45
+     - 31.75
+     - 43.55
+     - 54.45
+     - 44.33
+     - 73.03
+   * - ``a1_low_hg_v``
+     - 1.604
+     - 1.471
+     - 1.459
+     - 1.744
+     - 1.453
+     - 1.722
+   * - ``a1_low_lg_v``
+     - 1.509
+     - 1.391
+     - 1.403
+     - 1.686
+     - 1.426
+     - 1.706
+
+In high gain the tracked ``out`` is back within 10 mV in 0.15 to 0.59 us, and
+within 1 mV in 2.14 to 3.08 us. In low gain 16000 fC drives the CSA output to the
 bottom of its swing, where it stays until Rf has drained the excess charge, so the
 channel takes 3.7 us at ff, 3.6 V, 85 C to 13.8 us at ss_cold to recover within
-10 mV and 4.0 to 15.1 us within 1 mV. While the CSA rests there ``out`` sits under
-its level before the hit, by 31.1 mV (ss_cold) to 54.2 mV (ff_cold) at the five
-corners and 72.7 mV at ff, 3.6 V, 85 C. A1's output falls no lower than 1.453 V
-(ff_hot) in high gain and 1.365 V (ss_cold) in low gain, each at the instant of the
-hit.
+10 mV and 3.8 to 15.1 us within 1 mV. While the CSA rests there ``out`` sits under
+its level before the hit, by 31.8 mV (ss_cold) to 54.5 mV (ff_cold) at the five
+corners and 73.0 mV at ff, 3.6 V, 85 C. A1's output falls no lower than 1.453 V
+(ff_hot) in high gain and 1.391 V (ss_cold) in low gain.
 
 The probe of ``overload_probe`` follows 1 us or 2 us after the same hit, and its
 error includes whatever the overload still leaves on ``out`` at the hold.
@@ -801,34 +891,34 @@ error includes whatever the overload still leaves on ``out`` at the hold.
      - ff_cold
      - ff_hot
    * - ``probe_1us_hg_pct``
-     - 3.517
-     - 2.355
-     - 4.106
-     - 3.738
-     - 4.295
+     - 2.724
+     - 1.68
+     - 3.576
+     - 2.908
+     - 3.752
    * - ``probe_2us_hg_pct``
-     - 1.803
-     - 1.475
-     - 2.146
-     - 1.618
-     - 2.266
+     - 1.267
+     - 0.9901
+     - 1.678
+     - 1.109
+     - 1.777
    * - ``probe_1us_lg_pct``
-     - -51.64
-     - -70.44
-     - -56.98
-     - -39.65
-     - -55.33
+     - -52.55
+     - -70.75
+     - -57.53
+     - -41.04
+     - -56.08
    * - ``probe_2us_lg_pct``
-     - -50.55
-     - -70.22
-     - -56.44
-     - -37.17
-     - -54.69
+     - -51.36
+     - -70.48
+     - -56.93
+     - -38.35
+     - -55.37
 
-In high gain the tail of the overload adds 2.4 to 4.3% to a probe 1 us after the
-hit and 1.5 to 2.3% 2 us after it. In low gain a probe that arrives while the CSA
+In high gain the tail of the overload adds 1.7 to 3.8% to a probe 1 us after the
+hit and 1.0 to 1.8% 2 us after it. In low gain a probe that arrives while the CSA
 is saturated is lost. The held value is then only what the overload leaves on
-``out``, and the probe reads 37 to 70% low at 1 us and at 2 us alike. The cells are
+``out``, and the probe reads 38 to 71% low at 1 us and at 2 us alike. The cells are
 left as they are.
 
 Pile-up
@@ -854,29 +944,29 @@ the same way.
      - ff_cold
      - ff_hot
    * - ``pileup_200ns_hg_pct``
-     - 0.09366
-     - 0.06184
-     - 0.0806
-     - 0.116
-     - 0.1012
+     - 0.09103
+     - 0.06088
+     - 0.07853
+     - 0.1121
+     - 0.09873
    * - ``pileup_500ns_hg_pct``
-     - 0.06939
-     - 0.04732
-     - 0.06269
-     - 0.08019
-     - 0.08068
+     - 0.06533
+     - 0.04489
+     - 0.05943
+     - 0.07451
+     - 0.07698
    * - ``pileup_200ns_lg_pct``
-     - 0.0272
-     - -0.08343
-     - -0.06058
-     - 0.07192
-     - 0.009389
+     - 0.0208
+     - -0.1174
+     - -0.0716
+     - 0.05975
+     - -0.001551
    * - ``pileup_500ns_lg_pct``
-     - 0.01813
-     - -0.07254
-     - -0.0517
-     - 0.05075
-     - 0.004595
+     - 0.0124
+     - -0.1017
+     - -0.06067
+     - 0.03984
+     - -0.00543
 
 Every error is under 0.12%, so the first hit leaves next to nothing on the
 second by 200 ns.
@@ -896,89 +986,89 @@ held at the peak.
      - ss_hot
      - ff_cold
    * - ``strobe_hg_early_10ns_pct``
-     - 65.37
-     - 78.17
-     - 47.28
+     - 64.9
+     - 77.2
+     - 45.31
    * - ``strobe_hg_early_8ns_pct``
-     - 78.43
-     - 86.66
-     - 66.22
+     - 78.23
+     - 86.05
+     - 64.49
    * - ``strobe_hg_early_6ns_pct``
-     - 88.49
-     - 93.01
-     - 81.76
+     - 88.58
+     - 92.72
+     - 80.69
    * - ``strobe_hg_early_4ns_pct``
-     - 95.33
-     - 97.25
-     - 92.6
+     - 95.57
+     - 97.18
+     - 92.2
    * - ``strobe_hg_early_2ns_pct``
-     - 99.05
-     - 99.51
-     - 98.51
+     - 99.27
+     - 99.54
+     - 98.52
    * - ``strobe_hg_late_10ns_pct``
-     - 79.03
-     - 84.49
-     - 71.15
+     - 76.33
+     - 83.04
+     - 67.64
    * - ``strobe_hg_late_8ns_pct``
-     - 85.2
-     - 89.19
-     - 79.11
+     - 83.07
+     - 88.12
+     - 76.34
    * - ``strobe_hg_late_6ns_pct``
-     - 90.78
-     - 93.31
-     - 86.64
+     - 89.26
+     - 92.6
+     - 84.72
    * - ``strobe_hg_late_4ns_pct``
-     - 95.39
-     - 96.65
-     - 93.16
-   * - ``strobe_hg_late_2ns_pct``
-     - 98.62
-     - 98.96
-     - 97.9
-   * - ``strobe_lg_early_10ns_pct``
-     - 71.58
-     - 82.17
-     - 55.41
-   * - ``strobe_lg_early_8ns_pct``
-     - 82.82
-     - 89.27
-     - 72.7
-   * - ``strobe_lg_early_6ns_pct``
-     - 91.1
-     - 94.46
-     - 85.83
-   * - ``strobe_lg_early_4ns_pct``
-     - 96.52
-     - 97.85
      - 94.47
-   * - ``strobe_lg_early_2ns_pct``
-     - 99.37
-     - 99.64
-     - 98.98
-   * - ``strobe_lg_late_10ns_pct``
-     - 82.95
-     - 87.61
-     - 76.93
-   * - ``strobe_lg_late_8ns_pct``
-     - 87.97
-     - 91.37
-     - 83.41
-   * - ``strobe_lg_late_6ns_pct``
-     - 92.47
-     - 94.66
-     - 89.42
-   * - ``strobe_lg_late_4ns_pct``
-     - 96.19
-     - 97.32
-     - 94.55
-   * - ``strobe_lg_late_2ns_pct``
+     - 96.25
+     - 92.07
+   * - ``strobe_hg_late_2ns_pct``
+     - 98.22
      - 98.81
-     - 99.16
-     - 98.29
+     - 97.5
+   * - ``strobe_lg_early_10ns_pct``
+     - 70.03
+     - 82.51
+     - 53.28
+   * - ``strobe_lg_early_8ns_pct``
+     - 81.82
+     - 89.63
+     - 71.36
+   * - ``strobe_lg_early_6ns_pct``
+     - 90.55
+     - 94.78
+     - 85.2
+   * - ``strobe_lg_early_4ns_pct``
+     - 96.28
+     - 98.1
+     - 94.3
+   * - ``strobe_lg_early_2ns_pct``
+     - 99.3
+     - 99.77
+     - 98.99
+   * - ``strobe_lg_late_10ns_pct``
+     - 82.6
+     - 87
+     - 76.03
+   * - ``strobe_lg_late_8ns_pct``
+     - 87.72
+     - 90.86
+     - 82.66
+   * - ``strobe_lg_late_6ns_pct``
+     - 92.31
+     - 94.26
+     - 88.86
+   * - ``strobe_lg_late_4ns_pct``
+     - 96.11
+     - 97.04
+     - 94.21
+   * - ``strobe_lg_late_2ns_pct``
+     - 98.8
+     - 99.02
+     - 98.14
 
-The amplitude falls faster for an early hold than for a late one. It stays at 97.9%
-or more within 2 ns of the peak and at 92.6% or more within 4 ns. ff_cold, which
-peaks soonest, is the steepest, with 47.3% in high gain for a hold 10 ns early.
+The amplitude falls faster for an early hold than for a late one. It stays at 97.5%
+or more within 2 ns of the peak and at 92.1% or more within 4 ns. ff_cold, which
+peaks soonest, is the steepest, with 45.3% in high gain for a hold 10 ns early.
 
 Droop
 ~~~~~
@@ -998,16 +1088,16 @@ difference.
      - ff_hot
      - ff_cold_temp_85.0
    * - ``droop_200fc_mv``
-     - 0.2764
-     - 1.04
-     - 1.503
+     - 0.3467
+     - 1.385
+     - 2.048
    * - ``droop_0fc_mv``
-     - 0.179
-     - 0.217
-     - 0.322
+     - 0.219
+     - 0.267
+     - 0.394
 
-Over 49 us the held 200 fC pulse loses at most 1.50 mV (ff_cold at 85 C), 0.15%
-of its amplitude, and the held baseline moves by 0.32 mV at most.
+Over 49 us the held 200 fC pulse loses at most 2.05 mV (ff_cold at 85 C), 0.18%
+of its amplitude, and the held baseline moves by 0.39 mV at most.
 
 Baseline
 ~~~~~~~~
@@ -1024,16 +1114,16 @@ as in ``baseline``. The supply runs are at tt process and 27 C, and each run's
      - tt_vdd_3.3
      - tt_vdd_3.6
    * - ``baseline_hg_mv``
-     - 1608
+     - 1609
      - 1778
-     - 1947
+     - 1948
    * - ``baseline_lg_mv``
-     - 1514
-     - 1666
-     - 1818
+     - 1515
+     - 1667
+     - 1819
 
-From 3.0 to 3.6 V the high-gain baseline rises from 1608.4 to 1947.0 mV, by
-338.6 mV (564 mV/V), and the low-gain baseline from 1513.8 to 1818.5 mV, by 304.7 mV
+From 3.0 to 3.6 V the high-gain baseline rises from 1609.0 to 1947.6 mV, by
+338.6 mV (564 mV/V), and the low-gain baseline from 1514.6 to 1819.3 mV, by 304.7 mV
 (508 mV/V), in two equal steps (the figures as the runs' logs print them). The
 shaper's reference vref is half the supply.
 
@@ -1050,96 +1140,184 @@ shaper's reference vref is half the supply.
      - 1778
      - 1574
      - 1611
-     - 1960
-     - 1627
+     - 1961
+     - 1628
    * - ``baseline_lg_mv``
-     - 1666
-     - 1509
-     - 1515
-     - 1819
+     - 1667
+     - 1510
      - 1516
+     - 1820
+     - 1517
 
-The low-gain baseline lies 65 mV (ss_cold) to 141 mV (ff_cold) under the high-gain
+The low-gain baseline lies 64 mV (ss_cold) to 141 mV (ff_cold) under the high-gain
 one.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
-In the first run the channel is powered down from the start and released at
-10 us. ngspice solves a transient's starting point with the value of a pwl source
-at time 0, so the run starts in the state that a long power-down settles to. The
-supply current is averaged over 5 to 10 us. The bias input's 20 uA is not part of
-it, because in power-down it flows to ground through the bias cell's switch. The
-baseline is awake once the tracked ``out`` is within 1 mV of the level of an
-always-awake channel and stays there to the end of the 210 us run, at least 50 us
-later.
+The channel starts awake, is powered down at 1 us and released at 201 us, a sleep
+of 200 us entered from an awake channel, with no charge and ``hold`` low. From the
+entry on, the csa's clamp holds ``in`` at vdd, so the pad sleeps in the same state
+however long the sleep and whatever its leakage, and the runs are made with 100 nA
+drawn out of ``in`` (``ileak`` = -100n), none, and 100 nA pushed in. The figures
+are read from the waveform of the tracked ``out`` against the level of an
+always-awake channel, so that no failed measure voids the run: the greatest rise
+above that level and fall under it after the release, the time from the release
+to the last instant more than 100 mV off (``wake_range_us``, a tenth of the
+1 V range) and more than 1 mV off (``wake_baseline_us``), each not measured when
+that instant lies more than 150 us after the release. For the pulse, 20 fC arrives
+a delay after the release and is held at the awake peak delay after it. It is
+awake once its held value differs from that of an always-awake channel by 1% of
+the awake amplitude or less. The delay is searched on a grid of 10 us from 0 to
+90 us and narrowed by five halvings to 0.3125 us, and ``wake_pulse_us`` is the
+earliest delay known to pass after the last one that missed. The search assumes no
+miss between grid points after that one. The waking runs take a largest step of
+20 ns, and the awake reference is run with the same step, because the step itself
+moves the held value by a share comparable to the 1% criterion.
 
-For the pulse, 20 fC arrives a delay after the same release and is held at the
-awake peak delay after it. It is awake once its held value differs from that of an
-always-awake channel by 1% of the awake amplitude or less. The delay is searched on
-a grid of 20 us up to 180 us and narrowed by five halvings to 0.625 us, and the
-figure is the earliest delay known to pass after the last one that missed. The
-search assumes no miss between grid points after that one. The waking runs take a
-largest step of 20 ns, and the awake reference is run with the same step, because
-the step itself moves the held value by a share comparable to the 1% criterion.
-
-The last run starts awake, is powered down at 1 us and released at 201 us, a sleep
-of 200 us entered from an awake channel. ``wake_entered_us`` is the time from the
-release to the last instant of the run, which ends 200 us after the release, at
-which the tracked ``out`` is more than 1 mV from the awake level. It is read from
-the waveform, and it is not measured when that instant lies more than 150 us after
-the release.
+With ileak = -100n:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - ``powerdown_supply_ua``
-     - 0.001441
-     - 0.007377
-     - 0.002177
-     - 0.004228
-     - 0.0149
+     - tt_ileak_-100n
+     - ss_cold_ileak_-100n
+     - ss_hot_ileak_-100n
+     - ff_cold_ileak_-100n
+     - ff_hot_ileak_-100n
    * - ``wake_baseline_us``
-     - 103.1
-     - 111
-     - 60.6
-     - 96.43
-     - 118.3
+     - 25.44
+     - 26.4
+     - 31.17
+     - 20.88
+     - 31.79
+   * - ``wake_range_us``
+     - 12.76
+     - 22.84
+     - 15.43
+     - 9.232
+     - 10.61
+   * - ``wake_rise_mv``
+     - 1420
+     - 1298
+     - 1293
+     - 1542
+     - 1262
+   * - ``wake_fall_mv``
+     - 1474
+     - 1309
+     - 1282
+     - 1679
+     - 1326
    * - ``wake_pulse_us``
-     - 103.8
-     - 111.2
-     - 61.25
-     - 96.88
-     - 119.4
-   * - ``wake_entered_us``
-     - 26.33
-     - 30.52
-     - 31.73
-     - 21.71
-     - 31.81
+     - 23.44
+     - 24.69
+     - 28.75
+     - 19.38
+     - 30.94
 
-The supply current in power-down is 1.4 to 14.9 nA, since the bias cuts the
-divider of vref at its foot and empties the reference lines of the blocks. After a
-long sleep the baseline is awake 60.6 (ss_hot) to 118.3 us (ff_hot) after the
-release, and a pulse 61.3 to 119.4 us after it. After a sleep of 200 us entered
-from an awake channel the baseline is awake in 21.7 (ff_cold) to 31.8 us (ff_hot),
-because such a sleep leaves the pad where the dying bias lines took it rather
-than at the settled power-down state.
+With no leakage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_ileak_0.0
+     - ss_cold_ileak_0.0
+     - ss_hot_ileak_0.0
+     - ff_cold_ileak_0.0
+     - ff_hot_ileak_0.0
+   * - ``wake_baseline_us``
+     - 25.18
+     - 26.98
+     - 30.87
+     - 20.77
+     - 31.71
+   * - ``wake_range_us``
+     - 13.4
+     - 24.32
+     - 16.33
+     - 9.596
+     - 11.19
+   * - ``wake_rise_mv``
+     - 1438
+     - 1318
+     - 1313
+     - 1558
+     - 1282
+   * - ``wake_fall_mv``
+     - 1456
+     - 1290
+     - 1262
+     - 1663
+     - 1307
+   * - ``wake_pulse_us``
+     - 23.44
+     - 26.88
+     - 28.75
+     - 19.06
+     - 29.69
+
+With ileak = 100n:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_ileak_100n
+     - ss_cold_ileak_100n
+     - ss_hot_ileak_100n
+     - ff_cold_ileak_100n
+     - ff_hot_ileak_100n
+   * - ``wake_baseline_us``
+     - 24.86
+     - 29.46
+     - 30.41
+     - 20.65
+     - 31.62
+   * - ``wake_range_us``
+     - 14.06
+     - 25.72
+     - 17.35
+     - 9.995
+     - 11.72
+   * - ``wake_rise_mv``
+     - 1456
+     - 1337
+     - 1333
+     - 1573
+     - 1302
+   * - ``wake_fall_mv``
+     - 1439
+     - 1271
+     - 1243
+     - 1648
+     - 1288
+   * - ``wake_pulse_us``
+     - 22.81
+     - 29.06
+     - 28.12
+     - 18.75
+     - 29.69
+
+As the bias lines come back, ``out`` first swings 1.24 to 1.68 V off its level,
+above and below it, and it stays more than 100 mV off for 9.2 us (ff_cold) to
+25.7 us (ss_cold). The baseline is within 1 mV of the awake level 20.6 to 31.8 us
+after the release, and a 20 fC pulse within 1% 18.8 to 30.9 us after it. The pad
+current of 100 nA either way moves these times by 4.4 us at most (the pulse at
+ss_cold).
 
 The row ``powerdown`` of the sign-off (1 uA at most) judges the supply current of
-the ``power`` bench, which enters power-down from an awake channel and also solves
-the state in power-down. ``power`` prints no wake-up time.
+the ``power`` bench, which enters power-down from an awake channel and takes the
+largest of three means: 90 to 100 us after the entry, the same with ``hold``
+strobed every 2 us, and 580 to 600 us after the entry. ``power`` prints no wake-up
+time, and the row ``sleep_input`` judges the input device's |VGS| in power-down.
 
 Not run: the droop, strobe and wake-up in low gain, the strobe at ss_cold and
 ff_hot, probes later than 2 us after an overload, other spacings of the pile-up,
-the supply sweep at other corners, sleeps entered from an awake channel of other
-lengths than 200 us, and any of these benches over mismatch.
+the supply sweep at other corners, sleeps of other lengths than 200 us, and any of
+these benches over mismatch.
 
 Planted faults
 --------------
