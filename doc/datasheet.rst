@@ -896,16 +896,16 @@ Overload recovery
 
 After a hit of ten times full scale, 2000 fC in high gain or 16000 fC in low gain,
 the output clamp of A1 and A2 keeps A2 in its loop, so no positive lobe follows.
-The tracked ``out`` rises at most 0.475 mV above its baseline in either range, and
+The tracked ``out`` rises at most 0.195 mV above its baseline in either range, and
 the specification allows 50 mV (row ``overload_lobe``). The recovery time runs from
 the hit until the tracked ``out`` is back within 10 mV of its baseline (1% of the
 1 V full-scale output), or within 1 mV, and stays there to the end of the 40 us run.
-In high gain ``out`` is back within 10 mV after 0.16 to 0.56 us, but within 1 mV
-only after 2.5 to 3.7 us.
+In high gain ``out`` is back within 10 mV after 0.15 to 0.59 us, but within 1 mV
+only after 2.1 to 3.1 us.
 
 In low gain 16000 fC drives the CSA's output to the bottom of its swing, where it
 stays until Rf has drained the excess. Meanwhile ``out`` sits under its baseline,
-by 31 to 54 mV at the five corners and by 72.7 mV at ff, 3.6 V, 85 C with bcs
+by 32 to 54 mV at the five corners and by 73.0 mV at ff, 3.6 V, 85 C with bcs
 passives. The pole-zero network passes the CSA's output level to A1 through Rpz,
 which after a normal hit cancels the CSA's own decay, and a CSA resting on its rail
 does not decay. The dip ends as the CSA leaves its rail, so it lies within the
@@ -913,15 +913,16 @@ low-gain recovery time, and a probe that arrives within that time is lost.
 
 A probe (20 fC in high gain, 160 fC in low gain) held at its own peak 1 us or 2 us
 after the overload reads in error by the percentages given, against the same probe
-alone. A1's clamp conducts only with the output near ``vss``. A1's output stays
-above 1.45 V in high gain (1.453 V at ff_hot, the least), and falls to 1.365 V in
-low gain (ss_cold), each at the instant of the hit.
+alone. Only the op-amp cell of A1 and A2 has an output clamp (M8), and the buffer
+has none. A1's clamp conducts only with its output near ``vss``. A1's output stays
+above 1.45 V in high gain (1.453 V at ff_hot, the least), and falls to 1.391 V in
+low gain (ss_cold).
 
-The rises and the recovery times within 10 mV at the five corners are from the
-sign-off's ``overload`` bench. The characterisation's run of the same bench gives
-the same figures there, and it gives every other figure of the table but the probes
-(``overload`` at the five corners and at ff_cold with ``--at temp=85``), which are
-from the characterisation's ``overload_probe``.
+The rises at the five corners are the figures of the sign-off's ``overload`` bench,
+which the characterisation's run of the same bench repeats. Every figure of the
+table is from the characterisation on the netlists of commit 1e8c285: ``overload``
+at the five corners and at ff_cold with ``--at temp=85``, and ``overload_probe``
+for the probes.
 
 .. list-table::
    :header-rows: 1
@@ -934,68 +935,68 @@ from the characterisation's ``overload_probe``.
      - ff_hot
      - ff, 3.6 V, 85 C, bcs
    * - rise of ``out``, high gain (mV)
-     - 0.015
-     - 0.013
      - 0.011
-     - 0.018
-     - 0.014
-     - 0.020
+     - 0.007
+     - 0.008
+     - 0.016
+     - 0.008
+     - 0.023
    * - rise of ``out``, low gain (mV)
-     - 0.286
-     - 0.377
-     - 0.436
-     - 0.183
-     - 0.475
-     - 0.261
+     - 0.173
+     - 0.195
+     - 0.182
+     - 0.171
+     - 0.179
+     - 0.185
    * - rise of the hold capacitor, high gain (mV)
-     - 0.068
-     - 0.058
-     - 0.060
-     - 0.079
-     - 0.073
-     - 0.082
+     - 0.053
+     - 0.041
+     - 0.036
+     - 0.075
+     - 0.046
+     - 0.063
    * - rise of the hold capacitor, low gain (mV)
-     - 0.695
-     - 0.740
-     - 0.948
-     - 0.461
-     - 1.025
-     - 0.778
+     - 0.249
+     - 0.361
+     - 0.285
+     - 0.264
+     - 0.313
+     - 0.223
    * - recovery within 10 mV, high gain (us)
      - 0.16
-     - 0.56
-     - 0.43
-     - 0.16
-     - 0.22
-     - 0.38
+     - 0.59
+     - 0.45
+     - 0.15
+     - 0.23
+     - 0.36
    * - recovery within 10 mV, low gain (us)
-     - 7.60
-     - 13.80
-     - 10.93
-     - 4.79
-     - 10.22
-     - 3.68
-   * - recovery within 1 mV, high gain (us)
-     - 3.11
-     - 3.53
-     - 3.64
-     - 2.64
+     - 7.64
+     - 13.84
+     - 10.97
+     - 4.81
+     - 10.25
      - 3.70
-     - 2.49
+   * - recovery within 1 mV, high gain (us)
+     - 2.48
+     - 2.62
+     - 3.04
+     - 2.16
+     - 3.08
+     - 2.14
    * - recovery within 1 mV, low gain (us)
-     - 7.84
-     - 15.09
-     - 11.50
-     - 4.93
-     - 10.69
-     - 3.99
+     - 7.86
+     - 15.14
+     - 11.53
+     - 4.92
+     - 10.70
+     - 3.83
    * - dip of ``out`` under its baseline, low gain (mV)
-     - 46.0
-     - 31.1
-     - 42.8
-     - 54.2
-     - 43.8
-     - 72.7
+     - 46.5
+     - 31.8
+     - 43.5
+     - 54.5
+     - 44.3
+     - 73.0
    * - lowest output of A1, high gain (V)
      - 1.604
      - 1.471
@@ -1004,39 +1005,39 @@ from the characterisation's ``overload_probe``.
      - 1.453
      - 1.722
    * - lowest output of A1, low gain (V)
-     - 1.496
-     - 1.365
-     - 1.377
-     - 1.680
-     - 1.410
-     - 1.695
+     - 1.509
+     - 1.391
+     - 1.403
+     - 1.686
+     - 1.426
+     - 1.706
    * - probe 1 us after, high gain (%)
-     - +3.5
-     - +2.4
-     - +4.1
-     - +3.7
-     - +4.3
+     - +2.7
+     - +1.7
+     - +3.6
+     - +2.9
+     - +3.8
      - not run
    * - probe 2 us after, high gain (%)
+     - +1.3
+     - +1.0
+     - +1.7
+     - +1.1
      - +1.8
-     - +1.5
-     - +2.1
-     - +1.6
-     - +2.3
      - not run
    * - probe 1 us after, low gain (%)
-     - -51.6
-     - -70.4
-     - -57.0
-     - -39.7
-     - -55.3
+     - -52.5
+     - -70.8
+     - -57.5
+     - -41.0
+     - -56.1
      - not run
    * - probe 2 us after, low gain (%)
-     - -50.6
-     - -70.2
-     - -56.4
-     - -37.2
-     - -54.7
+     - -51.4
+     - -70.5
+     - -56.9
+     - -38.4
+     - -55.4
      - not run
 
 Probes later than 2 us after an overload, and probes at ff, 3.6 V, 85 C, were not
@@ -1047,9 +1048,9 @@ Pile-up
 
 Two equal hits of half full scale (100 fC in high gain, 800 fC in low gain), the
 second held at its own peak, read the second within 0.12% of a lone hit at every
-corner. In high gain the error is +0.062 to +0.116% with the hits 200 ns apart and
-+0.047 to +0.081% with them 500 ns apart, and in low gain -0.083 to +0.072% and
--0.073 to +0.051% (characterisation, ``pileup``). Other spacings were not run.
+corner. In high gain the error is +0.061 to +0.112% with the hits 200 ns apart and
++0.045 to +0.077% with them 500 ns apart, and in low gain -0.117 to +0.060% and
+-0.102 to +0.040% (characterisation, ``pileup``). Other spacings were not run.
 
 Strobe timing
 -------------
@@ -1069,79 +1070,79 @@ gain and 160 fC in low gain):
      - low gain, ss_hot
      - low gain, ff_cold
    * - 10 ns early
-     - 65.4
-     - 78.2
-     - 47.3
-     - 71.6
-     - 82.2
-     - 55.4
+     - 64.9
+     - 77.2
+     - 45.3
+     - 70.0
+     - 82.5
+     - 53.3
    * - 8 ns early
-     - 78.4
-     - 86.7
-     - 66.2
-     - 82.8
-     - 89.3
-     - 72.7
-   * - 6 ns early
-     - 88.5
-     - 93.0
+     - 78.2
+     - 86.0
+     - 64.5
      - 81.8
-     - 91.1
-     - 94.5
-     - 85.8
+     - 89.6
+     - 71.4
+   * - 6 ns early
+     - 88.6
+     - 92.7
+     - 80.7
+     - 90.5
+     - 94.8
+     - 85.2
    * - 4 ns early
-     - 95.3
-     - 97.3
-     - 92.6
-     - 96.5
-     - 97.9
-     - 94.5
+     - 95.6
+     - 97.2
+     - 92.2
+     - 96.3
+     - 98.1
+     - 94.3
    * - 2 ns early
-     - 99.1
+     - 99.3
      - 99.5
      - 98.5
-     - 99.4
-     - 99.6
+     - 99.3
+     - 99.8
      - 99.0
    * - 2 ns late
-     - 98.6
-     - 99.0
-     - 97.9
+     - 98.2
      - 98.8
-     - 99.2
-     - 98.3
+     - 97.5
+     - 98.8
+     - 99.0
+     - 98.1
    * - 4 ns late
-     - 95.4
-     - 96.7
-     - 93.2
+     - 94.5
      - 96.2
-     - 97.3
-     - 94.6
+     - 92.1
+     - 96.1
+     - 97.0
+     - 94.2
    * - 6 ns late
-     - 90.8
-     - 93.3
-     - 86.6
-     - 92.5
-     - 94.7
-     - 89.4
+     - 89.3
+     - 92.6
+     - 84.7
+     - 92.3
+     - 94.3
+     - 88.9
    * - 8 ns late
-     - 85.2
-     - 89.2
-     - 79.1
-     - 88.0
-     - 91.4
-     - 83.4
+     - 83.1
+     - 88.1
+     - 76.3
+     - 87.7
+     - 90.9
+     - 82.7
    * - 10 ns late
-     - 79.0
-     - 84.5
-     - 71.2
+     - 76.3
      - 83.0
-     - 87.6
-     - 76.9
+     - 67.6
+     - 82.6
+     - 87.0
+     - 76.0
 
-Within 2 ns of the peak the amplitude stays at 97.9% or more, and it falls faster
+Within 2 ns of the peak the amplitude stays at 97.5% or more, and it falls faster
 for an early hold than for a late one. The strobe must therefore be timed to the
-channel's peaking time at its corner, which ranges from 21.0 to 31.8 ns. The strobe
+channel's peaking time at its corner, which ranges from 21.2 to 32.6 ns. The strobe
 was not run at ss_cold and ff_hot.
 
 Droop
@@ -1158,41 +1159,43 @@ against 1 us after it, characterisation, ``droop``):
      - ff_hot
      - ff, 3.6 V, 85 C, bcs
    * - 200 fC in high gain (mV)
-     - 0.28
-     - 1.04
-     - 1.50
+     - 0.35
+     - 1.39
+     - 2.05
    * - no charge (mV)
-     - 0.18
      - 0.22
-     - 0.32
+     - 0.27
+     - 0.39
 
-The largest, 1.50 mV, is 0.15% of the held 200 fC amplitude. The droop was run in
+The largest, 2.05 mV, is 0.18% of the held 200 fC amplitude. The droop was run in
 high gain only.
 
 Baseline against the supply
 ---------------------------
 
-At tt and 27 C the tracked baseline with no charge is 1608, 1778 and 1947 mV in
-high gain and 1514, 1666 and 1818 mV in low gain at 3.0, 3.3 and 3.6 V
+At tt and 27 C the tracked baseline with no charge is 1609, 1778 and 1948 mV in
+high gain and 1515, 1667 and 1819 mV in low gain at 3.0, 3.3 and 3.6 V
 (characterisation, ``range_baseline``), so it follows the supply at 564 and
 508 mV/V. The shaper's reference vref is half of ``vdd``, from a resistive divider
 filtered by a capacitor, so a change of the supply moves the baseline by about
-half as much. The supply sweep was run at tt only. The low-gain baseline lies 65 mV
+half as much. The supply sweep was run at tt only. The low-gain baseline lies 64 mV
 (ss_cold) to 141 mV (ff_cold) under the high-gain one at the five corners.
 
 Power-down and wake-up
 ----------------------
 
 With ``powerdown`` high the bias cell cuts the vref divider at its foot and empties
-the reference lines of the blocks. Entered from an awake channel, the supply
-current falls below 1 uA 25.6 to 40.6 us after the entry (sign-off, ``power``). The
-row ``powerdown`` takes it 90 to 100 us after the entry and allows 1 uA, and a long
-power-down settles lower still (table below). The 20 uA into ``ibias`` is not part
-of these figures, because in power-down it flows to ground through the bias cell's
-switch. At ss_cold the sign-off's operating
-point in power-down converged only by ngspice's transient fallback. Its settled
-figure there, 63 nA against the characterisation's 7.4 nA, lies under the figure
-that the row takes.
+the reference lines of the blocks, the csa's clamp holds ``in`` at vdd, and the
+first driver stage of the track-and-hold, a NAND of ``hold`` and the bias cell's
+``enable``, stops the hold switch's drivers whatever ``hold`` does. The input
+device then rests with its gate at its source, so the pad's leakage (up to 300 nA
+either way was run) sets no voltage across it. Entered from an awake channel, the
+supply current falls below 1 uA 25.5 to 40.6 us after the entry. The row
+``powerdown`` takes the largest of three means and allows 1 uA: 90 to 100 us after
+the entry with ``hold`` static, the same with ``hold`` strobed every 2 us (high for
+1 us), and 580 to 600 us after the entry. The 20 uA into ``ibias`` is not part of
+these figures, because in power-down it flows to ground through the bias cell's
+switch.
 
 The idle power, from the supply and ``ibias``, is given at every corner below. The
 specification judges it at 3.3 V and 27 C only (tt, 20 mW at most).
@@ -1207,51 +1210,169 @@ specification judges it at 3.3 V and 27 C only (tt, 20 mW at most).
      - ff_cold
      - ff_hot
    * - idle power (mW)
-     - 17.96
+     - 17.95
      - 16.18
      - 16.19
      - 19.78
      - 16.29
    * - supply current 90 to 100 us after entering power-down (uA)
-     - 0.328
-     - 0.314
-     - 0.328
-     - 0.256
-     - 0.245
-   * - supply current, long power-down (nA)
-     - 1.4
-     - 7.4
-     - 2.2
-     - 4.2
-     - 14.9
-   * - baseline awake after a long power-down (us)
-     - 103.1
-     - 111
-     - 60.6
-     - 96.4
-     - 118.3
-   * - 20 fC pulse awake after a long power-down (us)
-     - 103.8
-     - 111.2
-     - 61.3
-     - 96.9
-     - 119.4
-   * - baseline awake after 200 us of power-down entered awake (us)
-     - 26.3
-     - 30.5
-     - 31.7
-     - 21.7
-     - 31.8
+     - 0.375
+     - 0.420
+     - 0.307
+     - 0.375
+     - 0.199
+   * - the same with ``hold`` strobed every 2 us (uA)
+     - 0.376
+     - 0.421
+     - 0.308
+     - 0.376
+     - 0.200
+   * - supply current 580 to 600 us after the entry (nA)
+     - 65
+     - 134
+     - 32
+     - 159
+     - 73
+   * - |VGS| of the input device in power-down (mV)
+     - 0.47
+     - 0.69
+     - 0.65
+     - 0.42
+     - 0.46
 
-The first two rows are from the sign-off (``power``), the others from the
-characterisation (``wake``). The baseline is awake once the tracked ``out`` is
-within 1 mV of an always-awake channel and stays there, and a pulse once its held
-value is within 1% of the awake amplitude. The time is set mostly by Rf recharging
-the 33 pF pad to its awake level once the bias lines have settled. A sleep entered
-from an awake channel leaves the pad where the dying bias lines took it, nearer its
-awake level than the settled state, so the channel wakes sooner. The wake-up was
-run in high gain only, and sleeps entered awake of other lengths than 200 us were
-not run.
+These figures are from the sign-off's ``power`` and ``sleep`` benches
+(``signoff run signoff/ishape.toml -j 4`` on commit 1e8c285). The last row is the
+largest over 300 nA drawn out of ``in``, none and 300 nA pushed in, 580 to 600 us
+after the entry (row ``sleep_input``, 1 V at most).
+
+On release ``out`` swings 1.24 to 1.68 V above and below its level before it
+settles, while Rf brings ``in`` from vdd to its awake level. The table gives the wake-up after 200 us of power-down entered from an
+awake channel, in high gain, against an always-awake channel, with 100 nA drawn out
+of ``in``, none, and 100 nA pushed in. Readings are off by more than a tenth of
+the range for 9 to 26 us after the release. The baseline is within 1 mV of its
+awake level after 21 to 32 us, and a 20 fC pulse within 1% of its awake amplitude
+after 19 to 31 us, so a user must allow 32 us after ``powerdown`` falls before the
+first reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ileak
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - swing of ``out`` above its level (mV)
+     - -100 nA
+     - 1420
+     - 1298
+     - 1293
+     - 1542
+     - 1262
+   * - swing of ``out`` above its level (mV)
+     - 0
+     - 1438
+     - 1318
+     - 1313
+     - 1558
+     - 1282
+   * - swing of ``out`` above its level (mV)
+     - +100 nA
+     - 1456
+     - 1337
+     - 1333
+     - 1573
+     - 1302
+   * - swing of ``out`` under its level (mV)
+     - -100 nA
+     - 1474
+     - 1309
+     - 1282
+     - 1679
+     - 1326
+   * - swing of ``out`` under its level (mV)
+     - 0
+     - 1456
+     - 1290
+     - 1262
+     - 1663
+     - 1307
+   * - swing of ``out`` under its level (mV)
+     - +100 nA
+     - 1439
+     - 1271
+     - 1243
+     - 1648
+     - 1288
+   * - more than 100 mV off until (us)
+     - -100 nA
+     - 12.8
+     - 22.8
+     - 15.4
+     - 9.2
+     - 10.6
+   * - more than 100 mV off until (us)
+     - 0
+     - 13.4
+     - 24.3
+     - 16.3
+     - 9.6
+     - 11.2
+   * - more than 100 mV off until (us)
+     - +100 nA
+     - 14.1
+     - 25.7
+     - 17.4
+     - 10.0
+     - 11.7
+   * - baseline within 1 mV after (us)
+     - -100 nA
+     - 25.4
+     - 26.4
+     - 31.2
+     - 20.9
+     - 31.8
+   * - baseline within 1 mV after (us)
+     - 0
+     - 25.2
+     - 27.0
+     - 30.9
+     - 20.8
+     - 31.7
+   * - baseline within 1 mV after (us)
+     - +100 nA
+     - 24.9
+     - 29.5
+     - 30.4
+     - 20.6
+     - 31.6
+   * - 20 fC pulse within 1% after (us)
+     - -100 nA
+     - 23.4
+     - 24.7
+     - 28.8
+     - 19.4
+     - 30.9
+   * - 20 fC pulse within 1% after (us)
+     - 0
+     - 23.4
+     - 26.9
+     - 28.8
+     - 19.1
+     - 29.7
+   * - 20 fC pulse within 1% after (us)
+     - +100 nA
+     - 22.8
+     - 29.1
+     - 28.1
+     - 18.8
+     - 29.7
+
+The wake-up figures are from the characterisation (``wake``, on the netlists of
+commit 1e8c285). The wake-up was run in high gain only, and sleeps of other lengths than 200 us
+were not run.
 
 Area
 ----
