@@ -448,8 +448,9 @@ High-gain overload lobe
    high-gain sequence at tt and ss_cold with the waveforms written, both on the
    netlists of commit bdf4d0e.
 
-   Fix: the op-amp has an output clamp, M8, an NMOS of 40 um at L 0.45 um from the
-   inverting input to the output, with its gate on the op-amp's iref diode. It
+   Fix: the op-amp has an output clamp, M8, an NMOS of 40 um at L 0.45 um (now
+   53.3 um at 0.6 um, see Op-amp devices above the gate rating) from the inverting
+   input to the output, with its gate on the op-amp's iref diode. It
    carries less than 1 uA while the output stays above 0.5 V (a hand run of one
    such device with its gate on A2's iref node in the channel, at the five
    corners). As A2's output nears vss the clamp carries the current that R2 brings
@@ -457,12 +458,12 @@ High-gain overload lobe
    loop, its summing node stays within 0.2 V of vref, and vref moves by 66 mV at
    most (the same hand runs at the five corners on the netlists of commit
    9afe478). A1's clamp stays off too. Its output falls no lower than 1.453 V in
-   high gain and 1.365 V in low gain, both at the instant of the hit (ff_hot and
-   ss_cold, ``a1_low_hg_v`` and ``a1_low_lg_v`` of ``overload`` in ``make
-   characterisation`` on the netlists of commit COMMIT_C). A1
-   still reaches its rail in high gain, and leaves it without an undershoot once
-   vref holds. The buffer has no clamp (``make clamp``). An NMOS diode of 20 um from out1 to sum1, which lowered A1's highest
-   output by 0.05 to 0.36 V, was also tried on a copy and left the lobe where the
+   high gain and 1.391 V in low gain (ff_hot and ss_cold, ``a1_low_hg_v`` and
+   ``a1_low_lg_v`` of ``overload`` in ``make characterisation`` on the netlists of
+   commit 1e8c285). A1 still reaches its rail in high gain, and leaves it without
+   an undershoot once vref holds. The buffer has no clamp (``make clamp``). An NMOS
+   diode of 20 um from out1 to sum1, which lowered A1's highest output by 0.05 to
+   0.36 V, was also tried on a copy and left the lobe where the
    clamp alone puts it (0.003 to 0.006 mV in high gain, ``overload`` at the five
    corners, hand run), so it was not kept.
 
@@ -987,16 +988,16 @@ and cascode bias resistors with it), for 1958 e.
 Attempts 10 to 12 were the ones that worked: R1's thermal noise is in series with
 the CSA's output, so its share falls with R1 whatever Cd is. On the extracted csa,
 whose transistors keep their gate overlap (``pre_layout=1``), the input device gives
-67.3% of the output noise power at tt and 66.1% at ss_hot. The next shares are the
-CSA's sink degeneration R2 (6.0% and 5.9%), R1 (3.7% and 4.2%), Rf1 (3.0% and
-3.3%), the CSA's load degeneration R4 (2.7% at both) and A1's input pair (4.3% and
-4.6% for its two devices together). The schematic gives the same order and shares
-within 1.7 points (the input device 68.9% and 67.6%). In the extracted netlist the
-input device is ``x0``, R2 ``x362`` and R4 ``x411``, which are ``xm1``, ``xr2`` and
-``xr4`` of the schematic. The extracted ENC is above the schematic's, 1520 against
-1482 e at tt and 1626 against 1587 e at ss_hot, because the extraction adds its
-584 fF of wiring at the input to the same devices. These figures are from ``make
-noise-shares`` on the netlists of commit COMMIT_X, which runs the ``noise`` bench at
+66.3% of the output noise power at tt and 65.2% at ss_hot. The next shares are the
+CSA's sink degeneration R2 (5.9% and 5.8%), A1's input pair (5.5% and 5.8% for its
+two devices together), R1 (3.6% and 4.0%), Rf1 (2.9% and 3.1%) and the CSA's load
+degeneration R4 (2.7% at both). The schematic gives the same order and shares
+within 1.7 points (the input device 67.9% and 66.7%). In the extracted netlist the
+input device is ``x0``, R2 ``x363`` and R4 ``x413``, which are ``xm1``, ``xr2`` and
+``xr4`` of the schematic. The extracted ENC is above the schematic's, 1542 against
+1504 e at tt and 1645 against 1607 e at ss_hot, because the extraction adds its
+wiring at the input to the same devices. These figures are from ``make
+noise-shares`` on the netlists of commit 1e8c285, which runs the ``noise`` bench at
 tt and ss_hot on the extracted csa and with ``--schematic`` and tabulates the ENC
 and the largest shares that ``measure/noise_shares.tcl`` prints for each run (section
 Noise shares of the Verification document). The CSA's least margin is higher on the

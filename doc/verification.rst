@@ -666,9 +666,9 @@ magnitude of ``ileak`` over 1 nA. ``rshot`` has a first-order coefficient of
 1/300.15 a kelvin about 27 C, so its resistance grows in step with the absolute
 temperature and 4kT/R, its noise, is the same at every temperature. Neither source
 carries DC current, and at ileak = 0 the gain is zero, so every row without leakage
-reads as before: ENC 1520 e at tt and 1610 e at ff_hot (``make leakage-noise``), and
-the baseline sigma of seeds 1 to 30 at tt 11.65 mV (``make mismatch-draws``), as in
-the sign-off and the mismatch record. The three lines, driving a noiseless 1 ohm
+reads as the sign-off and the mismatch record do: ENC 1542 e at tt and 1631 e at
+ff_hot (``make leakage-noise``), and the baseline sigma of seeds 1 to 30 at tt
+8.394 mV (``make mismatch-draws``). The three lines, driving a noiseless 1 ohm
 load in ngspice at -20 and 85 C with ileak = -300 nA, give 3.1005e-13 A/rtHz, which
 is the square root of 2q times 300 nA. That check was a deck of those lines alone
 and is not kept.
@@ -676,15 +676,60 @@ and is not kept.
 The ENC is the ``noise`` bench's own, the output noise over the tracked peak per
 electron of the same run, so it carries the gain that the leakage costs as well as
 the shot noise. The shot noise is ``onoise_total_rshot`` of each run's ``run.log``,
-1.1 to 2.9% of the output noise power at 300 nA either way at the three corners.
+1.0 to 2.8% of the output noise power at 300 nA either way at the three corners.
 The ``noise`` runs exit with a failure because ``enc`` misses at ff_hot with 300 nA
 drawn out. The rows ``enc_stretch`` and ``enc_fast_hot`` also repeat each point, the
 latter at 85 C, and those runs are not tabulated.
 
-LEAKAGE_NOISE_RECORD
+Made by ``make leakage-noise`` on the netlists of commit 1e8c285.
 
-The ENC rises by 1.6% at most with 300 nA pushed in. Drawn out, the current also
-lowers the gain, most at ff_hot, where 300 nA takes the ENC to 2107 e.
+.. list-table::
+   :header-rows: 1
+
+   * - ileak (nA)
+     - ``tt``
+     - ``ff_hot``
+     - ``ss_cold``
+   * - -300
+     - 1579
+     - 2169
+     - 1429
+   * - -200
+     - 1551
+     - 1745
+     - 1315
+   * - -100
+     - 1546
+     - 1637
+     - 1309
+   * - -30
+     - 1543
+     - 1633
+     - 1304
+   * - 0
+     - 1542
+     - 1631
+     - 1303
+   * - 30
+     - 1543
+     - 1633
+     - 1305
+   * - 100
+     - 1547
+     - 1636
+     - 1309
+   * - 200
+     - 1551
+     - 1642
+     - 1316
+   * - 300
+     - 1556
+     - 1647
+     - 1322
+
+The ENC rises by 1.5% at most with 300 nA pushed in. Drawn out, the current also
+lowers the gain, most at ff_hot, where 300 nA takes the ENC to 2169 e. The target
+took 102 s.
 
 The baseline is ``range_baseline``'s tracked ``out`` with no charge in each range.
 
@@ -1621,18 +1666,155 @@ sums the powers of each device's noise components, checks that they add up to
 ``onoise_total`` within 1%, and prints the largest shares in ``post.log``.
 ``verify/record.tcl`` tabulates the ENC of each run and its eight largest shares.
 In the extracted netlist the input device is ``x0``, the CSA's sink degeneration R2
-is ``x362`` and its load degeneration R4 is ``x411``, which are ``xm1``, ``xr2``
+is ``x363`` and its load degeneration R4 is ``x413``, which are ``xm1``, ``xr2``
 and ``xr4`` of the schematic. R1, Rf1 and R2 of the shaper are ``xr1``, ``xrf1`` and
 ``xr2`` of ``xrc``, and ``xm1`` and ``xm2`` of ``xa1`` are A1's input pair. The
 rows ``enc_fast_hot`` and ``enc_stretch`` make the same runs repeat at 85 C, and
 those runs are not tabulated.
 
-SHARES_RECORD
+Made by ``make noise-shares`` on the netlists of commit 1e8c285.
 
-The extracted ENC is 2.6% above the schematic's at tt (1520 against 1482 e) and
-2.5% at ss_hot (1626 against 1587 e). The shares are alike on both netlists, within
-1.7 points of the schematic's, with the input device at 66 to 69% of the noise
-power and the CSA's R2 next at about 6%.
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - ENC (e rms)
+     - device
+     - share (%)
+   * - tt, extracted
+     - 1542
+     - ``xchannel.xcore.xcsa.x0``
+     - 66.28
+   * -
+     -
+     - ``xchannel.xcore.xcsa.x363``
+     - 5.87
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr1``
+     - 3.64
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm1``
+     - 3.59
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xrf1``
+     - 2.88
+   * -
+     -
+     - ``xchannel.xcore.xcsa.x413``
+     - 2.74
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm2``
+     - 1.90
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr2``
+     - 1.17
+   * - tt, schematic
+     - 1504
+     - ``xchannel.xcore.xcsa.xm1``
+     - 67.90
+   * -
+     -
+     - ``xchannel.xcore.xcsa.xr2``
+     - 6.07
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr1``
+     - 3.75
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm1``
+     - 3.64
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xrf1``
+     - 2.90
+   * -
+     -
+     - ``xchannel.xcore.xcsa.xr4``
+     - 2.70
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm2``
+     - 1.94
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr2``
+     - 1.18
+   * - ss_hot, extracted
+     - 1645
+     - ``xchannel.xcore.xcsa.x0``
+     - 65.24
+   * -
+     -
+     - ``xchannel.xcore.xcsa.x363``
+     - 5.80
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr1``
+     - 4.04
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm1``
+     - 3.63
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xrf1``
+     - 3.14
+   * -
+     -
+     - ``xchannel.xcore.xcsa.x413``
+     - 2.69
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm2``
+     - 2.12
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr2``
+     - 1.26
+   * - ss_hot, schematic
+     - 1607
+     - ``xchannel.xcore.xcsa.xm1``
+     - 66.65
+   * -
+     -
+     - ``xchannel.xcore.xcsa.xr2``
+     - 5.97
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr1``
+     - 4.16
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm1``
+     - 3.69
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xrf1``
+     - 3.16
+   * -
+     -
+     - ``xchannel.xcore.xcsa.xr4``
+     - 2.64
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm2``
+     - 2.17
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr2``
+     - 1.27
+
+The extracted ENC is 2.5% above the schematic's at tt (1542 against 1504 e) and
+2.4% at ss_hot (1645 against 1607 e). The shares are alike on both netlists, within
+1.7 points of the schematic's, with the input device at 65 to 68% of the noise
+power, the CSA's R2 next at about 6% and A1's input pair at 5.5 to 5.9% for its two
+devices together. The target took 22 s.
 
 Output clamp
 ------------
@@ -1641,11 +1823,30 @@ Output clamp
 whose drain and source are the cell's inverting input ``inn`` and its output
 ``out``, and prints ``none`` for a cell without one.
 
-CLAMP_RECORD
+Made by ``make clamp`` on the netlists of commit 1e8c285.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - clamp
+     - model
+     - drain, gate, source
+     - size
+   * - opamp
+     - XM8
+     - sg13_hv_nmos
+     - inn, iref, out
+     - w=53.3u l=0.6u
+   * - buffer
+     - none
+     -
+     -
+     -
 
 Only the op-amp cell, which is A1 and A2, has the clamp M8, and the buffer A3 has
 none. The lowest output of A1 in each overload (``a1_low_hg_v`` and
-``a1_low_lg_v``, section Characterisation) is 1.453 V in high gain and 1.365 V in
+``a1_low_lg_v``, section Characterisation) is 1.453 V in high gain and 1.391 V in
 low gain, so A1's output stays above 1.45 V in high gain only.
 
 Area
