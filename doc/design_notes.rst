@@ -1895,8 +1895,10 @@ Leakage, overload and noise records
 -----------------------------------
 
 The notes below are from the records of ``make leakage-noise``, ``make enc-cdet``,
-``make characterisation``, ``make clamp`` and ``make mismatch-draws`` (see the
-Verification document), on the extracted csa with the other cells as schematics.
+``make characterisation``, ``make clamp`` and ``make mismatch-draws``, run on the
+extracted csa with the other cells as schematics, on netlists with the circuits of
+commit b2dfddc, before the sleep clamp and the rated lengths. The Verification
+document holds the same records on today's netlists.
 
 Pad leakage silent in ``.noise``
    Cause: the fixture's ``ipad`` is an ideal current source, which ``.noise`` treats
