@@ -579,23 +579,24 @@ misses its stretch of 50 e rms a nV/rtHz at every corner (see Supply rejection).
 ENC against detector capacitance
 --------------------------------
 
-The ENC rises by 26.7 e rms a pF in high gain at tt, from 676 e at no detector
-capacitance to 2045 e at 52 pF, and by 28.3 e rms a pF in low gain, from 2398 e to
-3858 e. It rises fastest at ff, 3.6 V, 85 C with bcs passives, the condition of the
-row ``enc_fast_hot``, by 33.4 e rms a pF, and there it reaches the limit of 2000 e
-at 37.8 pF, 4.8 pF beyond the specified 33 pF. At the five corners it reaches
-2000 e at 45.9 pF (ss_hot), 46.7 pF (ff_hot) and 50.4 pF (tt), and it stays under
+The ENC rises by 26.7 e rms a pF in high gain at tt, from 700 e at no detector
+capacitance to 2068 e at 52 pF, and by 28.9 e rms a pF in low gain, from 2447 e to
+3940 e. It rises fastest at ff, 3.6 V, 85 C with bcs passives, the condition of the
+row ``enc_fast_hot``, by 33.5 e rms a pF, and there it reaches the limit of 2000 e
+at 36.8 pF, 3.8 pF beyond the specified 33 pF. At the five corners it reaches
+2000 e at 45.2 pF (ss_hot), 45.9 pF (ff_hot) and 49.5 pF (tt), and it stays under
 2000 e up to 52 pF at ss_cold and ff_cold. Each of these capacitances is
 interpolated linearly between the two points of the sweep around it. Part of the
 rise is the loss of signal, since the tracked peak for 20 fC in high gain falls from
-125.7 mV at 0 pF to 98.5 mV at 33 pF and 87.1 mV at 52 pF at tt.
+131.9 mV at 0 pF to 103.2 mV at 33 pF and 91.0 mV at 52 pF at tt.
 
-The figures are from ``make enc-cdet`` on the netlists of commit COMMIT_X (section
+The figures are from ``make enc-cdet`` on the netlists of commit 1e8c285 (section
 ENC against detector capacitance of the Verification document), which runs the
 ``noise`` bench at eight capacitances at the five corners and at ff, 3.6 V, 85 C
 with bcs passives. The low-gain column takes its peak per electron from 160 fC, so
-at 33 pF it reads 3284 e against the 3271 e of the model bench. The slopes are
-least-squares lines over 0 to 52 pF. PLOT_SENTENCE
+at 33 pF it reads 3354 e against the 3341 e of the model bench. The slopes are
+least-squares lines over 0 to 52 pF. The plot is from ``make plots``, which runs the
+same target.
 
 .. list-table:: ENC (e rms)
    :header-rows: 1
@@ -609,84 +610,84 @@ least-squares lines over 0 to 52 pF. PLOT_SENTENCE
      - ff, 3.6 V, 85 C, bcs
      - tt, low gain
    * - 0
-     - 676
-     - 611
-     - 750
-     - 620
-     - 755
-     - 767
-     - 2398
+     - 700
+     - 626
+     - 773
+     - 644
+     - 780
+     - 802
+     - 2447
    * - 5
-     - 777
-     - 689
-     - 852
-     - 722
-     - 856
-     - 902
-     - 2513
+     - 800
+     - 704
+     - 874
+     - 745
+     - 879
+     - 934
+     - 2565
    * - 10
-     - 897
-     - 782
-     - 975
-     - 841
-     - 975
-     - 1056
-     - 2636
+     - 918
+     - 797
+     - 996
+     - 864
+     - 997
+     - 1088
+     - 2692
    * - 15
-     - 1026
-     - 886
-     - 1109
-     - 969
-     - 1106
-     - 1221
-     - 2771
+     - 1047
+     - 900
+     - 1129
+     - 992
+     - 1127
+     - 1252
+     - 2830
    * - 22
-     - 1216
-     - 1039
-     - 1306
-     - 1155
-     - 1298
-     - 1459
-     - 2963
+     - 1237
+     - 1053
+     - 1326
+     - 1177
+     - 1319
+     - 1490
+     - 3028
    * - 33
-     - 1520
-     - 1289
-     - 1626
-     - 1450
-     - 1610
-     - 1837
-     - 3284
+     - 1542
+     - 1303
+     - 1645
+     - 1474
+     - 1631
+     - 1869
+     - 3354
    * - 42
-     - 1770
-     - 1495
-     - 1888
-     - 1691
-     - 1868
-     - 2144
-     - 3554
-   * - 52
-     - 2045
-     - 1724
+     - 1792
+     - 1510
+     - 1908
+     - 1717
+     - 1889
      - 2178
-     - 1957
-     - 2152
-     - 2482
-     - 3858
+     - 3629
+   * - 52
+     - 2068
+     - 1739
+     - 2199
+     - 1984
+     - 2174
+     - 2519
+     - 3940
    * - slope (e/pF)
      - 26.7
      - 21.7
      - 27.9
      - 26.1
-     - 27.3
-     - 33.4
-     - 28.3
+     - 27.2
+     - 33.5
+     - 28.9
    * - 2000 e reached at (pF)
-     - 50.4
+     - 49.5
+     - above 52
+     - 45.2
      - above 52
      - 45.9
-     - above 52
-     - 46.7
-     - 37.8
+     - 36.8
      -
 
 The low-gain column has no limit, and it lies above 2000 e at every capacitance.

@@ -1625,7 +1625,7 @@ prints the figure and judges nothing.
 
 Each ENC is the output noise of ``.noise`` over the tracked peak per electron of the
 same run, so it also carries the loss of signal with capacitance. For 20 fC in high
-gain at tt the tracked peak is 125.7 mV at 0 pF, 98.5 mV at 33 pF and 87.1 mV at
+gain at tt the tracked peak is 131.9 mV at 0 pF, 103.2 mV at 33 pF and 91.0 mV at
 52 pF. The slope is that of the least-squares line over the eight capacitances,
 fitted as in the linearity measurement. The last line gives the capacitance at
 which each column first reaches 2000 e, interpolated linearly between the two
@@ -1638,21 +1638,116 @@ fails only when a capacitance has no figure in a column. The row ``enc_fast_hot`
 also makes the run at the five corners repeat every point at 85 C, and those runs
 are not tabulated. The column at 85 C is the row ``enc_fast_hot`` of its own run.
 
-ENC_RECORD
+Made by ``make enc-cdet`` on the netlists of commit 1e8c285.
 
-At tt the ENC rises by 26.7 e/pF in high gain, from 676 e at 0 pF to 2045 e at
-52 pF, and by 28.3 e/pF in low gain, from 2398 e to 3858 e. The slopes at the other
+.. list-table::
+   :header-rows: 1
+
+   * - cdet (pF)
+     - ``tt``
+     - ``ss_cold``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ff_hot``
+     - ``ff_cold temp=85.0``
+     - ``tt_low_gain``
+   * - 0
+     - 699.5
+     - 626.4
+     - 773.2
+     - 643.8
+     - 779.6
+     - 801.5
+     - 2447
+   * - 5
+     - 799.5
+     - 703.5
+     - 874.3
+     - 745.2
+     - 878.6
+     - 933.8
+     - 2565
+   * - 10
+     - 918.1
+     - 796.6
+     - 995.5
+     - 863.9
+     - 996.9
+     - 1088
+     - 2692
+   * - 15
+     - 1047
+     - 899.5
+     - 1129
+     - 991.6
+     - 1127
+     - 1252
+     - 2830
+   * - 22
+     - 1237
+     - 1053
+     - 1326
+     - 1177
+     - 1319
+     - 1490
+     - 3028
+   * - 33
+     - 1542
+     - 1303
+     - 1645
+     - 1474
+     - 1631
+     - 1869
+     - 3354
+   * - 42
+     - 1792
+     - 1510
+     - 1908
+     - 1717
+     - 1889
+     - 2178
+     - 3629
+   * - 52
+     - 2068
+     - 1739
+     - 2199
+     - 1984
+     - 2174
+     - 2519
+     - 3940
+   * - slope (e/pF)
+     - 26.71
+     - 21.73
+     - 27.85
+     - 26.13
+     - 27.22
+     - 33.45
+     - 28.9
+   * - 2000 e reached at (pF)
+     - 49.5
+     - above 52
+     - 45.2
+     - above 52
+     - 45.9
+     - 36.8
+     - at 0 or below
+
+At tt the ENC rises by 26.7 e/pF in high gain, from 700 e at 0 pF to 2068 e at
+52 pF, and by 28.9 e/pF in low gain, from 2447 e to 3940 e. The slopes at the other
 corners lie within 21.7 to 27.9 e/pF, and at ff, 3.6 V, 85 C with bcs passives the
-slope is 33.4 e/pF. The limit of 2000 e applies at 33 pF in high gain and is met
-there in every column (1837 e at most, at 85 C). The ENC reaches 2000 e at 37.8 pF
-at ff, 3.6 V, 85 C, at 45.9 pF at ss_hot, 46.7 pF at ff_hot and 50.4 pF at tt, and
+slope is 33.5 e/pF. The limit of 2000 e applies at 33 pF in high gain and is met
+there in every column (1869 e at most, at 85 C). The ENC reaches 2000 e at 36.8 pF
+at ff, 3.6 V, 85 C, at 45.2 pF at ss_hot, 45.9 pF at ff_hot and 49.5 pF at tt, and
 not by 52 pF at ss_cold and ff_cold. In low gain, which has no limit, the ENC at
-33 pF is 3284 e, 2.2 times that of high gain.
+33 pF is 3354 e, 2.2 times that of high gain. The low-gain column's last line reads
+``at 0 or below`` because it lies above 2000 e from the first point.
 
 .. image:: enc_cdet.png
    :alt: ENC against detector capacitance at the five corners, at ff, 3.6 V, 85 C and in low gain at tt
 
-PLOT_SENTENCE The record is left in ``build/enc_cdet/record.rst`` with the plot's
+The plot is drawn by ``make plots`` from the record's data, after it has run ``make
+enc-cdet`` itself (on the netlists of commit 1e8c285, 280 s with the other plots).
+The record is left in ``build/enc_cdet/record.rst`` with the plot's
 data in ``build/enc_cdet/enc.dat``, both written by ``verify/record.tcl``, whose
 tests are in ``tests/record.test``.
 
