@@ -1742,14 +1742,14 @@ Plots
 -----
 
 The tracked pulses of both ranges at tt, from ``make plots`` on the netlists of
-commit 16f0e8f (the run and commit are printed on each plot). The low-gain pulse
+commit 1e8c285 (the run and commit are printed on each plot). The low-gain pulse
 returns to its baseline more slowly, which the model's fit gives as a shape of
 lower order (1.75 against 2.45 in high gain at tt, sign-off).
 
 .. image:: pulses.png
 
 The linearity residuals of both ranges at tt, from the ``linearity`` bench in the
-same ``make plots`` run, whose largest residual is the INL (0.14% of range in low
+same ``make plots`` run, whose largest residual is the INL (0.10% of range in low
 gain):
 
 .. image:: linearity.png
