@@ -733,13 +733,196 @@ took 102 s.
 
 The baseline is ``range_baseline``'s tracked ``out`` with no charge in each range.
 
-LEAKAGE_BASELINE_RECORD
+Made by ``make leakage-baseline`` on the netlists of commit 1e8c285.
 
-In high gain the baseline falls by 17.5 mV a 100 nA into ``in`` at tt and by 19.5
-and 19.2 mV at ff_hot and ss_cold, and in low gain by 2.5 to 2.7 mV. It rises with
+``baseline_hg_mv`` against the leakage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ileak (nA)
+     - ``tt``
+     - ``ff_hot``
+     - ``ss_cold``
+   * - -300
+     - 1831
+     - 1686
+     - 1632
+   * - -200
+     - 1813
+     - 1667
+     - 1613
+   * - -100
+     - 1796
+     - 1647
+     - 1593
+   * - -30
+     - 1784
+     - 1634
+     - 1580
+   * - 0
+     - 1778
+     - 1628
+     - 1574
+   * - 30
+     - 1773
+     - 1622
+     - 1568
+   * - 100
+     - 1761
+     - 1608
+     - 1555
+   * - 200
+     - 1743
+     - 1589
+     - 1536
+   * - 300
+     - 1726
+     - 1569
+     - 1517
+   * - slope per nA
+     - -0.1756
+     - -0.1949
+     - -0.192
+
+``baseline_hg_mv`` against temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - temp (C)
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ff_hot``
+   * - -20
+     - 1759
+     - 1574
+     - 1961
+     - 1587
+   * - 0
+     - 1767
+     - 1580
+     - 1971
+     - 1593
+   * - 27
+     - 1778
+     - 1589
+     - 1987
+     - 1603
+   * - 55
+     - 1792
+     - 1599
+     - 2006
+     - 1614
+   * - 85
+     - 1808
+     - 1611
+     - 2028
+     - 1628
+   * - slope per C
+     - 0.4685
+     - 0.3522
+     - 0.6431
+     - 0.3873
+
+``baseline_lg_mv`` against the leakage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ileak (nA)
+     - ``tt``
+     - ``ff_hot``
+     - ``ss_cold``
+   * - -300
+     - 1674
+     - 1525
+     - 1518
+   * - -200
+     - 1672
+     - 1522
+     - 1515
+   * - -100
+     - 1669
+     - 1519
+     - 1513
+   * - -30
+     - 1668
+     - 1518
+     - 1511
+   * - 0
+     - 1667
+     - 1517
+     - 1510
+   * - 30
+     - 1666
+     - 1516
+     - 1509
+   * - 100
+     - 1664
+     - 1514
+     - 1507
+   * - 200
+     - 1662
+     - 1511
+     - 1504
+   * - 300
+     - 1659
+     - 1508
+     - 1501
+   * - slope per nA
+     - -0.02497
+     - -0.02781
+     - -0.02785
+
+``baseline_lg_mv`` against temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - temp (C)
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ff_hot``
+   * - -20
+     - 1664
+     - 1510
+     - 1820
+     - 1510
+   * - 0
+     - 1665
+     - 1511
+     - 1822
+     - 1511
+   * - 27
+     - 1667
+     - 1512
+     - 1824
+     - 1513
+   * - 55
+     - 1669
+     - 1514
+     - 1827
+     - 1515
+   * - 85
+     - 1672
+     - 1516
+     - 1831
+     - 1517
+   * - slope per C
+     - 0.07556
+     - 0.05972
+     - 0.09987
+     - 0.06172
+
+In high gain the baseline falls by 17.6 mV a 100 nA into ``in`` at tt and by 19.5
+and 19.2 mV at ff_hot and ss_cold, and in low gain by 2.5 to 2.8 mV. It rises with
 temperature by 0.35 (ss_hot) to 0.64 mV/K (ff_cold) in high gain and by 0.06 to
-0.10 mV/K in low gain. The rise with leakage is not quite linear, since 300 nA
-moves the high-gain baseline at tt by -53 mV pushed in and +52 mV drawn out.
+0.10 mV/K in low gain. The fall with leakage is not quite linear, since 300 nA
+moves the high-gain baseline at tt by -52 mV pushed in and +53 mV drawn out. The
+target took 112 s.
 
 Characterisation
 ----------------
