@@ -668,9 +668,9 @@ magnitude of ``ileak`` over 1 nA. ``rshot`` has a first-order coefficient of
 1/300.15 a kelvin about 27 C, so its resistance grows in step with the absolute
 temperature and 4kT/R, its noise, is the same at every temperature. Neither source
 carries DC current, and at ileak = 0 the gain is zero, so every row without leakage
-reads as before: ENC 1520 e at tt and 1610 e at ff_hot (``make leakage-noise``), and
-the baseline sigma of seeds 1 to 30 at tt 11.65 mV (``make mismatch-draws``), as in
-the sign-off and the mismatch record. The three lines, driving a noiseless 1 ohm
+reads as the sign-off and the mismatch record do: ENC 1542 e at tt and 1631 e at
+ff_hot (``make leakage-noise``), and the baseline sigma of seeds 1 to 30 at tt
+8.394 mV (``make mismatch-draws``). The three lines, driving a noiseless 1 ohm
 load in ngspice at -20 and 85 C with ileak = -300 nA, give 3.1005e-13 A/rtHz, which
 is the square root of 2q times 300 nA. That check was a deck of those lines alone
 and is not kept.
@@ -678,25 +678,253 @@ and is not kept.
 The ENC is the ``noise`` bench's own, the output noise over the tracked peak per
 electron of the same run, so it carries the gain that the leakage costs as well as
 the shot noise. The shot noise is ``onoise_total_rshot`` of each run's ``run.log``,
-1.1 to 2.9% of the output noise power at 300 nA either way at the three corners.
+1.0 to 2.8% of the output noise power at 300 nA either way at the three corners.
 The ``noise`` runs exit with a failure because ``enc`` misses at ff_hot with 300 nA
 drawn out. The rows ``enc_stretch`` and ``enc_fast_hot`` also repeat each point, the
 latter at 85 C, and those runs are not tabulated.
 
-LEAKAGE_NOISE_RECORD
+Made by ``make leakage-noise`` on the netlists of commit 1e8c285.
 
-The ENC rises by 1.6% at most with 300 nA pushed in. Drawn out, the current also
-lowers the gain, most at ff_hot, where 300 nA takes the ENC to 2107 e.
+.. list-table::
+   :header-rows: 1
+
+   * - ileak (nA)
+     - ``tt``
+     - ``ff_hot``
+     - ``ss_cold``
+   * - -300
+     - 1579
+     - 2169
+     - 1429
+   * - -200
+     - 1551
+     - 1745
+     - 1315
+   * - -100
+     - 1546
+     - 1637
+     - 1309
+   * - -30
+     - 1543
+     - 1633
+     - 1304
+   * - 0
+     - 1542
+     - 1631
+     - 1303
+   * - 30
+     - 1543
+     - 1633
+     - 1305
+   * - 100
+     - 1547
+     - 1636
+     - 1309
+   * - 200
+     - 1551
+     - 1642
+     - 1316
+   * - 300
+     - 1556
+     - 1647
+     - 1322
+
+The ENC rises by 1.5% at most with 300 nA pushed in. Drawn out, the current also
+lowers the gain, most at ff_hot, where 300 nA takes the ENC to 2169 e. The target
+took 102 s.
 
 The baseline is ``range_baseline``'s tracked ``out`` with no charge in each range.
 
-LEAKAGE_BASELINE_RECORD
+Made by ``make leakage-baseline`` on the netlists of commit 1e8c285.
 
-In high gain the baseline falls by 17.5 mV a 100 nA into ``in`` at tt and by 19.5
-and 19.2 mV at ff_hot and ss_cold, and in low gain by 2.5 to 2.7 mV. It rises with
+``baseline_hg_mv`` against the leakage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ileak (nA)
+     - ``tt``
+     - ``ff_hot``
+     - ``ss_cold``
+   * - -300
+     - 1831
+     - 1686
+     - 1632
+   * - -200
+     - 1813
+     - 1667
+     - 1613
+   * - -100
+     - 1796
+     - 1647
+     - 1593
+   * - -30
+     - 1784
+     - 1634
+     - 1580
+   * - 0
+     - 1778
+     - 1628
+     - 1574
+   * - 30
+     - 1773
+     - 1622
+     - 1568
+   * - 100
+     - 1761
+     - 1608
+     - 1555
+   * - 200
+     - 1743
+     - 1589
+     - 1536
+   * - 300
+     - 1726
+     - 1569
+     - 1517
+   * - slope per nA
+     - -0.1756
+     - -0.1949
+     - -0.192
+
+``baseline_hg_mv`` against temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - temp (C)
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ff_hot``
+   * - -20
+     - 1759
+     - 1574
+     - 1961
+     - 1587
+   * - 0
+     - 1767
+     - 1580
+     - 1971
+     - 1593
+   * - 27
+     - 1778
+     - 1589
+     - 1987
+     - 1603
+   * - 55
+     - 1792
+     - 1599
+     - 2006
+     - 1614
+   * - 85
+     - 1808
+     - 1611
+     - 2028
+     - 1628
+   * - slope per C
+     - 0.4685
+     - 0.3522
+     - 0.6431
+     - 0.3873
+
+``baseline_lg_mv`` against the leakage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ileak (nA)
+     - ``tt``
+     - ``ff_hot``
+     - ``ss_cold``
+   * - -300
+     - 1674
+     - 1525
+     - 1518
+   * - -200
+     - 1672
+     - 1522
+     - 1515
+   * - -100
+     - 1669
+     - 1519
+     - 1513
+   * - -30
+     - 1668
+     - 1518
+     - 1511
+   * - 0
+     - 1667
+     - 1517
+     - 1510
+   * - 30
+     - 1666
+     - 1516
+     - 1509
+   * - 100
+     - 1664
+     - 1514
+     - 1507
+   * - 200
+     - 1662
+     - 1511
+     - 1504
+   * - 300
+     - 1659
+     - 1508
+     - 1501
+   * - slope per nA
+     - -0.02497
+     - -0.02781
+     - -0.02785
+
+``baseline_lg_mv`` against temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - temp (C)
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ff_hot``
+   * - -20
+     - 1664
+     - 1510
+     - 1820
+     - 1510
+   * - 0
+     - 1665
+     - 1511
+     - 1822
+     - 1511
+   * - 27
+     - 1667
+     - 1512
+     - 1824
+     - 1513
+   * - 55
+     - 1669
+     - 1514
+     - 1827
+     - 1515
+   * - 85
+     - 1672
+     - 1516
+     - 1831
+     - 1517
+   * - slope per C
+     - 0.07556
+     - 0.05972
+     - 0.09987
+     - 0.06172
+
+In high gain the baseline falls by 17.6 mV a 100 nA into ``in`` at tt and by 19.5
+and 19.2 mV at ff_hot and ss_cold, and in low gain by 2.5 to 2.8 mV. It rises with
 temperature by 0.35 (ss_hot) to 0.64 mV/K (ff_cold) in high gain and by 0.06 to
-0.10 mV/K in low gain. The rise with leakage is not quite linear, since 300 nA
-moves the high-gain baseline at tt by -53 mV pushed in and +52 mV drawn out.
+0.10 mV/K in low gain. The fall with leakage is not quite linear, since 300 nA
+moves the high-gain baseline at tt by -52 mV pushed in and +53 mV drawn out. The
+target took 112 s.
 
 Characterisation
 ----------------
@@ -760,9 +988,14 @@ Every deck checks each measure before it prints a figure, and prints
 ``NAME not measured`` in its place when a measure fails. ``verify/record.tcl``
 writes such a figure as not measured and fails the target.
 
-Made by ``make characterisation`` on the netlists of commit ab47941. Every run
-printed every figure, and the target exited with 0. The tables are those of
-``build/characterisation/record.rst``.
+Made by ``make characterisation`` on the netlists of commit 1e8c285. Every run
+printed every figure. The target exited with an error because its wake-up tables
+named the runs with no leakage ``CORNER_ileak_0``, where ``signoff sim`` writes
+``CORNER_ileak_0.0``. That table was made afterwards from the same runs by the
+record's own command (``tclsh verify/record.tcl figures`` with the folders as
+written), and the Makefile now names them so. The other tables are those of
+``build/characterisation/record.rst``. The target took 50 minutes on two threads,
+36 of them in the wake-up runs.
 
 Overload
 ~~~~~~~~
@@ -778,17 +1011,102 @@ is the level before the hit less the lowest ``out`` from 300 ns after the hit to
 end, once the pulse itself has passed. ``a1_low`` is the lowest output of A1 over
 the run.
 
-OVERLOAD_RECORD
+.. list-table::
+   :header-rows: 1
 
-In high gain the tracked ``out`` is back within 10 mV in 0.16 to 0.56 us, and
-within 1 mV in 2.49 to 3.70 us. In low gain 16000 fC drives the CSA output to the
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ff_cold_temp_85.0
+   * - ``lobe_hg_mv``
+     - 0.011
+     - 0.007
+     - 0.008
+     - 0.016
+     - 0.008
+     - 0.023
+   * - ``lobe_lg_mv``
+     - 0.173
+     - 0.195
+     - 0.182
+     - 0.171
+     - 0.179
+     - 0.185
+   * - ``held_rise_hg_mv``
+     - 0.053
+     - 0.041
+     - 0.036
+     - 0.075
+     - 0.046
+     - 0.063
+   * - ``held_rise_lg_mv``
+     - 0.249
+     - 0.361
+     - 0.285
+     - 0.264
+     - 0.313
+     - 0.223
+   * - ``recovery_hg_us``
+     - 0.1626
+     - 0.5928
+     - 0.4478
+     - 0.1512
+     - 0.2321
+     - 0.3564
+   * - ``recovery_lg_us``
+     - 7.636
+     - 13.84
+     - 10.97
+     - 4.813
+     - 10.25
+     - 3.697
+   * - ``recovery_1mv_hg_us``
+     - 2.478
+     - 2.625
+     - 3.038
+     - 2.16
+     - 3.077
+     - 2.143
+   * - ``recovery_1mv_lg_us``
+     - 7.857
+     - 15.14
+     - 11.53
+     - 4.924
+     - 10.7
+     - 3.835
+   * - ``dip_lg_mv``
+     - 46.45
+     - 31.75
+     - 43.55
+     - 54.45
+     - 44.33
+     - 73.03
+   * - ``a1_low_hg_v``
+     - 1.604
+     - 1.471
+     - 1.459
+     - 1.744
+     - 1.453
+     - 1.722
+   * - ``a1_low_lg_v``
+     - 1.509
+     - 1.391
+     - 1.403
+     - 1.686
+     - 1.426
+     - 1.706
+
+In high gain the tracked ``out`` is back within 10 mV in 0.15 to 0.59 us, and
+within 1 mV in 2.14 to 3.08 us. In low gain 16000 fC drives the CSA output to the
 bottom of its swing, where it stays until Rf has drained the excess charge, so the
 channel takes 3.7 us at ff, 3.6 V, 85 C to 13.8 us at ss_cold to recover within
-10 mV and 4.0 to 15.1 us within 1 mV. While the CSA rests there ``out`` sits under
-its level before the hit, by 31.1 mV (ss_cold) to 54.2 mV (ff_cold) at the five
-corners and 72.7 mV at ff, 3.6 V, 85 C. A1's output falls no lower than 1.453 V
-(ff_hot) in high gain and 1.365 V (ss_cold) in low gain, each at the instant of the
-hit.
+10 mV and 3.8 to 15.1 us within 1 mV. While the CSA rests there ``out`` sits under
+its level before the hit, by 31.8 mV (ss_cold) to 54.5 mV (ff_cold) at the five
+corners and 73.0 mV at ff, 3.6 V, 85 C. A1's output falls no lower than 1.453 V
+(ff_hot) in high gain and 1.391 V (ss_cold) in low gain.
 
 The probe of ``overload_probe`` follows 1 us or 2 us after the same hit, and its
 error includes whatever the overload still leaves on ``out`` at the hold.
@@ -803,34 +1121,34 @@ error includes whatever the overload still leaves on ``out`` at the hold.
      - ff_cold
      - ff_hot
    * - ``probe_1us_hg_pct``
-     - 3.517
-     - 2.355
-     - 4.106
-     - 3.738
-     - 4.295
+     - 2.724
+     - 1.68
+     - 3.576
+     - 2.908
+     - 3.752
    * - ``probe_2us_hg_pct``
-     - 1.803
-     - 1.475
-     - 2.146
-     - 1.618
-     - 2.266
+     - 1.267
+     - 0.9901
+     - 1.678
+     - 1.109
+     - 1.777
    * - ``probe_1us_lg_pct``
-     - -51.64
-     - -70.44
-     - -56.98
-     - -39.65
-     - -55.33
+     - -52.55
+     - -70.75
+     - -57.53
+     - -41.04
+     - -56.08
    * - ``probe_2us_lg_pct``
-     - -50.55
-     - -70.22
-     - -56.44
-     - -37.17
-     - -54.69
+     - -51.36
+     - -70.48
+     - -56.93
+     - -38.35
+     - -55.37
 
-In high gain the tail of the overload adds 2.4 to 4.3% to a probe 1 us after the
-hit and 1.5 to 2.3% 2 us after it. In low gain a probe that arrives while the CSA
+In high gain the tail of the overload adds 1.7 to 3.8% to a probe 1 us after the
+hit and 1.0 to 1.8% 2 us after it. In low gain a probe that arrives while the CSA
 is saturated is lost. The held value is then only what the overload leaves on
-``out``, and the probe reads 37 to 70% low at 1 us and at 2 us alike. The cells are
+``out``, and the probe reads 38 to 71% low at 1 us and at 2 us alike. The cells are
 left as they are.
 
 Pile-up
@@ -856,29 +1174,29 @@ the same way.
      - ff_cold
      - ff_hot
    * - ``pileup_200ns_hg_pct``
-     - 0.09366
-     - 0.06184
-     - 0.0806
-     - 0.116
-     - 0.1012
+     - 0.09103
+     - 0.06088
+     - 0.07853
+     - 0.1121
+     - 0.09873
    * - ``pileup_500ns_hg_pct``
-     - 0.06939
-     - 0.04732
-     - 0.06269
-     - 0.08019
-     - 0.08068
+     - 0.06533
+     - 0.04489
+     - 0.05943
+     - 0.07451
+     - 0.07698
    * - ``pileup_200ns_lg_pct``
-     - 0.0272
-     - -0.08343
-     - -0.06058
-     - 0.07192
-     - 0.009389
+     - 0.0208
+     - -0.1174
+     - -0.0716
+     - 0.05975
+     - -0.001551
    * - ``pileup_500ns_lg_pct``
-     - 0.01813
-     - -0.07254
-     - -0.0517
-     - 0.05075
-     - 0.004595
+     - 0.0124
+     - -0.1017
+     - -0.06067
+     - 0.03984
+     - -0.00543
 
 Every error is under 0.12%, so the first hit leaves next to nothing on the
 second by 200 ns.
@@ -898,89 +1216,89 @@ held at the peak.
      - ss_hot
      - ff_cold
    * - ``strobe_hg_early_10ns_pct``
-     - 65.37
-     - 78.17
-     - 47.28
+     - 64.9
+     - 77.2
+     - 45.31
    * - ``strobe_hg_early_8ns_pct``
-     - 78.43
-     - 86.66
-     - 66.22
+     - 78.23
+     - 86.05
+     - 64.49
    * - ``strobe_hg_early_6ns_pct``
-     - 88.49
-     - 93.01
-     - 81.76
+     - 88.58
+     - 92.72
+     - 80.69
    * - ``strobe_hg_early_4ns_pct``
-     - 95.33
-     - 97.25
-     - 92.6
+     - 95.57
+     - 97.18
+     - 92.2
    * - ``strobe_hg_early_2ns_pct``
-     - 99.05
-     - 99.51
-     - 98.51
+     - 99.27
+     - 99.54
+     - 98.52
    * - ``strobe_hg_late_10ns_pct``
-     - 79.03
-     - 84.49
-     - 71.15
+     - 76.33
+     - 83.04
+     - 67.64
    * - ``strobe_hg_late_8ns_pct``
-     - 85.2
-     - 89.19
-     - 79.11
+     - 83.07
+     - 88.12
+     - 76.34
    * - ``strobe_hg_late_6ns_pct``
-     - 90.78
-     - 93.31
-     - 86.64
+     - 89.26
+     - 92.6
+     - 84.72
    * - ``strobe_hg_late_4ns_pct``
-     - 95.39
-     - 96.65
-     - 93.16
-   * - ``strobe_hg_late_2ns_pct``
-     - 98.62
-     - 98.96
-     - 97.9
-   * - ``strobe_lg_early_10ns_pct``
-     - 71.58
-     - 82.17
-     - 55.41
-   * - ``strobe_lg_early_8ns_pct``
-     - 82.82
-     - 89.27
-     - 72.7
-   * - ``strobe_lg_early_6ns_pct``
-     - 91.1
-     - 94.46
-     - 85.83
-   * - ``strobe_lg_early_4ns_pct``
-     - 96.52
-     - 97.85
      - 94.47
-   * - ``strobe_lg_early_2ns_pct``
-     - 99.37
-     - 99.64
-     - 98.98
-   * - ``strobe_lg_late_10ns_pct``
-     - 82.95
-     - 87.61
-     - 76.93
-   * - ``strobe_lg_late_8ns_pct``
-     - 87.97
-     - 91.37
-     - 83.41
-   * - ``strobe_lg_late_6ns_pct``
-     - 92.47
-     - 94.66
-     - 89.42
-   * - ``strobe_lg_late_4ns_pct``
-     - 96.19
-     - 97.32
-     - 94.55
-   * - ``strobe_lg_late_2ns_pct``
+     - 96.25
+     - 92.07
+   * - ``strobe_hg_late_2ns_pct``
+     - 98.22
      - 98.81
-     - 99.16
-     - 98.29
+     - 97.5
+   * - ``strobe_lg_early_10ns_pct``
+     - 70.03
+     - 82.51
+     - 53.28
+   * - ``strobe_lg_early_8ns_pct``
+     - 81.82
+     - 89.63
+     - 71.36
+   * - ``strobe_lg_early_6ns_pct``
+     - 90.55
+     - 94.78
+     - 85.2
+   * - ``strobe_lg_early_4ns_pct``
+     - 96.28
+     - 98.1
+     - 94.3
+   * - ``strobe_lg_early_2ns_pct``
+     - 99.3
+     - 99.77
+     - 98.99
+   * - ``strobe_lg_late_10ns_pct``
+     - 82.6
+     - 87
+     - 76.03
+   * - ``strobe_lg_late_8ns_pct``
+     - 87.72
+     - 90.86
+     - 82.66
+   * - ``strobe_lg_late_6ns_pct``
+     - 92.31
+     - 94.26
+     - 88.86
+   * - ``strobe_lg_late_4ns_pct``
+     - 96.11
+     - 97.04
+     - 94.21
+   * - ``strobe_lg_late_2ns_pct``
+     - 98.8
+     - 99.02
+     - 98.14
 
-The amplitude falls faster for an early hold than for a late one. It stays at 97.9%
-or more within 2 ns of the peak and at 92.6% or more within 4 ns. ff_cold, which
-peaks soonest, is the steepest, with 47.3% in high gain for a hold 10 ns early.
+The amplitude falls faster for an early hold than for a late one. It stays at 97.5%
+or more within 2 ns of the peak and at 92.1% or more within 4 ns. ff_cold, which
+peaks soonest, is the steepest, with 45.3% in high gain for a hold 10 ns early.
 
 Droop
 ~~~~~
@@ -1000,16 +1318,16 @@ difference.
      - ff_hot
      - ff_cold_temp_85.0
    * - ``droop_200fc_mv``
-     - 0.2764
-     - 1.04
-     - 1.503
+     - 0.3467
+     - 1.385
+     - 2.048
    * - ``droop_0fc_mv``
-     - 0.179
-     - 0.217
-     - 0.322
+     - 0.219
+     - 0.267
+     - 0.394
 
-Over 49 us the held 200 fC pulse loses at most 1.50 mV (ff_cold at 85 C), 0.15%
-of its amplitude, and the held baseline moves by 0.32 mV at most.
+Over 49 us the held 200 fC pulse loses at most 2.05 mV (ff_cold at 85 C), 0.18%
+of its amplitude, and the held baseline moves by 0.39 mV at most.
 
 Baseline
 ~~~~~~~~
@@ -1026,16 +1344,16 @@ as in ``baseline``. The supply runs are at tt process and 27 C, and each run's
      - tt_vdd_3.3
      - tt_vdd_3.6
    * - ``baseline_hg_mv``
-     - 1608
+     - 1609
      - 1778
-     - 1947
+     - 1948
    * - ``baseline_lg_mv``
-     - 1514
-     - 1666
-     - 1818
+     - 1515
+     - 1667
+     - 1819
 
-From 3.0 to 3.6 V the high-gain baseline rises from 1608.4 to 1947.0 mV, by
-338.6 mV (564 mV/V), and the low-gain baseline from 1513.8 to 1818.5 mV, by 304.7 mV
+From 3.0 to 3.6 V the high-gain baseline rises from 1609.0 to 1947.6 mV, by
+338.6 mV (564 mV/V), and the low-gain baseline from 1514.6 to 1819.3 mV, by 304.7 mV
 (508 mV/V), in two equal steps (the figures as the runs' logs print them). The
 shaper's reference vref is half the supply.
 
@@ -1052,96 +1370,184 @@ shaper's reference vref is half the supply.
      - 1778
      - 1574
      - 1611
-     - 1960
-     - 1627
+     - 1961
+     - 1628
    * - ``baseline_lg_mv``
-     - 1666
-     - 1509
-     - 1515
-     - 1819
+     - 1667
+     - 1510
      - 1516
+     - 1820
+     - 1517
 
-The low-gain baseline lies 65 mV (ss_cold) to 141 mV (ff_cold) under the high-gain
+The low-gain baseline lies 64 mV (ss_cold) to 141 mV (ff_cold) under the high-gain
 one.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
-In the first run the channel is powered down from the start and released at
-10 us. ngspice solves a transient's starting point with the value of a pwl source
-at time 0, so the run starts in the state that a long power-down settles to. The
-supply current is averaged over 5 to 10 us. The bias input's 20 uA is not part of
-it, because in power-down it flows to ground through the bias cell's switch. The
-baseline is awake once the tracked ``out`` is within 1 mV of the level of an
-always-awake channel and stays there to the end of the 210 us run, at least 50 us
-later.
+The channel starts awake, is powered down at 1 us and released at 201 us, a sleep
+of 200 us entered from an awake channel, with no charge and ``hold`` low. From the
+entry on, the csa's clamp holds ``in`` at vdd, so the pad sleeps in the same state
+however long the sleep and whatever its leakage, and the runs are made with 100 nA
+drawn out of ``in`` (``ileak`` = -100n), none, and 100 nA pushed in. The figures
+are read from the waveform of the tracked ``out`` against the level of an
+always-awake channel, so that no failed measure voids the run: the greatest rise
+above that level and fall under it after the release, the time from the release
+to the last instant more than 100 mV off (``wake_range_us``, a tenth of the
+1 V range) and more than 1 mV off (``wake_baseline_us``), each not measured when
+that instant lies more than 150 us after the release. For the pulse, 20 fC arrives
+a delay after the release and is held at the awake peak delay after it. It is
+awake once its held value differs from that of an always-awake channel by 1% of
+the awake amplitude or less. The delay is searched on a grid of 10 us from 0 to
+90 us and narrowed by five halvings to 0.3125 us, and ``wake_pulse_us`` is the
+earliest delay known to pass after the last one that missed. The search assumes no
+miss between grid points after that one. The waking runs take a largest step of
+20 ns, and the awake reference is run with the same step, because the step itself
+moves the held value by a share comparable to the 1% criterion.
 
-For the pulse, 20 fC arrives a delay after the same release and is held at the
-awake peak delay after it. It is awake once its held value differs from that of an
-always-awake channel by 1% of the awake amplitude or less. The delay is searched on
-a grid of 20 us up to 180 us and narrowed by five halvings to 0.625 us, and the
-figure is the earliest delay known to pass after the last one that missed. The
-search assumes no miss between grid points after that one. The waking runs take a
-largest step of 20 ns, and the awake reference is run with the same step, because
-the step itself moves the held value by a share comparable to the 1% criterion.
-
-The last run starts awake, is powered down at 1 us and released at 201 us, a sleep
-of 200 us entered from an awake channel. ``wake_entered_us`` is the time from the
-release to the last instant of the run, which ends 200 us after the release, at
-which the tracked ``out`` is more than 1 mV from the awake level. It is read from
-the waveform, and it is not measured when that instant lies more than 150 us after
-the release.
+With ileak = -100n:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - ``powerdown_supply_ua``
-     - 0.001441
-     - 0.007377
-     - 0.002177
-     - 0.004228
-     - 0.0149
+     - tt_ileak_-100n
+     - ss_cold_ileak_-100n
+     - ss_hot_ileak_-100n
+     - ff_cold_ileak_-100n
+     - ff_hot_ileak_-100n
    * - ``wake_baseline_us``
-     - 103.1
-     - 111
-     - 60.6
-     - 96.43
-     - 118.3
+     - 25.44
+     - 26.4
+     - 31.17
+     - 20.88
+     - 31.79
+   * - ``wake_range_us``
+     - 12.76
+     - 22.84
+     - 15.43
+     - 9.232
+     - 10.61
+   * - ``wake_rise_mv``
+     - 1420
+     - 1298
+     - 1293
+     - 1542
+     - 1262
+   * - ``wake_fall_mv``
+     - 1474
+     - 1309
+     - 1282
+     - 1679
+     - 1326
    * - ``wake_pulse_us``
-     - 103.8
-     - 111.2
-     - 61.25
-     - 96.88
-     - 119.4
-   * - ``wake_entered_us``
-     - 26.33
-     - 30.52
-     - 31.73
-     - 21.71
-     - 31.81
+     - 23.44
+     - 24.69
+     - 28.75
+     - 19.38
+     - 30.94
 
-The supply current in power-down is 1.4 to 14.9 nA, since the bias cuts the
-divider of vref at its foot and empties the reference lines of the blocks. After a
-long sleep the baseline is awake 60.6 (ss_hot) to 118.3 us (ff_hot) after the
-release, and a pulse 61.3 to 119.4 us after it. After a sleep of 200 us entered
-from an awake channel the baseline is awake in 21.7 (ff_cold) to 31.8 us (ff_hot),
-because such a sleep leaves the pad where the dying bias lines took it rather
-than at the settled power-down state.
+With no leakage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_ileak_0.0
+     - ss_cold_ileak_0.0
+     - ss_hot_ileak_0.0
+     - ff_cold_ileak_0.0
+     - ff_hot_ileak_0.0
+   * - ``wake_baseline_us``
+     - 25.18
+     - 26.98
+     - 30.87
+     - 20.77
+     - 31.71
+   * - ``wake_range_us``
+     - 13.4
+     - 24.32
+     - 16.33
+     - 9.596
+     - 11.19
+   * - ``wake_rise_mv``
+     - 1438
+     - 1318
+     - 1313
+     - 1558
+     - 1282
+   * - ``wake_fall_mv``
+     - 1456
+     - 1290
+     - 1262
+     - 1663
+     - 1307
+   * - ``wake_pulse_us``
+     - 23.44
+     - 26.88
+     - 28.75
+     - 19.06
+     - 29.69
+
+With ileak = 100n:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_ileak_100n
+     - ss_cold_ileak_100n
+     - ss_hot_ileak_100n
+     - ff_cold_ileak_100n
+     - ff_hot_ileak_100n
+   * - ``wake_baseline_us``
+     - 24.86
+     - 29.46
+     - 30.41
+     - 20.65
+     - 31.62
+   * - ``wake_range_us``
+     - 14.06
+     - 25.72
+     - 17.35
+     - 9.995
+     - 11.72
+   * - ``wake_rise_mv``
+     - 1456
+     - 1337
+     - 1333
+     - 1573
+     - 1302
+   * - ``wake_fall_mv``
+     - 1439
+     - 1271
+     - 1243
+     - 1648
+     - 1288
+   * - ``wake_pulse_us``
+     - 22.81
+     - 29.06
+     - 28.12
+     - 18.75
+     - 29.69
+
+As the bias lines come back, ``out`` first swings 1.24 to 1.68 V off its level,
+above and below it, and it stays more than 100 mV off for 9.2 us (ff_cold) to
+25.7 us (ss_cold). The baseline is within 1 mV of the awake level 20.6 to 31.8 us
+after the release, and a 20 fC pulse within 1% 18.8 to 30.9 us after it. The pad
+current of 100 nA either way moves these times by 4.4 us at most (the pulse at
+ss_cold).
 
 The row ``powerdown`` of the sign-off (1 uA at most) judges the supply current of
-the ``power`` bench, which enters power-down from an awake channel and also solves
-the state in power-down. ``power`` prints no wake-up time.
+the ``power`` bench, which enters power-down from an awake channel and takes the
+largest of three means: 90 to 100 us after the entry, the same with ``hold``
+strobed every 2 us, and 580 to 600 us after the entry. ``power`` prints no wake-up
+time, and the row ``sleep_input`` judges the input device's |VGS| in power-down.
 
 Not run: the droop, strobe and wake-up in low gain, the strobe at ss_cold and
 ff_hot, probes later than 2 us after an overload, other spacings of the pile-up,
-the supply sweep at other corners, sleeps entered from an awake channel of other
-lengths than 200 us, and any of these benches over mismatch.
+the supply sweep at other corners, sleeps of other lengths than 200 us, and any of
+these benches over mismatch.
 
 Planted faults
 --------------
@@ -1607,7 +2013,7 @@ prints the figure and judges nothing.
 
 Each ENC is the output noise of ``.noise`` over the tracked peak per electron of the
 same run, so it also carries the loss of signal with capacitance. For 20 fC in high
-gain at tt the tracked peak is 125.7 mV at 0 pF, 98.5 mV at 33 pF and 87.1 mV at
+gain at tt the tracked peak is 131.9 mV at 0 pF, 103.2 mV at 33 pF and 91.0 mV at
 52 pF. The slope is that of the least-squares line over the eight capacitances,
 fitted as in the linearity measurement. The last line gives the capacitance at
 which each column first reaches 2000 e, interpolated linearly between the two
@@ -1620,21 +2026,116 @@ fails only when a capacitance has no figure in a column. The row ``enc_fast_hot`
 also makes the run at the five corners repeat every point at 85 C, and those runs
 are not tabulated. The column at 85 C is the row ``enc_fast_hot`` of its own run.
 
-ENC_RECORD
+Made by ``make enc-cdet`` on the netlists of commit 1e8c285.
 
-At tt the ENC rises by 26.7 e/pF in high gain, from 676 e at 0 pF to 2045 e at
-52 pF, and by 28.3 e/pF in low gain, from 2398 e to 3858 e. The slopes at the other
+.. list-table::
+   :header-rows: 1
+
+   * - cdet (pF)
+     - ``tt``
+     - ``ss_cold``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ff_hot``
+     - ``ff_cold temp=85.0``
+     - ``tt_low_gain``
+   * - 0
+     - 699.5
+     - 626.4
+     - 773.2
+     - 643.8
+     - 779.6
+     - 801.5
+     - 2447
+   * - 5
+     - 799.5
+     - 703.5
+     - 874.3
+     - 745.2
+     - 878.6
+     - 933.8
+     - 2565
+   * - 10
+     - 918.1
+     - 796.6
+     - 995.5
+     - 863.9
+     - 996.9
+     - 1088
+     - 2692
+   * - 15
+     - 1047
+     - 899.5
+     - 1129
+     - 991.6
+     - 1127
+     - 1252
+     - 2830
+   * - 22
+     - 1237
+     - 1053
+     - 1326
+     - 1177
+     - 1319
+     - 1490
+     - 3028
+   * - 33
+     - 1542
+     - 1303
+     - 1645
+     - 1474
+     - 1631
+     - 1869
+     - 3354
+   * - 42
+     - 1792
+     - 1510
+     - 1908
+     - 1717
+     - 1889
+     - 2178
+     - 3629
+   * - 52
+     - 2068
+     - 1739
+     - 2199
+     - 1984
+     - 2174
+     - 2519
+     - 3940
+   * - slope (e/pF)
+     - 26.71
+     - 21.73
+     - 27.85
+     - 26.13
+     - 27.22
+     - 33.45
+     - 28.9
+   * - 2000 e reached at (pF)
+     - 49.5
+     - above 52
+     - 45.2
+     - above 52
+     - 45.9
+     - 36.8
+     - at 0 or below
+
+At tt the ENC rises by 26.7 e/pF in high gain, from 700 e at 0 pF to 2068 e at
+52 pF, and by 28.9 e/pF in low gain, from 2447 e to 3940 e. The slopes at the other
 corners lie within 21.7 to 27.9 e/pF, and at ff, 3.6 V, 85 C with bcs passives the
-slope is 33.4 e/pF. The limit of 2000 e applies at 33 pF in high gain and is met
-there in every column (1837 e at most, at 85 C). The ENC reaches 2000 e at 37.8 pF
-at ff, 3.6 V, 85 C, at 45.9 pF at ss_hot, 46.7 pF at ff_hot and 50.4 pF at tt, and
+slope is 33.5 e/pF. The limit of 2000 e applies at 33 pF in high gain and is met
+there in every column (1869 e at most, at 85 C). The ENC reaches 2000 e at 36.8 pF
+at ff, 3.6 V, 85 C, at 45.2 pF at ss_hot, 45.9 pF at ff_hot and 49.5 pF at tt, and
 not by 52 pF at ss_cold and ff_cold. In low gain, which has no limit, the ENC at
-33 pF is 3284 e, 2.2 times that of high gain.
+33 pF is 3354 e, 2.2 times that of high gain. The low-gain column's last line reads
+``at 0 or below`` because it lies above 2000 e from the first point.
 
 .. image:: enc_cdet.png
    :alt: ENC against detector capacitance at the five corners, at ff, 3.6 V, 85 C and in low gain at tt
 
-PLOT_SENTENCE The record is left in ``build/enc_cdet/record.rst`` with the plot's
+The plot is drawn by ``make plots`` from the record's data, after it has run ``make
+enc-cdet`` itself (on the netlists of commit 1e8c285, 280 s with the other plots).
+The record is left in ``build/enc_cdet/record.rst`` with the plot's
 data in ``build/enc_cdet/enc.dat``, both written by ``verify/record.tcl``, whose
 tests are in ``tests/record.test``.
 
@@ -1648,18 +2149,155 @@ sums the powers of each device's noise components, checks that they add up to
 ``onoise_total`` within 1%, and prints the largest shares in ``post.log``.
 ``verify/record.tcl`` tabulates the ENC of each run and its eight largest shares.
 In the extracted netlist the input device is ``x0``, the CSA's sink degeneration R2
-is ``x362`` and its load degeneration R4 is ``x411``, which are ``xm1``, ``xr2``
+is ``x363`` and its load degeneration R4 is ``x413``, which are ``xm1``, ``xr2``
 and ``xr4`` of the schematic. R1, Rf1 and R2 of the shaper are ``xr1``, ``xrf1`` and
 ``xr2`` of ``xrc``, and ``xm1`` and ``xm2`` of ``xa1`` are A1's input pair. The
 rows ``enc_fast_hot`` and ``enc_stretch`` make the same runs repeat at 85 C, and
 those runs are not tabulated.
 
-SHARES_RECORD
+Made by ``make noise-shares`` on the netlists of commit 1e8c285.
 
-The extracted ENC is 2.6% above the schematic's at tt (1520 against 1482 e) and
-2.5% at ss_hot (1626 against 1587 e). The shares are alike on both netlists, within
-1.7 points of the schematic's, with the input device at 66 to 69% of the noise
-power and the CSA's R2 next at about 6%.
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - ENC (e rms)
+     - device
+     - share (%)
+   * - tt, extracted
+     - 1542
+     - ``xchannel.xcore.xcsa.x0``
+     - 66.28
+   * -
+     -
+     - ``xchannel.xcore.xcsa.x363``
+     - 5.87
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr1``
+     - 3.64
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm1``
+     - 3.59
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xrf1``
+     - 2.88
+   * -
+     -
+     - ``xchannel.xcore.xcsa.x413``
+     - 2.74
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm2``
+     - 1.90
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr2``
+     - 1.17
+   * - tt, schematic
+     - 1504
+     - ``xchannel.xcore.xcsa.xm1``
+     - 67.90
+   * -
+     -
+     - ``xchannel.xcore.xcsa.xr2``
+     - 6.07
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr1``
+     - 3.75
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm1``
+     - 3.64
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xrf1``
+     - 2.90
+   * -
+     -
+     - ``xchannel.xcore.xcsa.xr4``
+     - 2.70
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm2``
+     - 1.94
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr2``
+     - 1.18
+   * - ss_hot, extracted
+     - 1645
+     - ``xchannel.xcore.xcsa.x0``
+     - 65.24
+   * -
+     -
+     - ``xchannel.xcore.xcsa.x363``
+     - 5.80
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr1``
+     - 4.04
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm1``
+     - 3.63
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xrf1``
+     - 3.14
+   * -
+     -
+     - ``xchannel.xcore.xcsa.x413``
+     - 2.69
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm2``
+     - 2.12
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr2``
+     - 1.26
+   * - ss_hot, schematic
+     - 1607
+     - ``xchannel.xcore.xcsa.xm1``
+     - 66.65
+   * -
+     -
+     - ``xchannel.xcore.xcsa.xr2``
+     - 5.97
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr1``
+     - 4.16
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm1``
+     - 3.69
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xrf1``
+     - 3.16
+   * -
+     -
+     - ``xchannel.xcore.xcsa.xr4``
+     - 2.64
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xa1.xm2``
+     - 2.17
+   * -
+     -
+     - ``xchannel.xcore.xshaper.xrc.xr2``
+     - 1.27
+
+The extracted ENC is 2.5% above the schematic's at tt (1542 against 1504 e) and
+2.4% at ss_hot (1645 against 1607 e). The shares are alike on both netlists, within
+1.7 points of the schematic's, with the input device at 65 to 68% of the noise
+power, the CSA's R2 next at about 6% and A1's input pair at 5.5 to 5.9% for its two
+devices together. The target took 22 s.
 
 Output clamp
 ------------
@@ -1668,11 +2306,30 @@ Output clamp
 whose drain and source are the cell's inverting input ``inn`` and its output
 ``out``, and prints ``none`` for a cell without one.
 
-CLAMP_RECORD
+Made by ``make clamp`` on the netlists of commit 1e8c285.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - clamp
+     - model
+     - drain, gate, source
+     - size
+   * - opamp
+     - XM8
+     - sg13_hv_nmos
+     - inn, iref, out
+     - w=53.3u l=0.6u
+   * - buffer
+     - none
+     -
+     -
+     -
 
 Only the op-amp cell, which is A1 and A2, has the clamp M8, and the buffer A3 has
 none. The lowest output of A1 in each overload (``a1_low_hg_v`` and
-``a1_low_lg_v``, section Characterisation) is 1.453 V in high gain and 1.365 V in
+``a1_low_lg_v``, section Characterisation) is 1.453 V in high gain and 1.391 V in
 low gain, so A1's output stays above 1.45 V in high gain only.
 
 Area
