@@ -80,10 +80,10 @@ C {lab_pin.sym} 620 180 0 0 {name=p46 lab=vss}
 C {lab_pin.sym} 620 150 0 0 {name=p47 lab=vss}
 T {static pin, small, rated length for its rail-to-rail gate} 640 140 0 0 0.2 0.2 {}
 T {second integrator} -20 260 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 330 0 0 {name=R2 w=1e-6 l=14.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 330 0 0 {name=R2 w=1e-6 l=14.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 300 0 0 {name=p48 lab=out1}
 C {lab_pin.sym} 0 360 0 0 {name=p49 lab=sum2}
-T {3.7 kohm, a light load on a1, centres the channel gain with the drawn csa} 20 320 0 0 0.2 0.2 {}
+T {3.8 kohm, a light load on a1, centres the channel gain with the drawn csa and the rated op-amp} 20 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 330 0 0 {name=Rf2 w=1e-6 l=44.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 300 0 0 {name=p50 lab=sum2}
 C {lab_pin.sym} 200 360 0 0 {name=p51 lab=out2}
