@@ -871,6 +871,15 @@ Op-amp devices above the gate rating
    signoff/ishape.toml -j 4`` on commit 1e8c285, whose netlists are those of
    7fea710).
 
+Gain off centre after the rated op-amp
+   Cause: the op-amp's larger input pair raised the held amplitude for 20 fC by
+   4.4%, to 103.01 mV at tt and 111.93 mV at ff_cold, 2.7% under the limit of
+   115 mV, while ss_hot kept 11% above 85 mV (commit 1e8c285).
+   Fix: R2 of the shaper, the input resistor of A2, from 14.05 to 14.48 um (3.7 to
+   3.8 kohm). The held amplitude is then 100.05 mV at tt, 108.70 mV at ff_cold and
+   92.03 mV at ss_hot, and the peaking times are unchanged (``channel`` and
+   ``pulse``, bench at a corner, commit d1b010b).
+
 Poly resistor warnings
 ----------------------
 
