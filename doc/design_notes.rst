@@ -118,7 +118,8 @@ CSA operating point with 500 kΩ gate filters
 
 Op-amp input pair too weak
    Cause: 1200 um of HV PMOS gave 3.8 mS at ss_hot, under the 4 mS that A1 needs.
-   Fix: 1600 um, 4.07 mS at ss_hot (block runs).
+   Fix: 1600 um, 4.07 mS at ss_hot (block runs). The pair was later drawn at the
+   rated 0.5 um with W/L kept, 2000 um (Op-amp devices above the gate rating).
 
 Op-amp offset
    Cause: the output NMOS ran at a lower current density than the mirror, for

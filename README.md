@@ -104,6 +104,8 @@ Runs outside CI, whose results are kept in the Verification document:
     make mismatch
     make leakage
     make enc-cdet
+    make noise-shares
+    make clamp
     make model-records
     make characterisation
 
@@ -123,7 +125,7 @@ Write the plots of `doc/` with gnuplot (Debian's `gnuplot-nox`) from their own r
 | `spice/` | the levels above them: `shaper.spice`, `ishape_core.spice` (every block, with both ends of each loop as ports) and `ishape.spice` (the loops closed) |
 | `bench/` | ngspice testbenches, one for each group of rows or of datasheet figures |
 | `model/` | `ishape.sv`, the real-number SystemVerilog model, `fit.tcl`, the fit of its parameters, `ishape_tb.sv`, its self-checking testbench, and `records_tb.sv` with `records.tcl`, the long runs on the model |
-| `measure/` | `linearity.tcl`, the fit of gain and INL, and `noise_shares.tcl`, each device's share of the output noise |
+| `measure/` | `linearity.tcl`, the fit of gain and INL, `noise_shares.tcl`, each device's share of the output noise, and `stress.tcl`, the largest terminal voltages of every MOS against the kit's ratings |
 | `tests/` | tcltest tests of the measurements, the netlist merge and the record formatter, with their inputs in `tests/cases/` |
 | `layout/` | `csa.tcl`, the Magic script of the drawn csa, `extract.toml`, the configuration of its extraction with wire resistance, `merge.tcl`, which merges its extracted fingers and reduces their wires, and `picture.py`, which draws `doc/csa_layout.png` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn csa, the locked limits and the open items |
