@@ -118,7 +118,8 @@ CSA operating point with 500 kΩ gate filters
 
 Op-amp input pair too weak
    Cause: 1200 um of HV PMOS gave 3.8 mS at ss_hot, under the 4 mS that A1 needs.
-   Fix: 1600 um, 4.07 mS at ss_hot (block runs).
+   Fix: 1600 um, 4.07 mS at ss_hot (block runs). The pair was later drawn at the
+   rated 0.5 um with W/L kept, 2000 um (Op-amp devices above the gate rating).
 
 Op-amp offset
    Cause: the output NMOS ran at a lower current density than the mirror, for
@@ -870,6 +871,15 @@ Op-amp devices above the gate rating
    baseline sigma at tt from 11.6 to 8.4 mV. Every row is met (``signoff run
    signoff/ishape.toml -j 4`` on commit 1e8c285, whose netlists are those of
    7fea710).
+
+Gain off centre after the rated op-amp
+   Cause: the op-amp's larger input pair raised the held amplitude for 20 fC by
+   4.4%, to 103.01 mV at tt and 111.93 mV at ff_cold, 2.7% under the limit of
+   115 mV, while ss_hot kept 11% above 85 mV (commit 1e8c285).
+   Fix: R2 of the shaper, the input resistor of A2, from 14.05 to 14.48 um (3.7 to
+   3.8 kohm). The held amplitude is then 100.05 mV at tt, 108.70 mV at ff_cold and
+   92.03 mV at ss_hot, and the peaking times are unchanged (``channel`` and
+   ``pulse``, bench at a corner, commit d1b010b).
 
 Poly resistor warnings
 ----------------------
