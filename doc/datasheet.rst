@@ -544,23 +544,23 @@ draw is no bound. Three draws of 30 samples of ``baseline`` in high gain give, i
      - seeds 20001 to 20030
      - seeds 30001 to 30030
    * - tt
-     - 8.394
-     - 7.047
-     - 7.200
+     - 8.219
+     - 6.910
+     - 7.064
    * - ss_cold
-     - 7.380
-     - 6.052
-     - 6.446
+     - 7.230
+     - 5.943
+     - 6.330
    * - ff_cold
-     - 9.643
-     - 8.139
-     - 8.114
+     - 9.437
+     - 7.970
+     - 7.954
 
-The two further draws lie 13 to 18% under the first, which is about what draws of
+The two further draws lie 12 to 18% under the first, which is about what draws of
 30 from one spread differ by. A draw takes the same seeds at every corner, so its
 sigma moves alike at the three corners, and the first draw is the largest at each
-of them. The largest sigma of any draw, 9.64 mV at ff_cold, is 24% of the 40 mV
-limit. The draws are from ``make mismatch-draws`` on the netlists of commit 1e8c285
+of them. The largest sigma of any draw, 9.44 mV at ff_cold, is 24% of the 40 mV
+limit. The draws are from ``make mismatch-draws`` on the netlists of commit d1b010b
 (section Mismatch of the Verification document), run at tt, ss_cold and ff_cold
 only.
 

@@ -281,18 +281,18 @@ ngspice seed N.
      - tt, ss_hot
 
 The held amplitude is run at ss_hot, where it is lowest at the five corners
-(94.7 mV against 85 mV), and at ff_cold, where it is highest (111.9 mV against
+(92.0 mV against 85 mV), and at ff_cold, where it is highest (108.7 mV against
 115 mV). The peaking times are run at ss_hot, where both ranges peak latest (32.6
 and 32.2 ns against 35 ns), the least margin of any peaking row at the five
 corners. These nominal figures are from ``signoff run signoff/ishape.toml -j 4`` on
-commit 1e8c285.
+commit FINALCOMMIT.
 
 The row ``baseline_sigma`` judges the spread of ``baseline_mv`` at each of the five
 corners. ``channel`` and ``pulse`` have no row with samples, so their samples are
 recorded and not judged, while their nominal rows are judged at the same corners.
 Sigma is taken over N - 1.
 
-Made by ``make mismatch`` on the netlists of commit 1e8c285.
+Made by ``make mismatch`` on the netlists of commit d1b010b.
 
 .. list-table::
    :header-rows: 1
@@ -307,95 +307,96 @@ Made by ``make mismatch`` on the netlists of commit 1e8c285.
    * - ``baseline_mv``
      - tt
      - 30
-     - 1778
-     - 8.394
-     - 1763
-     - 1799
+     - 1774
+     - 8.219
+     - 1760
+     - 1795
    * - ``baseline_mv``
      - ss_cold
      - 30
-     - 1574
-     - 7.38
-     - 1561
-     - 1592
+     - 1572
+     - 7.23
+     - 1559
+     - 1590
    * - ``baseline_mv``
      - ss_hot
      - 30
-     - 1611
-     - 7.209
-     - 1599
-     - 1629
+     - 1608
+     - 7.064
+     - 1596
+     - 1625
    * - ``baseline_mv``
      - ff_cold
      - 30
-     - 1961
-     - 9.643
-     - 1944
-     - 1984
+     - 1956
+     - 9.437
+     - 1939
+     - 1979
    * - ``baseline_mv``
      - ff_hot
      - 30
-     - 1628
-     - 9.293
-     - 1612
-     - 1650
+     - 1624
+     - 9.095
+     - 1608
+     - 1646
    * - ``held_mv``
      - tt
      - 10
-     - 103.2
-     - 0.6469
-     - 101.9
-     - 104.1
+     - 100.2
+     - 0.623
+     - 99.03
+     - 101.1
    * - ``held_mv``
      - ss_hot
      - 10
-     - 94.86
-     - 0.5675
-     - 93.82
-     - 95.65
+     - 92.16
+     - 0.5542
+     - 91.15
+     - 92.95
    * - ``held_mv``
      - ff_cold
      - 10
-     - 112.1
-     - 0.7392
-     - 110.7
-     - 113.1
+     - 108.9
+     - 0.7123
+     - 107.5
+     - 109.8
    * - ``peaking_hg_ns``
      - tt
      - 10
-     - 26.54
-     - 0.135
+     - 26.5
+     - 0.1414
      - 26.2
      - 26.6
    * - ``peaking_hg_ns``
      - ss_hot
      - 10
-     - 32.56
-     - 0.1578
+     - 32.54
+     - 0.135
      - 32.2
-     - 32.8
+     - 32.6
    * - ``peaking_lg_ns``
      - tt
      - 10
-     - 26.14
-     - 0.09661
+     - 26.12
+     - 0.1033
      - 26
      - 26.2
    * - ``peaking_lg_ns``
      - ss_hot
      - 10
-     - 32.32
-     - 0.1033
-     - 32.2
+     - 32.28
+     - 0.1398
+     - 32
      - 32.4
 
-The baseline sigma is 9.6 mV at most (ff_cold), against 40 mV. It fell from
-11.6 mV at tt (14.7 mV at ff_cold) when the op-amp's input pair was drawn at
+The baseline sigma is 9.4 mV at most (ff_cold), against 40 mV. It fell from
+11.6 mV at tt (14.7 mV at ff_cold, the same target on the netlists of commit
+9b75c70) when the op-amp's input pair was drawn at
 0.5 um with its area 1.56 times as large. Every held amplitude sample lies within
-85 to 115 mV (93.8 to 113.1 mV), and every peaking sample within 18 to 35 ns
-(26.0 to 32.8 ns). The peaking times move on the 0.2 ns grid of the ``pulse``
+85 to 115 mV (91.1 to 109.8 mV), and every peaking sample within 18 to 35 ns
+(26.0 to 32.6 ns). The peaking times move on the 0.2 ns grid of the ``pulse``
 bench's time step, so their sigma says only that mismatch moves the peak by about
-one step or less. The target took 932 s with ``make mismatch-draws``.
+one step or less. The target took 984 s with ``make mismatch-draws``.
 
 Because sample N always takes seed N, the 30 samples of ``baseline_mv`` at a corner
 are one draw of 30, and every run of the record or of the row ``baseline_sigma``
@@ -438,7 +439,7 @@ sigma from the samples' ``run.log`` as the mismatch table does, and fails unless
 every draw has the same number of samples at a corner. The spread is the greatest
 sigma less the least, in % of the greatest.
 
-Made by ``make mismatch-draws`` on the netlists of commit 1e8c285.
+Made by ``make mismatch-draws`` on the netlists of commit d1b010b.
 
 .. list-table::
    :header-rows: 1
@@ -453,31 +454,31 @@ Made by ``make mismatch-draws`` on the netlists of commit 1e8c285.
      - spread (% of greatest)
    * - tt
      - 30
-     - 8.394
-     - 7.047
-     - 7.2
-     - 7.047
-     - 8.394
-     - 16
+     - 8.219
+     - 6.91
+     - 7.064
+     - 6.91
+     - 8.219
+     - 15.9
    * - ss_cold
      - 30
-     - 7.38
-     - 6.052
-     - 6.446
-     - 6.052
-     - 7.38
-     - 18
+     - 7.23
+     - 5.943
+     - 6.33
+     - 5.943
+     - 7.23
+     - 17.8
    * - ff_cold
      - 30
-     - 9.643
-     - 8.139
-     - 8.114
-     - 8.114
-     - 9.643
-     - 15.9
+     - 9.437
+     - 7.97
+     - 7.954
+     - 7.954
+     - 9.437
+     - 15.7
 
-The two further draws lie 16.0 and 14.2% under the first at tt, 18.0 and 12.7% at
-ss_cold and 15.6 and 15.9% at ff_cold. A draw takes the same seeds at every corner,
+The two further draws lie 15.9 and 14.1% under the first at tt, 17.8 and 12.4% at
+ss_cold and 15.5 and 15.7% at ff_cold. A draw takes the same seeds at every corner,
 so the three corners do not give independent draws, and the first draw is the
 largest at all three. Every draw meets the 40 mV of ``baseline_sigma``, by 30 mV at
 least (ff_cold, seeds 1 to 30). The draws were not run at ss_hot and ff_hot, nor in
