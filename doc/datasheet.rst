@@ -257,8 +257,9 @@ resistor a terminal by ``layout/merge.tcl``. Its transistors run with
   of the Verification document);
 - *model*: the ``model`` bench at the five corners (``signoff sim
   signoff/ishape.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``) on
-  commit eb382fb, whose circuits carry the sleep clamp, the strobed hold drivers and
-  the rated device lengths that commit 9925a2c lacks (section Real-number model).
+  commit ff4a68a, whose circuits carry the sleep clamp, the strobed hold drivers,
+  the rated device lengths and the shaper's R2 of 14.48 um that commit 9925a2c
+  lacks (section Real-number model).
 
 The schematics, layout and model of commits ab47941, 9b75c70 and 9925a2c are
 those of 491efe4, and their bench decks differ from it only by a comment in the
@@ -494,51 +495,51 @@ stability bench. The other records are named in their sections.
      - sign-off, ``supply_noise_stretch``
    * - model against transistors, held amplitude for 2 fC
      - high
-     - 0.016
-     - 0.122
-     - 0.159
+     - 0.020
+     - 0.120
+     - 0.162
      - %
      - model, ``model_small``
    * - model against transistors, held amplitude for 1600 fC
      - low
-     - 0.037
-     - 0.064
-     - 0.352
+     - 0.016
+     - 0.016
+     - 0.349
      - %
      - model, ``model_full_scale``
    * - model against transistors, 20 fC held 3 ns after the peak
      - high
-     - 0.025
-     - 0.217
-     - 0.265
+     - 0.050
+     - 0.246
+     - 0.298
      - %
      - model, ``model_late``
    * - model against transistors, 400 fC held at the strobe
      - high
-     - 0.019
-     - 0.853
-     - 0.853
+     - 0.036
+     - 0.757
+     - 0.757
      - %
      - model, ``model_clipped_high``
    * - model against transistors, 4000 fC held at the strobe
      - low
-     - 0.139
-     - 0.139
-     - 0.911
+     - 0.294
+     - 1.113
+     - 1.113
      - %
      - model, ``model_clipped_low``
    * - model against transistors, held 1 us after 2000 fC
      - high
-     - 0.001
-     - 0.001
-     - 0.022
+     - 0.003
+     - 0.003
+     - 0.021
      - of 10% or 1 mV
      - model, ``model_tail_high``
    * - model against transistors, held 1 us after 16000 fC
      - low
-     - 0.016
-     - 0.022
-     - 0.028
+     - 0.015
+     - 0.021
+     - 0.027
      - of 10% or 1 mV
      - model, ``model_tail_low``
    * - model against transistors, held amplitude for 20 fC
@@ -1562,8 +1563,8 @@ gives the pedestal of each range at two levels with A2 driving the switch, and t
 buffer's gain and offset. The two lags are fitted to the tracked 100 fC pulse by
 least squares, and the droop comes from a high-gain baseline held for 10 us. Each
 range is also held 6 ns after its mid-scale peak, where the pulse falls by about
-2% of its peak a nanosecond, and the aperture delay is the time from the hold's edge until the tracked
-hold capacitor reaches the held level less the pedestal.
+2% of its peak a nanosecond, and the aperture delay is the time from the hold's edge
+until the tracked hold capacitor reaches the held level less the pedestal.
 
 The clamp comes from holds at the same instant over full scale, at 1.5, 1.7, 1.9,
 2.2, 2.6, 3.2, 4.5, 6.5 and 10 times full scale in each range, each read on the hold
@@ -1571,17 +1572,17 @@ capacitor 50 ns after the hold. Each point pairs the held level less the pedesta
 with the linear pulse one track lag before the switch opens. The output floor is
 the lowest level of ``out`` in a tracked run of ten times full scale (2000 fC and
 16000 fC), and the overload tail comes from the shaper's output in a 20 us tracked
-run of the same charge. The charges of the clamp and the tail are brought within 2.1%
-of nominal by the injection of an earlier run at the corner, since the injection
-capacitor follows the corner, and the clamp takes the charge that each hold
-injected. The ENC of each range comes from ``.noise``
-at ``out``. From the tracked level of 30 mismatch samples, with seeds 101 to 130
-(apart from the seeds 1 to 30 of the row ``baseline_sigma``), come the channel's
-baseline sigma, that of the high-gain level, and the sigma of the low-gain level
-less the high-gain one, which is far smaller because the two ranges of a channel
+run of the same charge. The charges of the clamp and the tail are brought within
+2.1% of nominal by the injection of an earlier run at the corner, since the
+injection capacitor follows the corner, and the clamp takes the charge that each
+hold injected. The ENC of each range comes from ``.noise`` at ``out``. The
+channel's baseline sigma, taken as that of the high-gain level, and the sigma of
+the low-gain level less the high-gain one come from the tracked levels of 30
+mismatch samples with seeds 101 to 130 (apart from the seeds 1 to 30 of the row
+``baseline_sigma``). The second is far smaller, because the two ranges of a channel
 share most of their offset.
 
-The parameters fitted at tt (``model`` bench, commit eb382fb) are:
+The parameters fitted at tt (``model`` bench, commit ff4a68a) are:
 
 .. list-table::
    :header-rows: 1
@@ -1593,53 +1594,53 @@ The parameters fitted at tt (``model`` bench, commit eb382fb) are:
      - unit
    * - gain at the shaper
      - ``hg_gain_v_per_fc``, ``lg_gain_v_per_fc``
-     - -5.167
-     - -0.6234
+     - -5.019
+     - -0.6059
      - mV/fC
    * - baseline at the shaper
      - ``*_baseline_v``
-     - 1.7791
-     - 1.6677
+     - 1.7753
+     - 1.6671
      - V
    * - peaking time at the shaper
      - ``*_peaking_s``
-     - 24.57
-     - 24.07
+     - 24.56
+     - 24.04
      - ns
    * - onset delay
      - ``*_delay_s``
-     - 3.47
+     - 3.43
      - 5.24
      - ns
    * - order n
      - ``*_order``
-     - 2.87
+     - 2.88
      - 1.69
      -
    * - ENC
      - ``*_enc_e``
-     - 1536
-     - 3341
+     - 1538
+     - 3401
      - e rms
    * - output floor
      - ``*_output_floor_v``
-     - 106.4
-     - 171.6
+     - 108.2
+     - 177.4
      - mV
    * - overload tail 1 us after the hit
      - ``*_tail_v_per_fc``
-     - -1.471
-     - -2.908
+     - -1.420
+     - -2.823
      - uV/fC
    * - time constant of the tail
      - ``*_tail_tau_s``
-     - 1.34
+     - 1.35
      - 6.38
      - us
    * - aperture delay of the switch
      - ``*_aperture_s``
-     - 0.443
-     - 0.442
+     - 0.440
+     - 0.439
      - ns
    * - points of the clamp
      - ``*_clamp_points``
@@ -1648,18 +1649,18 @@ The parameters fitted at tt (``model`` bench, commit eb382fb) are:
      -
    * - pedestal at the reference level
      - ``*_pedestal_v``
-     - -0.177
-     - +0.062
+     - -0.168
+     - +0.064
      - mV
    * - pedestal slope with the held level
      - ``*_pedestal_slope``
-     - -0.000144
-     - 0.000396
+     - -0.000236
+     - 0.000323
      - V/V
    * - reference level of the pedestal
      - ``*_pedestal_reference_v``
-     - 1.77906
-     - 1.66767
+     - 1.77528
+     - 1.66713
      - V
 
 .. list-table::
@@ -1671,11 +1672,11 @@ The parameters fitted at tt (``model`` bench, commit eb382fb) are:
      - unit
    * - baseline sigma of the channel
      - ``spread_v``
-     - 5.27
+     - 5.16
      - mV
    * - sigma of the low-gain offset less the high-gain one
      - ``range_spread_v``
-     - 1.08
+     - 1.05
      - mV
    * - buffer gain
      - ``buffer_gain``
@@ -1691,11 +1692,11 @@ The parameters fitted at tt (``model`` bench, commit eb382fb) are:
      - ns
    * - buffer lag
      - ``buffer_tau_s``
-     - 1.333
+     - 1.334
      - ns
    * - droop in hold
      - ``droop_v_per_s``
-     - 0.0039
+     - 0.0037
      - V/s
    * - time of the tail's level after the hit
      - ``tail_reference_s``
@@ -1714,58 +1715,58 @@ The clamp at tt, each drive being the linear pulse at the shaper (file names
      - low gain, drive (V)
      - low gain, level (V)
    * - 1.5
-     - 0.226
-     - 0.345
-     - 0.170
-     - 0.355
+     - 0.267
+     - 0.339
+     - 0.212
+     - 0.348
    * - 1.7
-     - 0.019
-     - 0.372
-     - -0.033
-     - 0.337
+     - 0.066
+     - 0.376
+     - 0.014
+     - 0.349
    * - 1.9
-     - -0.188
-     - 0.313
-     - -0.230
-     - 0.270
+     - -0.135
+     - 0.331
+     - -0.177
+     - 0.286
    * - 2.2
-     - -0.498
-     - 0.226
-     - -0.525
-     - 0.369
-   * - 2.6
-     - -0.912
-     - 0.208
-     - -0.918
-     - 0.301
-   * - 3.2
-     - -1.531
-     - 0.201
-     - -1.508
-     - 0.261
-   * - 4.5
-     - -2.870
-     - 0.064
-     - -2.775
-     - 0.280
-   * - 6.5
-     - -4.942
-     - 0.086
-     - -4.717
+     - -0.437
      - 0.237
+     - -0.464
+     - 0.384
+   * - 2.6
+     - -0.838
+     - 0.208
+     - -0.846
+     - 0.331
+   * - 3.2
+     - -1.440
+     - 0.207
+     - -1.419
+     - 0.271
+   * - 4.5
+     - -2.741
+     - 0.072
+     - -2.651
+     - 0.269
+   * - 6.5
+     - -4.753
+     - 0.099
+     - -4.538
+     - 0.224
    * - 10
-     - -8.556
-     - 0.089
-     - -8.125
-     - 0.211
+     - -8.264
+     - 0.106
+     - -7.850
+     - 0.199
 
 The held level over full scale does not fall steadily with the charge. At tt it
 rises from 1.5 to 1.7 times full scale in high gain and from 1.9 to 2.2 times in
-low gain before it falls again, and it lies at 64 to 372 mV in high gain and 211 to
-369 mV in low gain. The reference level of the pedestal is the range's baseline.
-Over the five corners the output floor lies at 82 to 168 mV in high gain and 163 to
-200 mV in low gain, the aperture delay at 0.34 to 0.58 ns, the buffer lag at 1.08
-to 1.66 ns and the droop at -0.0030 V/s (ss_cold) to 5.44 V/s (ff_hot).
+low gain before it falls again, and it lies at 72 to 376 mV in high gain and 199 to
+384 mV in low gain. The reference level of the pedestal is the range's baseline.
+Over the five corners the output floor lies at 83 to 170 mV in high gain and 167 to
+202 mV in low gain, the aperture delay at 0.34 to 0.57 ns, the buffer lag at 1.08
+to 1.66 ns and the droop at -0.0029 V/s (ss_cold) to 5.46 V/s (ff_hot).
 
 The model is fitted at the corner at which its bench runs, and it holds at the
 corner at which it was fitted. The ``model`` bench runs at each of the five corners
@@ -1777,7 +1778,7 @@ peak of 20 fC and of 1600 fC, which is where the channel's strobe falls. The cha
 of each point on the transistors is set by up to three tries of its step, and every
 point lay within 0.3% of its nominal charge (1597.6 to 1601.6 fC for 1600 fC).
 The figures below are from ``signoff sim signoff/ishape.toml model --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on commit eb382fb, with the extracted csa
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on commit ff4a68a, with the extracted csa
 and the other cells as schematics. The errors are:
 
 .. list-table::
@@ -1792,66 +1793,66 @@ and the other cells as schematics. The errors are:
      - row, limit
    * - 20 fC, high gain (%)
      - 0.113
-     - 0.128
-     - 0.019
-     - 0.104
+     - 0.129
+     - 0.018
+     - 0.102
      - 0.058
      - ``model_peak`` (tt only), 3
    * - 2 fC, high gain (%)
-     - 0.122
-     - 0.159
-     - 0.016
-     - 0.117
-     - 0.057
+     - 0.120
+     - 0.162
+     - 0.020
+     - 0.108
+     - 0.066
      - ``model_small``, 3
    * - 1600 fC, low gain (%)
-     - 0.064
-     - 0.037
-     - 0.154
-     - 0.352
-     - 0.092
+     - 0.016
+     - 0.044
+     - 0.163
+     - 0.349
+     - 0.101
      - ``model_full_scale``, 3
    * - 20 fC, high gain, 3 ns after the peak (%)
-     - 0.217
-     - 0.182
-     - 0.085
-     - 0.265
-     - 0.025
+     - 0.246
+     - 0.208
+     - 0.055
+     - 0.298
+     - 0.050
      - ``model_late``, 3
    * - 400 fC, high gain, at the strobe (%)
-     - 0.853
-     - 0.717
-     - 0.019
-     - 0.144
-     - 0.034
+     - 0.757
+     - 0.616
+     - 0.123
+     - 0.350
+     - 0.036
      - ``model_clipped_high``, 3
    * - 4000 fC, low gain, at the strobe (%)
-     - 0.139
-     - 0.341
-     - 0.756
-     - 0.175
-     - 0.911
+     - 1.113
+     - 0.294
+     - 0.644
+     - 0.381
+     - 0.794
      - ``model_clipped_low``, 3
    * - 1 us after 2000 fC, high gain (of 10% or 1 mV)
-     - 0.001
-     - 0.014
-     - 0.022
-     - 0.011
-     - 0.018
+     - 0.003
+     - 0.012
+     - 0.021
+     - 0.013
+     - 0.019
      - ``model_tail_high``, 1
    * - 1 us after 16000 fC, low gain (of 10% or 1 mV)
-     - 0.022
-     - 0.018
-     - 0.016
-     - 0.028
+     - 0.021
+     - 0.017
+     - 0.015
+     - 0.027
      - 0.020
      - ``model_tail_low``, 1
    * - 20 fC, high gain, 6 ns after the peak (%)
-     - 0.367
-     - 0.232
-     - 0.152
-     - 0.602
-     - 0.028
+     - 0.416
+     - 0.277
+     - 0.082
+     - 0.649
+     - 0.071
      - none
 
 A tail row divides the model's error by 10% of the transistors' level or by 1 mV,
@@ -1868,67 +1869,67 @@ mV, are:
      - ff_cold
      - ff_hot
    * - 400 fC, high gain, transistors
-     - 1505.3
-     - 1292.3
-     - 1222.4
-     - 1619.6
-     - 1237.0
+     - 1484.2
+     - 1291.5
+     - 1211.0
+     - 1598.1
+     - 1229.2
    * - 400 fC, high gain, model
-     - 1492.4
-     - 1301.6
-     - 1222.7
-     - 1621.9
-     - 1237.4
+     - 1472.9
+     - 1299.5
+     - 1212.5
+     - 1603.7
+     - 1229.6
    * - 4000 fC, low gain, transistors
-     - 1348.2
-     - 1301.7
-     - 1277.3
-     - 1646.8
-     - 1283.8
+     - 1309.1
+     - 1295.9
+     - 1269.8
+     - 1658.7
+     - 1277.9
    * - 4000 fC, low gain, model
-     - 1350.1
-     - 1297.2
+     - 1323.7
+     - 1292.1
+     - 1261.6
+     - 1652.3
      - 1267.7
-     - 1643.9
-     - 1272.1
    * - 1 us after 2000 fC, high gain, transistors
-     - 2.941
-     - 2.261
-     - 3.709
-     - 3.259
-     - 3.790
+     - 2.841
+     - 2.170
+     - 3.600
+     - 3.160
+     - 3.680
    * - 1 us after 2000 fC, high gain, model
-     - 2.940
-     - 2.247
-     - 3.687
-     - 3.248
-     - 3.772
+     - 2.838
+     - 2.158
+     - 3.579
+     - 3.147
+     - 3.661
    * - 1 us after 16000 fC, low gain, transistors
-     - 46.43
-     - 31.49
-     - 43.12
-     - 54.99
-     - 43.83
+     - 45.06
+     - 30.57
+     - 41.85
+     - 53.38
+     - 42.54
    * - 1 us after 16000 fC, low gain, model
-     - 46.53
-     - 31.55
-     - 43.19
-     - 55.14
-     - 43.91
+     - 45.16
+     - 30.62
+     - 41.91
+     - 53.52
+     - 42.62
 
 Between its points the clamp is a straight line, and the channel's held level
 bends there, so the model's error over full scale comes from where 400 fC and
-4000 fC fall between two holds of the fit. It is largest at tt in high gain, where
-the model holds 12.8 mV (0.85%) less than the transistors. The tail is fitted at
+4000 fC fall between two holds of the fit. It is largest at tt in low gain, where
+the model holds 14.6 mV (1.11%) more than the transistors. The tail is fitted at
 ten times full scale and grows in proportion to the charge on the model. The tail
 after a smaller overload was not compared.
 
 The model's pulse keeps the channel's shape near the peak. Held 3 and 6 ns after
-the peak, it reads at most 0.27% and 0.60% off the transistors (ff_cold). Before
+the peak, it reads at most 0.30% and 0.65% off the transistors (ff_cold). Before
 the aperture delay was fitted, the hold 3 ns late read 0.50% high at tt (``model``
 bench at tt on commit cb1979b), because the channel's switch opens about 0.4 ns
 after the edge of ``hold``. The baseline offsets
-of the two ranges of one channel correlate at 0.977 to 0.991 on the model
+of the two ranges of one channel correlate at 0.978 to 0.992 on the model
 (64 channels of the model's testbench) and at 0.979 to 0.992 on the 30 mismatch
 samples of the fit.
 
@@ -1940,8 +1941,8 @@ capacitor at each hold, so track-mode noise is not modelled, and neither is
 ``powerdown``. The supply, the detector's capacitance and leakage, and the corner
 are not inputs, since each is fixed by the fit.
 
-The bench took 3.7 to 4.2 minutes a corner with two corners at a time on one thread
-each, and 11.8 minutes for the five corners.
+The bench took 3.6 to 4.3 minutes a corner with two corners at a time on one thread
+each, and 11.5 minutes for the five corners.
 
 Runs too long for CI use the model (``make model-records`` on the netlists of commit
 ab47941, with the model fitted at tt, section Model records of the Verification

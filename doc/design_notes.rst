@@ -1684,7 +1684,8 @@ Clamp of three holds
    still left the model 1.42% high at 4000 fC at ff_hot and 1.36% high at 400 fC at
    ff_cold (bench ``model`` at the five corners on commit 1714b37), so the front
    end now holds nine a range, at 1.5, 1.7, 1.9, 2.2, 2.6, 3.2, 4.5, 6.5 and 10
-   times full scale. The largest error over full scale is now 0.91%.
+   times full scale. The largest error over full scale was then 0.91% (bench
+   ``model`` at the five corners on commit eb382fb).
 
 Late holds read high
    Cause: held 3 ns after the peak, the model read 96.21 mV against 95.73 mV on the

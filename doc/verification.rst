@@ -26,9 +26,9 @@ The records of the draws, the leakage's noise and baseline, the characterisation
 the ENC against capacitance, the noise shares and the clamp, and the plots, were
 made on netlists with the same circuits and layout, whose fixture adds the shot
 noise of the leakage and whose ``overload`` bench prints more figures. The model at
-the five corners was run on commit eb382fb, whose circuits carry the sleep clamp,
-the strobed hold drivers and the rated device lengths. Each record names its
-commit.
+the five corners was run on commit ff4a68a, whose circuits carry the sleep clamp,
+the strobed hold drivers, the rated device lengths and the shaper's R2 of
+14.48 um. Each record names its commit.
 
 Crossings
 ---------
@@ -1798,10 +1798,10 @@ Model at the five corners
 
 The ``model`` bench fits the model at its corner and compares it with the
 transistors there. These figures are from ``signoff sim signoff/ishape.toml model
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on commit
-eb382fb, with the extracted csa and the other cells as schematics. Every row of the
-bench was met at every corner. Each cell gives the model's held amplitude, then the
-transistors', in mV.
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on commit ff4a68a, with the
+extracted csa and the other cells as schematics. Every row of the bench was met at
+every corner. Each cell gives the model's held amplitude, then the transistors', in
+mV.
 
 .. list-table::
    :header-rows: 1
@@ -1813,59 +1813,59 @@ transistors', in mV.
      - ff_cold
      - ff_hot
    * - 20 fC, high gain, at the peak
-     - 103.13, 103.01
-     - 99.728, 99.6
-     - 94.765, 94.747
-     - 112.05, 111.93
-     - 95.824, 95.769
+     - 100.16, 100.05
+     - 96.856, 96.732
+     - 92.048, 92.032
+     - 108.82, 108.71
+     - 93.072, 93.018
    * - 2 fC, high gain, at the peak
-     - 10.313, 10.3
-     - 9.9728, 9.957
-     - 9.4765, 9.475
-     - 11.205, 11.192
-     - 9.5824, 9.577
+     - 10.016, 10.004
+     - 9.6856, 9.67
+     - 9.2048, 9.203
+     - 10.882, 10.87
+     - 9.3072, 9.301
    * - 20 fC, high gain, 3 ns after the peak
-     - 99.678, 99.462
-     - 97.219, 97.042
-     - 92.479, 92.558
-     - 106.72, 106.43
-     - 93.599, 93.575
+     - 96.793, 96.555
+     - 94.412, 94.216
+     - 89.818, 89.867
+     - 103.61, 103.3
+     - 90.894, 90.848
    * - 20 fC, high gain, 6 ns after the peak
-     - 92.281, 91.943
-     - 91.671, 91.459
-     - 87.607, 87.74
-     - 95.395, 94.824
-     - 88.674, 88.649
+     - 89.591, 89.219
+     - 89.016, 88.77
+     - 85.086, 85.156
+     - 92.598, 92.001
+     - 86.095, 86.034
    * - 1600 fC, low gain, at the peak
-     - 996.22, 995.58
-     - 985.22, 985.58
-     - 947.13, 948.59
-     - 1057.5, 1053.8
-     - 934.25, 935.11
+     - 968.11, 967.96
+     - 957.23, 957.66
+     - 920.41, 921.91
+     - 1027.7, 1024.1
+     - 907.84, 908.76
    * - 400 fC, high gain, at the peak of 20 fC
-     - 1492.4, 1505.3
-     - 1301.6, 1292.3
-     - 1222.7, 1222.4
-     - 1621.9, 1619.6
-     - 1237.4, 1237
+     - 1472.9, 1484.2
+     - 1299.5, 1291.5
+     - 1212.5, 1211
+     - 1603.7, 1598.1
+     - 1229.6, 1229.2
    * - 4000 fC, low gain, at the peak of 1600 fC
-     - 1350.1, 1348.2
-     - 1297.2, 1301.7
-     - 1267.7, 1277.3
-     - 1643.9, 1646.8
-     - 1272.1, 1283.8
+     - 1323.7, 1309.1
+     - 1292.1, 1295.9
+     - 1261.6, 1269.8
+     - 1652.3, 1658.7
+     - 1267.7, 1277.9
    * - 2000 fC, high gain, held 1 us after the hit
-     - 2.9398, 2.941
-     - 2.247, 2.261
-     - 3.6872, 3.709
-     - 3.248, 3.259
-     - 3.7721, 3.79
+     - 2.8381, 2.841
+     - 2.1578, 2.17
+     - 3.5786, 3.6
+     - 3.1468, 3.16
+     - 3.6612, 3.68
    * - 16000 fC, low gain, held 1 us after the hit
-     - 46.529, 46.427
-     - 31.548, 31.493
-     - 43.185, 43.116
-     - 55.139, 54.985
-     - 43.913, 43.825
+     - 45.16, 45.065
+     - 30.621, 30.569
+     - 41.914, 41.85
+     - 53.52, 53.377
+     - 42.62, 42.536
 
 The errors, in % for the held amplitudes and as a share of 10% of the transistors'
 level or 1 mV, whichever is larger, for the two tails:
@@ -1882,65 +1882,65 @@ level or 1 mV, whichever is larger, for the two tails:
      - row
    * - 20 fC, high gain, at the peak
      - 0.113
-     - 0.128
-     - 0.019
-     - 0.104
+     - 0.129
+     - 0.018
+     - 0.102
      - 0.058
      - ``model_peak`` (tt)
    * - 2 fC, high gain, at the peak
-     - 0.122
-     - 0.159
-     - 0.016
-     - 0.117
-     - 0.057
+     - 0.120
+     - 0.162
+     - 0.020
+     - 0.108
+     - 0.066
      - ``model_small``
    * - 20 fC, high gain, 3 ns after the peak
-     - 0.217
-     - 0.182
-     - 0.085
-     - 0.265
-     - 0.025
+     - 0.246
+     - 0.208
+     - 0.055
+     - 0.298
+     - 0.050
      - ``model_late``
    * - 20 fC, high gain, 6 ns after the peak
-     - 0.367
-     - 0.232
-     - 0.152
-     - 0.602
-     - 0.028
+     - 0.416
+     - 0.277
+     - 0.082
+     - 0.649
+     - 0.071
      - none
    * - 1600 fC, low gain, at the peak
-     - 0.064
-     - 0.037
-     - 0.154
-     - 0.351
-     - 0.092
+     - 0.016
+     - 0.044
+     - 0.163
+     - 0.349
+     - 0.101
      - ``model_full_scale``
    * - 400 fC, high gain, at the peak of 20 fC
-     - 0.853
-     - 0.717
-     - 0.019
-     - 0.144
-     - 0.034
+     - 0.757
+     - 0.616
+     - 0.123
+     - 0.350
+     - 0.036
      - ``model_clipped_high``
    * - 4000 fC, low gain, at the peak of 1600 fC
-     - 0.139
-     - 0.341
-     - 0.756
-     - 0.175
-     - 0.911
+     - 1.113
+     - 0.294
+     - 0.644
+     - 0.381
+     - 0.794
      - ``model_clipped_low``
    * - 2000 fC, high gain, held 1 us after the hit
-     - 0.001
-     - 0.014
-     - 0.022
-     - 0.011
-     - 0.018
+     - 0.003
+     - 0.012
+     - 0.021
+     - 0.013
+     - 0.019
      - ``model_tail_high``
    * - 16000 fC, low gain, held 1 us after the hit
-     - 0.022
-     - 0.018
-     - 0.016
-     - 0.028
+     - 0.021
+     - 0.017
+     - 0.015
+     - 0.027
      - 0.020
      - ``model_tail_low``
 
@@ -1993,8 +1993,10 @@ tries of its step:
      - 16000
      - 16003
 
-The bench took 244, 252, 222, 229 and 239 s at tt, ss_cold, ss_hot, ff_cold and
-ff_hot, two corners at a time on one thread each, and 11 min 50 s for the five.
+The bench took 240, 255, 225, 219 and 218 s at tt, ss_cold, ss_hot, ff_cold and
+ff_hot, two corners at a time on one thread each, and 11 min 28 s for the five.
+The same run on commit eb382fb, before the shaper's R2 was changed, met every row
+as well, with at most 0.91% over full scale and 0.028 for a tail.
 
 ENC against detector capacitance
 --------------------------------
