@@ -2007,3 +2007,7 @@ same ``make plots`` run, whose largest residual is the INL (0.10% of range in lo
 gain):
 
 .. image:: linearity.png
+
+.. |VDS| replace:: \|VDS\|
+.. |VGD| replace:: \|VGD\|
+.. |VGS| replace:: \|VGS\|

@@ -2074,3 +2074,6 @@ Baseline sigma from one draw
    the datasheet came from seeds 1 to 30 alone. Fix: ``make mismatch-draws`` takes
    two further draws of 30 at tt, ss_cold and ff_cold, which lie 10 to 14% under the
    first, and the datasheet gives all three.
+
+.. |VGD| replace:: \|VGD\|
+.. |VGS| replace:: \|VGS\|

@@ -417,3 +417,5 @@ make targets run outside CI. Where a run still misses its row, the row stands in
      - minor
      - ``mux_buffer`` has an ``enable`` from the token register.
      - the token register and the readout level, not built yet
+
+.. |VGS| replace:: \|VGS\|

@@ -2406,3 +2406,5 @@ Made by ``make area`` on the netlists of commit 1e8c285.
      -
      - 233,513
      - drawn csa and estimates
+
+.. |VGS| replace:: \|VGS\|

@@ -442,16 +442,16 @@ proc runs {name} {
     return [file join $::figures $name]
 }
 
-test figures-table-1 {two folders, one column a run in the order given, signs and digits kept} -body {
+test figures-table-1 {two folders, one column a run in the order given and its name quoted, signs and digits kept} -body {
     lindex [record::figures recovery_hg_us,probe_1us_hg_pct,probe_1us_lg_pct \
         [list [runs corners] tt,ss_hot [runs hot] ff_cold_temp_85.0]] 0
 } -result {.. list-table::
    :header-rows: 1
 
    * - figure
-     - tt
-     - ss_hot
-     - ff_cold_temp_85.0
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold_temp_85.0``
    * - ``recovery_hg_us``
      - 0.4308
      - 0.6123
@@ -469,7 +469,7 @@ test figures-table-1 {two folders, one column a run in the order given, signs an
 test figures-order-1 {the same runs the other way round swap their columns} -body {
     set text [lindex [record::figures recovery_lg_us [list [runs corners] ss_hot,tt]] 0]
     lrange [split $text \n] 4 8
-} -result {{     - ss_hot} {     - tt} {   * - ``recovery_lg_us``} {     - 14.01} {     - 7.336}}
+} -result {{     - ``ss_hot``} {     - ``tt``} {   * - ``recovery_lg_us``} {     - 14.01} {     - 7.336}}
 
 test figures-empty-1 {a figure that the deck could not measure is written as such and listed} -body {
     set result [record::figures recovery_lg_us [list [runs corners] tt [runs hot] ff_cold_temp_85.0]]

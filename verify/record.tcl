@@ -443,7 +443,8 @@ proc record::figures {figures groups} {
         }
         lappend lines $line
     }
-    return [list [table [list figure {*}$runs] $lines] $empty]
+    # quoted, because a run name such as tt_ileak_-100n reads as a link in rst
+    return [list [table [list figure {*}[lmap run $runs {string cat ``$run``}]] $lines] $empty]
 }
 
 # The figure that a log prints, or nothing. The noise deck prints it again with
