@@ -116,7 +116,7 @@ do not run. At the five corners it lies 4.2 to 9.6 degrees under the low-gain
 figure (``signoff sim signoff/ishape.toml stability --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on the netlists of commit ab47941).
 
-Made by ``make crossings`` on the netlists of commit 1e8c285.
+Made by ``make crossings`` on the netlists of commit d1b010b.
 
 .. list-table::
    :header-rows: 1
@@ -136,87 +136,87 @@ Made by ``make crossings`` on the netlists of commit 1e8c285.
    * - ``function``
      - mV
      - 85 to 115
-     - 110.2
-     - 110.5
-     - 105
-     - 105.3
-     - 99.75
-     - 98.07
-     - 108.2
-     - 105.7
-     - 105.2
+     - 107.1
+     - 107.4
+     - 102
+     - 102.2
+     - 96.89
+     - 95.25
+     - 105.1
+     - 102.7
+     - 102.2
    * - ``peaking_high``
      - ns
      - 18 to 35
-     - 22.6
+     - 22.4
      - 22
      - 24.6
      - 24.2
      - 28.4
      - 30.2
-     - 23.2
-     - 25.6
+     - 23
+     - 25.4
      - 25.6
    * - ``peaking_low``
      - ns
      - 18 to 35
      - 22.2
-     - 21.8
+     - 21.6
      - 23.8
      - 23.4
      - 27.79
      - 29.8
      - 22.6
-     - 25.39
+     - 25.19
      - 25.4
    * - ``peaking_match``
      - %
      - 10 at most
-     - 1.77
-     - 0.9091
+     - 0.8929
+     - 1.818
      - 3.252
      - 3.306
      - 2.161
      - 1.325
-     - 2.586
-     - 0.8148
+     - 1.739
+     - 0.8212
      - 0.7812
    * - ``pm_csa``
      - deg
      - 55 at least
-     - 96.6
-     - 96.56
+     - 96.61
+     - 96.57
      - 104.2
      - 104
-     - 96.32
-     - 88.9
-     - 99.85
+     - 96.33
+     - 88.91
+     - 99.86
      - 92.09
-     - 90.88
+     - 90.89
    * - ``pm_integrator1``
      - deg
      - 55 at least
-     - 58.33
-     - 60.05
-     - 61.44
-     - 62.64
-     - 64.49
-     - 66.24
-     - 61.12
+     - 58.27
+     - 59.99
      - 61.39
-     - 61.72
+     - 62.58
+     - 64.44
+     - 66.18
+     - 61.06
+     - 61.33
+     - 61.66
    * - ``pm_integrator2``
      - deg
      - 55 at least
-     - 75.7
-     - 75.09
-     - 73.52
-     - 73.48
-     - 77.99
-     - 83.31
-     - 74.56
-     - 80.09
-     - 80.52
+     - 75.34
+     - 74.73
+     - 73.09
+     - 73.05
+     - 77.59
+     - 83
+     - 74.18
+     - 79.78
+     - 80.2
    * - ``pm_buffer``
      - deg
      - 55 at least
@@ -232,27 +232,26 @@ Made by ``make crossings`` on the netlists of commit 1e8c285.
    * - ``enc``
      - e rms
      - 2000 at most
-     - 1488
-     - 1492
-     - 1869
-     - 1869
-     - 1744
-     - 1450
-     - 1658
-     - 1374
-     - 1382
+     - 1490
+     - 1494
+     - 1872
+     - 1872
+     - 1747
+     - 1452
+     - 1661
+     - 1377
+     - 1385
 
 Every row was met at every crossing. The least margins are the first integrator's
 at ``ss_bcs_cold_3v0`` (58.3 degrees against 55), since the op-amp's larger input
 pair and output NMOS at their rated lengths cost A1 about 9 degrees, the ENC at
-``ff_bcs_hot_3v0`` and ``ff_bcs_hot_3v6`` (1869 e against 2000 e, the same at both
+``ff_bcs_hot_3v0`` and ``ff_bcs_hot_3v6`` (1872 e against 2000 e, the same at both
 ends of the supply, as in the row ``enc_fast_hot``) and the buffer's margin at
 ``ff_bcs_hot_3v0`` (68.6 degrees). The CSA's margin in low gain lies within 88.9
 degrees (``tt_wcs``) and 104.2 degrees (``ff_bcs_hot_3v0``). The held amplitude is
-lowest at ``tt_wcs`` (98.1 mV), where the larger Cf of wcs capacitance lowers the
-gain, and highest at ``ss_bcs_cold_3v6`` (110.5 mV). Peaking stays within 21.8 to
-30.2 ns, with the ranges within 3.3% of each other. The target took 278 s on
-commit 1e8c285.
+lowest at ``tt_wcs`` (95.3 mV), where the larger Cf of wcs capacitance lowers the
+gain, and highest at ``ss_bcs_cold_3v6`` (107.4 mV). Peaking stays within 21.6 to
+30.2 ns, with the ranges within 3.3% of each other. The target took 297 s.
 
 Mismatch
 --------
