@@ -612,22 +612,22 @@ misses its stretch of 50 e rms a nV/rtHz at every corner (see Supply rejection).
 ENC against detector capacitance
 --------------------------------
 
-The ENC rises by 26.7 e rms a pF in high gain at tt, from 700 e at no detector
-capacitance to 2068 e at 52 pF, and by 28.9 e rms a pF in low gain, from 2447 e to
-3940 e. It rises fastest at ff, 3.6 V, 85 C with bcs passives, the condition of the
+The ENC rises by 26.7 e rms a pF in high gain at tt, from 702 e at no detector
+capacitance to 2071 e at 52 pF, and by 29.2 e rms a pF in low gain, from 2497 e to
+4006 e. It rises fastest at ff, 3.6 V, 85 C with bcs passives, the condition of the
 row ``enc_fast_hot``, by 33.5 e rms a pF, and there it reaches the limit of 2000 e
-at 36.8 pF, 3.8 pF beyond the specified 33 pF. At the five corners it reaches
-2000 e at 45.2 pF (ss_hot), 45.9 pF (ff_hot) and 49.5 pF (tt), and it stays under
+at 36.7 pF, 3.7 pF beyond the specified 33 pF. At the five corners it reaches
+2000 e at 45.1 pF (ss_hot), 45.8 pF (ff_hot) and 49.4 pF (tt), and it stays under
 2000 e up to 52 pF at ss_cold and ff_cold. Each of these capacitances is
 interpolated linearly between the two points of the sweep around it. Part of the
 rise is the loss of signal, since the tracked peak for 20 fC in high gain falls from
-131.9 mV at 0 pF to 103.2 mV at 33 pF and 91.0 mV at 52 pF at tt.
+128.1 mV at 0 pF to 100.2 mV at 33 pF and 88.4 mV at 52 pF at tt.
 
-The figures are from ``make enc-cdet`` on the netlists of commit 1e8c285 (section
+The figures are from ``make enc-cdet`` on the netlists of commit d1b010b (section
 ENC against detector capacitance of the Verification document), which runs the
 ``noise`` bench at eight capacitances at the five corners and at ff, 3.6 V, 85 C
 with bcs passives. The low-gain column takes its peak per electron from 160 fC, so
-at 33 pF it reads 3354 e against the 3341 e of the model bench. The slopes are
+at 33 pF it reads 3414 e against the LGMODEL e of the model bench. The slopes are
 least-squares lines over 0 to 52 pF. The plot is from ``make plots``, which runs the
 same target.
 
@@ -643,84 +643,84 @@ same target.
      - ff, 3.6 V, 85 C, bcs
      - tt, low gain
    * - 0
-     - 700
-     - 626
-     - 773
-     - 644
-     - 780
-     - 802
-     - 2447
+     - 702
+     - 629
+     - 776
+     - 646
+     - 783
+     - 804
+     - 2497
    * - 5
-     - 800
-     - 704
-     - 874
-     - 745
-     - 879
-     - 934
-     - 2565
+     - 802
+     - 706
+     - 877
+     - 748
+     - 882
+     - 937
+     - 2617
    * - 10
-     - 918
-     - 797
-     - 996
-     - 864
-     - 997
-     - 1088
-     - 2692
+     - 921
+     - 799
+     - 998
+     - 866
+     - 1000
+     - 1090
+     - 2745
    * - 15
-     - 1047
-     - 900
-     - 1129
-     - 992
-     - 1127
-     - 1252
-     - 2830
+     - 1050
+     - 902
+     - 1132
+     - 994
+     - 1130
+     - 1255
+     - 2884
    * - 22
-     - 1237
-     - 1053
-     - 1326
-     - 1177
-     - 1319
-     - 1490
-     - 3028
+     - 1239
+     - 1055
+     - 1328
+     - 1180
+     - 1322
+     - 1493
+     - 3085
    * - 33
-     - 1542
-     - 1303
-     - 1645
-     - 1474
-     - 1631
-     - 1869
-     - 3354
+     - 1544
+     - 1305
+     - 1648
+     - 1477
+     - 1634
+     - 1872
+     - 3414
    * - 42
-     - 1792
-     - 1510
-     - 1908
-     - 1717
-     - 1889
-     - 2178
-     - 3629
+     - 1795
+     - 1512
+     - 1911
+     - 1719
+     - 1892
+     - 2182
+     - 3692
    * - 52
-     - 2068
-     - 1739
-     - 2199
-     - 1984
-     - 2174
-     - 2519
-     - 3940
+     - 2071
+     - 1741
+     - 2202
+     - 1987
+     - 2177
+     - 2522
+     - 4006
    * - slope (e/pF)
      - 26.7
      - 21.7
-     - 27.9
+     - 27.8
      - 26.1
      - 27.2
      - 33.5
-     - 28.9
+     - 29.2
    * - 2000 e reached at (pF)
-     - 49.5
+     - 49.4
      - above 52
-     - 45.2
+     - 45.1
      - above 52
-     - 45.9
-     - 36.8
+     - 45.8
+     - 36.7
      -
 
 The low-gain column has no limit, and it lies above 2000 e at every capacitance.
@@ -1414,7 +1414,7 @@ Area
 Only the CSA is drawn. The other cells are schematic, so their area is an estimate:
 the sum of each cell's device areas from the kit's instance parameters, times the
 ratio of the drawn CSA's area to its own device area (17,781 / 5693 = 3.12), from
-``make area`` on the netlists of commit 1e8c285 (section Area of the Verification
+``make area`` on the netlists of commit d1b010b (section Area of the Verification
 document). The factor comes from a cell that is mostly transistors, while the other
 cells are mostly MIM capacitors (88% of their device area), so the estimate likely
 overstates them, csa_bias most. Wiring between the blocks is not included. The same
@@ -1451,7 +1451,7 @@ run reports 1786 fF of wiring capacitance in the drawn CSA.
      - 8133
      - 7783
      - 1
-     - 25,403
+     - 25,404
      - estimate
    * - opamp
      - 7433
@@ -1475,7 +1475,7 @@ run reports 1786 fF of wiring capacitance in the drawn CSA.
      -
      -
      -
-     - 233,513
+     - 233,515
      - drawn csa and estimates
 
 The drawn CSA passes DRC and matches its schematic in LVS (sign-off of
@@ -1996,7 +1996,7 @@ Plots
 -----
 
 The tracked pulses of both ranges at tt, from ``make plots`` on the netlists of
-commit 1e8c285 (the run and commit are printed on each plot). The low-gain pulse
+commit d1b010b (the run and commit are printed on each plot). The low-gain pulse
 returns to its baseline more slowly, which the model's fit gives as a shape of
 lower order (1.75 against 2.45 in high gain at tt, sign-off).
 

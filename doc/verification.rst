@@ -2015,7 +2015,7 @@ prints the figure and judges nothing.
 
 Each ENC is the output noise of ``.noise`` over the tracked peak per electron of the
 same run, so it also carries the loss of signal with capacitance. For 20 fC in high
-gain at tt the tracked peak is 131.9 mV at 0 pF, 103.2 mV at 33 pF and 91.0 mV at
+gain at tt the tracked peak is 128.1 mV at 0 pF, 100.2 mV at 33 pF and 88.4 mV at
 52 pF. The slope is that of the least-squares line over the eight capacitances,
 fitted as in the linearity measurement. The last line gives the capacitance at
 which each column first reaches 2000 e, interpolated linearly between the two
@@ -2028,7 +2028,7 @@ fails only when a capacitance has no figure in a column. The row ``enc_fast_hot`
 also makes the run at the five corners repeat every point at 85 C, and those runs
 are not tabulated. The column at 85 C is the row ``enc_fast_hot`` of its own run.
 
-Made by ``make enc-cdet`` on the netlists of commit 1e8c285.
+Made by ``make enc-cdet`` on the netlists of commit d1b010b.
 
 .. list-table::
    :header-rows: 1
@@ -2042,101 +2042,101 @@ Made by ``make enc-cdet`` on the netlists of commit 1e8c285.
      - ``ff_cold temp=85.0``
      - ``tt_low_gain``
    * - 0
-     - 699.5
-     - 626.4
-     - 773.2
-     - 643.8
-     - 779.6
-     - 801.5
-     - 2447
+     - 702.3
+     - 629.2
+     - 776.4
+     - 646.2
+     - 782.8
+     - 804.4
+     - 2497
    * - 5
-     - 799.5
-     - 703.5
-     - 874.3
-     - 745.2
-     - 878.6
-     - 933.8
-     - 2565
+     - 802.2
+     - 706.2
+     - 877.4
+     - 747.6
+     - 881.8
+     - 936.7
+     - 2617
    * - 10
-     - 918.1
-     - 796.6
-     - 995.5
-     - 863.9
-     - 996.9
-     - 1088
-     - 2692
+     - 920.7
+     - 799.2
+     - 998.5
+     - 866.2
+     - 999.9
+     - 1090
+     - 2745
    * - 15
-     - 1047
-     - 899.5
-     - 1129
-     - 991.6
-     - 1127
-     - 1252
-     - 2830
+     - 1050
+     - 902
+     - 1132
+     - 993.8
+     - 1130
+     - 1255
+     - 2884
    * - 22
-     - 1237
-     - 1053
-     - 1326
-     - 1177
-     - 1319
-     - 1490
-     - 3028
+     - 1239
+     - 1055
+     - 1328
+     - 1180
+     - 1322
+     - 1493
+     - 3085
    * - 33
-     - 1542
-     - 1303
-     - 1645
-     - 1474
-     - 1631
-     - 1869
-     - 3354
+     - 1544
+     - 1305
+     - 1648
+     - 1477
+     - 1634
+     - 1872
+     - 3414
    * - 42
-     - 1792
-     - 1510
-     - 1908
-     - 1717
-     - 1889
-     - 2178
-     - 3629
+     - 1795
+     - 1512
+     - 1911
+     - 1719
+     - 1892
+     - 2182
+     - 3692
    * - 52
-     - 2068
-     - 1739
-     - 2199
-     - 1984
-     - 2174
-     - 2519
-     - 3940
+     - 2071
+     - 1741
+     - 2202
+     - 1987
+     - 2177
+     - 2522
+     - 4006
    * - slope (e/pF)
      - 26.71
-     - 21.73
-     - 27.85
+     - 21.72
+     - 27.84
      - 26.13
      - 27.22
-     - 33.45
-     - 28.9
+     - 33.46
+     - 29.21
    * - 2000 e reached at (pF)
-     - 49.5
+     - 49.4
      - above 52
-     - 45.2
+     - 45.1
      - above 52
-     - 45.9
-     - 36.8
+     - 45.8
+     - 36.7
      - at 0 or below
 
-At tt the ENC rises by 26.7 e/pF in high gain, from 700 e at 0 pF to 2068 e at
-52 pF, and by 28.9 e/pF in low gain, from 2447 e to 3940 e. The slopes at the other
-corners lie within 21.7 to 27.9 e/pF, and at ff, 3.6 V, 85 C with bcs passives the
+At tt the ENC rises by 26.7 e/pF in high gain, from 702 e at 0 pF to 2071 e at
+52 pF, and by 29.2 e/pF in low gain, from 2497 e to 4006 e. The slopes at the other
+corners lie within 21.7 to 27.8 e/pF, and at ff, 3.6 V, 85 C with bcs passives the
 slope is 33.5 e/pF. The limit of 2000 e applies at 33 pF in high gain and is met
-there in every column (1869 e at most, at 85 C). The ENC reaches 2000 e at 36.8 pF
-at ff, 3.6 V, 85 C, at 45.2 pF at ss_hot, 45.9 pF at ff_hot and 49.5 pF at tt, and
+there in every column (1872 e at most, at 85 C). The ENC reaches 2000 e at 36.7 pF
+at ff, 3.6 V, 85 C, at 45.1 pF at ss_hot, 45.8 pF at ff_hot and 49.4 pF at tt, and
 not by 52 pF at ss_cold and ff_cold. In low gain, which has no limit, the ENC at
-33 pF is 3354 e, 2.2 times that of high gain. The low-gain column's last line reads
+33 pF is 3414 e, 2.2 times that of high gain. The low-gain column's last line reads
 ``at 0 or below`` because it lies above 2000 e from the first point.
 
 .. image:: enc_cdet.png
    :alt: ENC against detector capacitance at the five corners, at ff, 3.6 V, 85 C and in low gain at tt
 
 The plot is drawn by ``make plots`` from the record's data, after it has run ``make
-enc-cdet`` itself (on the netlists of commit 1e8c285, 280 s with the other plots).
+enc-cdet`` itself (on the netlists of commit d1b010b, 233 s with the other plots).
 The record is left in ``build/enc_cdet/record.rst`` with the plot's
 data in ``build/enc_cdet/enc.dat``, both written by ``verify/record.tcl``, whose
 tests are in ``tests/record.test``.
@@ -2346,7 +2346,7 @@ cell that is mostly transistors, while the other cells are mostly MIM capacitors
 Wiring between the blocks is not included. The same run reports 1786 fF of wiring
 capacitance in the drawn csa.
 
-Made by ``make area`` on the netlists of commit 1e8c285.
+Made by ``make area`` on the netlists of commit d1b010b.
 
 .. list-table::
    :header-rows: 1
@@ -2379,7 +2379,7 @@ Made by ``make area`` on the netlists of commit 1e8c285.
      - 8133
      - 7783
      - 1
-     - 25,403
+     - 25,404
      - estimate
    * - opamp
      - 7433
@@ -2403,7 +2403,7 @@ Made by ``make area`` on the netlists of commit 1e8c285.
      -
      -
      -
-     - 233,513
+     - 233,515
      - drawn csa and estimates
 
 .. |VGS| replace:: \|VGS\|
