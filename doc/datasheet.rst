@@ -794,12 +794,10 @@ A pad's reverse current flows into ``in`` and through Rf, and so moves the CSA's
 output level. Leakage compensation is not built. A leakage is taken as tolerated
 when it moves the held amplitude for 20 fC in high gain by 5% or less and keeps the
 low-gain INL within 1% of range. The table is from ``make leakage`` on the netlists
-of commit ab47941, which sweeps up to 300 nA either way, and the linearity at tt
-with 200 nA either way from ``signoff sim signoff/ishape.toml linearity --corner tt
---at ileak=-200n,0,200n -j 2`` on the same netlists (section Leakage of the
-Verification document). At tt, 200 nA drawn out leaves the low-gain INL at 0.12% of
-range and 200 nA pushed in at 0.11%, against 0.14% with none, and moves the gain of
-either range by 0.25% or less:
+of commit d1b010b, which sweeps up to 300 nA either way (section Leakage of the
+Verification document). At tt, 200 nA drawn out leaves the low-gain INL at 0.10% of
+range and 200 nA pushed in at 0.12%, against 0.11% with none, and moves the gain of
+either range by 0.35% or less:
 
 .. list-table::
    :header-rows: 1
@@ -811,23 +809,23 @@ either range by 0.25% or less:
      - 200 nA (300 nA costs 9.2% of the amplitude)
      - 300 nA, the largest run
    * - ss_cold
-     - 200 nA (300 nA costs 25.2% of the amplitude)
-     - 200 nA (300 nA gives 2.90% low-gain INL)
+     - 200 nA (300 nA costs 25.4% of the amplitude)
+     - 200 nA (300 nA gives 3.04% low-gain INL)
    * - ff_hot
-     - 100 nA (200 nA costs 20.2% of the amplitude)
+     - 100 nA (200 nA costs 20.3% of the amplitude)
      - 300 nA, the largest run
 
-The high-gain INL stays at 0.17% of range or less wherever the amplitude holds.
+The high-gain INL stays at 0.26% of range or less wherever the amplitude holds.
 
 The leakage also adds its shot noise, 2q times the current, at the input, and where
 it costs amplitude the ENC rises with the lost gain. Both are in the table below,
-from ``make leakage-noise`` on the netlists of commit COMMIT_X, which runs the
+from ``make leakage-noise`` on the netlists of commit d1b010b, which runs the
 ``noise`` bench with the leakage's shot noise at each current (section Leakage of the
-Verification document). With 300 nA either way the shot noise is 1.1 to 2.9% of the
-output noise power, and 300 nA pushed in raises the ENC by 1.6% at most. A current
+Verification document). With 300 nA either way the shot noise is 1.0 to 2.8% of the
+output noise power, and 300 nA pushed in raises the ENC by 1.5% at most. A current
 drawn out costs gain as well. At ff_hot 300 nA drawn out halves the amplitude, and
-the ENC reaches 2107 e, above the 2000 e that the specification sets with no
-leakage, while 200 nA drawn out gives 1713 e.
+the ENC reaches 2177 e, above the 2000 e that the specification sets with no
+leakage, while 200 nA drawn out gives 1749 e.
 
 .. list-table:: ENC at 33 pF in high gain (e rms)
    :header-rows: 1
@@ -837,47 +835,47 @@ leakage, while 200 nA drawn out gives 1713 e.
      - ff_hot
      - ss_cold
    * - -300
-     - 1554
-     - 2107
-     - 1406
+     - 1582
+     - 2177
+     - 1433
    * - -200
-     - 1530
-     - 1713
-     - 1301
+     - 1553
+     - 1749
+     - 1317
    * - -100
-     - 1525
-     - 1617
-     - 1295
+     - 1549
+     - 1640
+     - 1311
    * - -30
-     - 1522
-     - 1612
-     - 1291
+     - 1546
+     - 1636
+     - 1307
    * - 0
-     - 1520
-     - 1610
-     - 1289
+     - 1544
+     - 1634
+     - 1305
    * - 30
-     - 1522
-     - 1612
-     - 1291
+     - 1546
+     - 1636
+     - 1307
    * - 100
-     - 1526
-     - 1616
-     - 1296
+     - 1549
+     - 1639
+     - 1311
    * - 200
-     - 1531
-     - 1622
-     - 1302
+     - 1554
+     - 1645
+     - 1318
    * - 300
-     - 1536
-     - 1628
-     - 1309
+     - 1559
+     - 1650
+     - 1325
 
 The leakage flows through Rf and the pole-zero network's DC path to ``out``, so the
 tracked baseline falls as the current into ``in`` rises, and it rises with
 temperature. The drifts are least-squares slopes over -300 to 300 nA and over -20,
 0, 27, 55 and 85 C, each at a corner's own supply and passives, from ``make
-leakage-baseline`` on the netlists of commit COMMIT_X (``range_baseline`` with no
+leakage-baseline`` on the netlists of commit d1b010b (``range_baseline`` with no
 charge). ss_cold is the condition of ss_hot at another temperature, so its
 temperature drift is that of ss_hot. The leakage drift was run at tt, ff_hot and
 ss_cold only.
@@ -894,36 +892,36 @@ ss_cold only.
      - ss_cold
    * - with the leakage into ``in`` (mV per 100 nA)
      - high
-     - -17.5
+     - -17.1
      -
      -
-     - -19.5
-     - -19.2
+     - -18.9
+     - -18.6
    * - with the leakage into ``in`` (mV per 100 nA)
      - low
-     - -2.46
+     - -2.43
      -
      -
-     - -2.74
-     - -2.73
+     - -2.70
+     - -2.71
    * - with temperature, -20 to 85 C (mV/K)
      - high
-     - +0.468
-     - +0.352
-     - +0.642
-     - +0.387
+     - +0.455
+     - +0.342
+     - +0.625
+     - +0.376
      -
    * - with temperature, -20 to 85 C (mV/K)
      - low
      - +0.074
-     - +0.059
-     - +0.098
+     - +0.058
+     - +0.097
      - +0.060
      -
 
-At tt 300 nA pushed into ``in`` lowers the high-gain baseline by 53 mV (1778 to
-1725 mV), and 300 nA drawn out raises it by 52 mV. Over -20 to 85 C at tt the
-high-gain baseline rises by 49 mV (1758 to 1808 mV).
+At tt 300 nA pushed into ``in`` lowers the high-gain baseline by 52 mV (1775 to
+1723 mV), and 300 nA drawn out raises it by 51 mV. Over -20 to 85 C at tt the
+high-gain baseline rises by 48 mV (1756 to 1804 mV).
 
 Overload recovery
 -----------------

@@ -494,9 +494,9 @@ so it moves the output down by Rf times the current, and a current drawn out of
 and ``linearity`` with a bench source ``ipad`` at the pad (positive into ``in``)
 at tt, at ``ff_hot``, where the output sits closest to vdd, and at ``ss_cold``,
 where the low-gain full scale comes nearest the bottom of the CSA's swing. It sweeps
--300, -200, -100, -30, 0, 30, 100, 200 and 300 nA. The first table is from
-``make leakage`` on the netlists of commit ab47941. Compensation of the leakage is
-not built.
+-300, -200, -100, -30, 0, 30, 100, 200 and 300 nA. The tables below are from
+``make leakage`` on the netlists of commit d1b010b, which took 2114 s. Compensation
+of the leakage is not built.
 
 .. list-table:: Held amplitude for 20 fC in high gain (mV) and low-gain INL (% of range)
    :header-rows: 1
@@ -509,68 +509,68 @@ not built.
      - ss_cold, held
      - ss_cold, INL
    * - -300 nA
-     - 89.47
-     - 0.20
-     - 46.26
-     - 5.37
-     - 71.89
-     - 1.00
+     - 90.81
+     - 0.21
+     - 46.83
+     - 5.41
+     - 72.19
+     - 1.02
    * - -200 nA
-     - 98.27
-     - 0.12
-     - 73.27
-     - 0.84
-     - 95.98
+     - 99.83
      - 0.10
+     - 74.11
+     - 0.85
+     - 96.60
+     - 0.08
    * - -100 nA
-     - 98.45
-     - 0.11
-     - 91.45
-     - 0.07
-     - 96.09
-     - 0.05
-   * - -30 nA
-     - 98.48
-     - 0.11
-     - 91.82
+     - 100.02
+     - 0.13
+     - 92.61
      - 0.06
-     - 96.11
-     - 0.04
-   * - 0
-     - 98.49
-     - 0.14
-     - 91.85
+     - 96.72
+     - 0.07
+   * - -30 nA
+     - 100.04
      - 0.09
-     - 96.11
-     - 0.11
-   * - 30 nA
-     - 98.50
-     - 0.17
-     - 91.87
-     - 0.11
-     - 96.11
-     - 0.05
-   * - 100 nA
-     - 98.50
-     - 0.12
-     - 91.89
+     - 92.99
+     - 0.06
+     - 96.73
+     - 0.07
+   * - 0
+     - 100.05
      - 0.10
-     - 96.10
+     - 93.02
+     - 0.07
+     - 96.74
+     - 0.07
+   * - 30 nA
+     - 100.05
+     - 0.16
+     - 93.04
+     - 0.05
+     - 96.74
+     - 0.11
+   * - 100 nA
+     - 100.06
+     - 0.12
+     - 93.05
+     - 0.09
+     - 96.73
      - 0.12
    * - 200 nA
-     - 98.50
-     - 0.11
-     - 91.89
-     - 0.10
-     - 96.09
-     - 0.44
+     - 100.11
+     - 0.12
+     - 93.05
+     - 0.09
+     - 96.72
+     - 0.53
    * - 300 nA
-     - 98.50
-     - 0.14
-     - 91.88
-     - 0.14
-     - 96.05
-     - 2.90
+     - 100.11
+     - 0.12
+     - 93.04
+     - 0.13
+     - 96.67
+     - 3.04
 
 The target exits with a failure because the locked rows, whose limits hold with no
 leakage, are judged at every point and miss at the largest currents. The misses
@@ -578,7 +578,7 @@ are listed below, each at its corner's own temperature except those of
 ``inl_high_fast_hot``, for which the ``linearity`` runs repeat every point at
 85 C.
 
-.. list-table:: Rows missed by ``make leakage``, commit ab47941
+.. list-table:: Rows missed by ``make leakage``, commit d1b010b
    :header-rows: 1
 
    * - row
@@ -586,32 +586,30 @@ are listed below, each at its corner's own temperature except those of
      - missed at
    * - ``function``, ``function_typical``
      - 85 to 115 mV
-     - ff_hot, -300 nA (46.26 mV) and -200 nA (73.27 mV). ss_cold, -300 nA
-       (71.89 mV)
+     - ff_hot, -300 nA (46.83 mV) and -200 nA (74.11 mV). ss_cold, -300 nA
+       (72.19 mV)
    * - ``gain_high``
      - 4.25 to 5.75 mV/fC
-     - ff_hot, -300 nA (2.486) and -200 nA (4.061). ss_cold, -300 nA (4.110)
+     - ff_hot, -300 nA (2.513) and -200 nA (4.108). ss_cold, -300 nA (4.129)
    * - ``gain_low``
      - 0.531 to 0.719 mV/fC
-     - ff_hot, -300 nA (0.4845)
+     - ff_hot, -300 nA (0.4846)
    * - ``inl_high``
      - 1% of range at most
      - ss_cold, -300 nA (1.85%). ff_hot, -200 nA (1.30%)
    * - ``inl_low``
      - 1% of range at most
-     - ff_hot, -300 nA (5.37%). ss_cold, 300 nA (2.90%) and -300 nA (1.003%)
+     - ff_hot, -300 nA (5.41%). ss_cold, 300 nA (3.04%) and -300 nA (1.02%)
    * - ``inl_low_stretch``
      - 0.5% of range at most
-     - those of ``inl_low``, and ff_hot, -200 nA (0.84%)
+     - those of ``inl_low``, and ff_hot, -200 nA (0.85%), and ss_cold, 200 nA
+       (0.53%)
    * - ``inl_high_fast_hot``
      - 1% of range at most
      - each corner at 85 C: ss_cold, -300 nA (1.52%). ff_hot, -200 nA (1.30%).
        tt, -300 nA (1.11%)
 
-The linearity at tt with 200 nA either way comes from ``signoff sim
-signoff/ishape.toml linearity --corner tt --at ileak=-200n,0,200n -j 2`` on the
-netlists of commit ab47941. Its run with no leakage is the reference on the same
-netlists, and its points are the same as those of ``make leakage`` at tt.
+The linearity at tt with 200 nA either way, from the same run:
 
 .. list-table:: Linearity at tt with 200 nA of leakage
    :header-rows: 1
@@ -622,31 +620,31 @@ netlists, and its points are the same as those of ``make leakage`` at tt.
      - gain, low gain (mV/fC)
      - INL, low gain (% of range)
    * - -200 nA
-     - 4.926
-     - 0.034
-     - 0.6020
-     - 0.115
+     - 5.006
+     - 0.033
+     - 0.6027
+     - 0.101
    * - 0
-     - 4.936
-     - 0.026
-     - 0.6033
-     - 0.140
+     - 5.011
+     - 0.020
+     - 0.6043
+     - 0.105
    * - 200 nA
-     - 4.935
-     - 0.021
-     - 0.6018
-     - 0.107
+     - 5.012
+     - 0.018
+     - 0.6022
+     - 0.120
 
-With 200 nA either way the gains move by 0.25% or less and the INL stays at
-0.14% of range or less in both ranges. The same run repeats each point at 85 C for
-the row ``inl_high_fast_hot``, where the high-gain INL is 0.15% of range or less.
+With 200 nA either way the gains move by 0.35% or less and the INL stays at
+0.12% of range or less in both ranges. The same run repeats each point at 85 C for
+the row ``inl_high_fast_hot``, where the high-gain INL is 0.24% of range or less.
 
 Taking as tolerated a leakage that moves the held amplitude by 5% or less and
 keeps the low-gain INL within 1%, the channel tolerates 100 nA drawn out of ``in``
-at ``ff_hot`` (200 nA costs 20.2% of the amplitude there) and 200 nA at tt and
-``ss_cold`` (300 nA costs 9.2% and 25.2%). It tolerates 200 nA pushed into ``in``
-at ``ss_cold``, where 300 nA takes the low-gain INL to 2.90%, and 300 nA or more at
-tt and ``ff_hot``. The high-gain INL stays at 0.17% of range or less wherever the
+at ``ff_hot`` (200 nA costs 20.3% of the amplitude there) and 200 nA at tt and
+``ss_cold`` (300 nA costs 9.2% and 25.4%). It tolerates 200 nA pushed into ``in``
+at ``ss_cold``, where 300 nA takes the low-gain INL to 3.04%, and 300 nA or more at
+tt and ``ff_hot``. The high-gain INL stays at 0.26% of range or less wherever the
 amplitude holds, and reads 1.30% at ``ff_hot`` with 200 nA drawn out.
 
 ``make leakage`` runs three targets in turn. ``make leakage-amplitude`` makes the
@@ -656,8 +654,7 @@ leakage-baseline`` runs ``range_baseline`` of ``verify/characterisation.toml`` o
 them at the same corners and over -20, 0, 27, 55 and 85 C at tt, ss_hot, ff_cold
 and ff_hot, whose slopes ``verify/record.tcl`` fits by least squares. ss_cold is
 left out of the temperature sweep because, with the temperature set, it is the
-condition of ss_hot. The first two tables above predate the shot noise of the
-fixture and were not rerun, since that source carries no DC current.
+condition of ss_hot.
 
 The bench's ``ipad`` is an ideal current source, which ``.noise`` treats as silent.
 The fixture therefore gives the leakage its shot noise, 2q times the magnitude of
@@ -668,9 +665,9 @@ magnitude of ``ileak`` over 1 nA. ``rshot`` has a first-order coefficient of
 1/300.15 a kelvin about 27 C, so its resistance grows in step with the absolute
 temperature and 4kT/R, its noise, is the same at every temperature. Neither source
 carries DC current, and at ileak = 0 the gain is zero, so every row without leakage
-reads as the sign-off and the mismatch record do: ENC 1542 e at tt and 1631 e at
+reads as the sign-off and the mismatch record do: ENC 1544 e at tt and 1634 e at
 ff_hot (``make leakage-noise``), and the baseline sigma of seeds 1 to 30 at tt
-8.394 mV (``make mismatch-draws``). The three lines, driving a noiseless 1 ohm
+8.219 mV (``make mismatch-draws``). The three lines, driving a noiseless 1 ohm
 load in ngspice at -20 and 85 C with ileak = -300 nA, give 3.1005e-13 A/rtHz, which
 is the square root of 2q times 300 nA. That check was a deck of those lines alone
 and is not kept.
@@ -683,7 +680,7 @@ The ``noise`` runs exit with a failure because ``enc`` misses at ff_hot with 300
 drawn out. The rows ``enc_stretch`` and ``enc_fast_hot`` also repeat each point, the
 latter at 85 C, and those runs are not tabulated.
 
-Made by ``make leakage-noise`` on the netlists of commit 1e8c285.
+Made by ``make leakage-noise`` on the netlists of commit d1b010b.
 
 .. list-table::
    :header-rows: 1
@@ -693,49 +690,49 @@ Made by ``make leakage-noise`` on the netlists of commit 1e8c285.
      - ``ff_hot``
      - ``ss_cold``
    * - -300
-     - 1579
-     - 2169
-     - 1429
+     - 1582
+     - 2177
+     - 1433
    * - -200
-     - 1551
-     - 1745
-     - 1315
+     - 1553
+     - 1749
+     - 1317
    * - -100
-     - 1546
-     - 1637
-     - 1309
+     - 1549
+     - 1640
+     - 1311
    * - -30
-     - 1543
-     - 1633
-     - 1304
-   * - 0
-     - 1542
-     - 1631
-     - 1303
-   * - 30
-     - 1543
-     - 1633
-     - 1305
-   * - 100
-     - 1547
+     - 1546
      - 1636
-     - 1309
+     - 1307
+   * - 0
+     - 1544
+     - 1634
+     - 1305
+   * - 30
+     - 1546
+     - 1636
+     - 1307
+   * - 100
+     - 1549
+     - 1639
+     - 1311
    * - 200
-     - 1551
-     - 1642
-     - 1316
+     - 1554
+     - 1645
+     - 1318
    * - 300
-     - 1556
-     - 1647
-     - 1322
+     - 1559
+     - 1650
+     - 1325
 
 The ENC rises by 1.5% at most with 300 nA pushed in. Drawn out, the current also
-lowers the gain, most at ff_hot, where 300 nA takes the ENC to 2169 e. The target
-took 102 s.
+lowers the gain, most at ff_hot, where 300 nA takes the ENC to 2177 e. The target
+took 76 s.
 
 The baseline is ``range_baseline``'s tracked ``out`` with no charge in each range.
 
-Made by ``make leakage-baseline`` on the netlists of commit 1e8c285.
+Made by ``make leakage-baseline`` on the netlists of commit d1b010b.
 
 ``baseline_hg_mv`` against the leakage:
 
@@ -747,45 +744,45 @@ Made by ``make leakage-baseline`` on the netlists of commit 1e8c285.
      - ``ff_hot``
      - ``ss_cold``
    * - -300
-     - 1831
-     - 1686
-     - 1632
-   * - -200
-     - 1813
-     - 1667
-     - 1613
-   * - -100
-     - 1796
-     - 1647
-     - 1593
-   * - -30
-     - 1784
-     - 1634
-     - 1580
-   * - 0
-     - 1778
+     - 1826
+     - 1680
      - 1628
-     - 1574
+   * - -200
+     - 1809
+     - 1662
+     - 1609
+   * - -100
+     - 1792
+     - 1643
+     - 1591
+   * - -30
+     - 1780
+     - 1630
+     - 1578
+   * - 0
+     - 1775
+     - 1624
+     - 1572
    * - 30
-     - 1773
-     - 1622
-     - 1568
+     - 1769
+     - 1618
+     - 1566
    * - 100
-     - 1761
-     - 1608
-     - 1555
+     - 1757
+     - 1605
+     - 1553
    * - 200
-     - 1743
-     - 1589
-     - 1536
+     - 1740
+     - 1586
+     - 1535
    * - 300
-     - 1726
-     - 1569
-     - 1517
+     - 1723
+     - 1567
+     - 1516
    * - slope per nA
-     - -0.1756
-     - -0.1949
-     - -0.192
+     - -0.1705
+     - -0.1892
+     - -0.1864
 
 ``baseline_hg_mv`` against temperature:
 
@@ -798,35 +795,35 @@ Made by ``make leakage-baseline`` on the netlists of commit 1e8c285.
      - ``ff_cold``
      - ``ff_hot``
    * - -20
-     - 1759
-     - 1574
-     - 1961
-     - 1587
+     - 1756
+     - 1572
+     - 1956
+     - 1584
    * - 0
-     - 1767
-     - 1580
-     - 1971
-     - 1593
+     - 1763
+     - 1578
+     - 1966
+     - 1590
    * - 27
-     - 1778
-     - 1589
-     - 1987
-     - 1603
+     - 1775
+     - 1586
+     - 1982
+     - 1600
    * - 55
-     - 1792
-     - 1599
-     - 2006
-     - 1614
-   * - 85
-     - 1808
+     - 1788
+     - 1596
+     - 2000
      - 1611
-     - 2028
-     - 1628
+   * - 85
+     - 1804
+     - 1608
+     - 2022
+     - 1624
    * - slope per C
-     - 0.4685
-     - 0.3522
-     - 0.6431
-     - 0.3873
+     - 0.455
+     - 0.3421
+     - 0.6245
+     - 0.3761
 
 ``baseline_lg_mv`` against the leakage:
 
@@ -839,31 +836,31 @@ Made by ``make leakage-baseline`` on the netlists of commit 1e8c285.
      - ``ss_cold``
    * - -300
      - 1674
-     - 1525
+     - 1524
      - 1518
    * - -200
-     - 1672
+     - 1671
      - 1522
      - 1515
    * - -100
      - 1669
      - 1519
-     - 1513
+     - 1512
    * - -30
-     - 1668
-     - 1518
-     - 1511
-   * - 0
      - 1667
      - 1517
      - 1510
-   * - 30
+   * - 0
      - 1666
      - 1516
      - 1509
+   * - 30
+     - 1666
+     - 1515
+     - 1509
    * - 100
      - 1664
-     - 1514
+     - 1513
      - 1507
    * - 200
      - 1662
@@ -874,9 +871,9 @@ Made by ``make leakage-baseline`` on the netlists of commit 1e8c285.
      - 1508
      - 1501
    * - slope per nA
-     - -0.02497
-     - -0.02781
-     - -0.02785
+     - -0.02426
+     - -0.027
+     - -0.02705
 
 ``baseline_lg_mv`` against temperature:
 
@@ -889,42 +886,42 @@ Made by ``make leakage-baseline`` on the netlists of commit 1e8c285.
      - ``ff_cold``
      - ``ff_hot``
    * - -20
-     - 1664
-     - 1510
+     - 1663
+     - 1509
      - 1820
      - 1510
    * - 0
      - 1665
-     - 1511
-     - 1822
+     - 1510
+     - 1821
      - 1511
    * - 27
-     - 1667
+     - 1666
      - 1512
      - 1824
-     - 1513
+     - 1512
    * - 55
      - 1669
      - 1514
-     - 1827
-     - 1515
+     - 1826
+     - 1514
    * - 85
-     - 1672
+     - 1671
      - 1516
-     - 1831
-     - 1517
+     - 1830
+     - 1516
    * - slope per C
-     - 0.07556
-     - 0.05972
-     - 0.09987
-     - 0.06172
+     - 0.0735
+     - 0.0582
+     - 0.09718
+     - 0.06002
 
-In high gain the baseline falls by 17.6 mV a 100 nA into ``in`` at tt and by 19.5
-and 19.2 mV at ff_hot and ss_cold, and in low gain by 2.5 to 2.8 mV. It rises with
-temperature by 0.35 (ss_hot) to 0.64 mV/K (ff_cold) in high gain and by 0.06 to
+In high gain the baseline falls by 17.1 mV a 100 nA into ``in`` at tt and by 18.9
+and 18.6 mV at ff_hot and ss_cold, and in low gain by 2.4 to 2.7 mV. It rises with
+temperature by 0.34 (ss_hot) to 0.62 mV/K (ff_cold) in high gain and by 0.06 to
 0.10 mV/K in low gain. The fall with leakage is not quite linear, since 300 nA
-moves the high-gain baseline at tt by -52 mV pushed in and +53 mV drawn out. The
-target took 112 s.
+moves the high-gain baseline at tt by -52 mV pushed in and +51 mV drawn out. The
+target took 91 s.
 
 Characterisation
 ----------------
