@@ -2,6 +2,7 @@ namespace eval fit {
     variable electron_fc 1.602177e-4
     variable injection_s 50e-9
     variable tail_reference_s 1e-6
+    variable full_scale_fc {hg 200.0 lg 1600.0}
 }
 
 proc fit::number {value what} {
@@ -539,6 +540,7 @@ proc fit::tail {points charge_fc reference_s} {
 proc fit::all {paths} {
     variable electron_fc
     variable tail_reference_s
+    variable full_scale_fc
     foreach name {frontend pulse_hg pulse_lg hold aperture clip swing swing_hg swing_lg tail_hg tail_lg noise spread} {
         if {![dict exists $paths $name]} {
             error "no $name among the fit's inputs"
@@ -584,10 +586,14 @@ proc fit::all {paths} {
         }
         dict set params ${range}_output_floor_v $output_floor
 
+        # the tail is taken per fC beyond full scale, where the channel starts to overload
         set tail_charge [value $swing ${range}_tail_charge_fc [dict get $paths swing]]
-        dict for {name number} [tail [waveform [dict get $paths tail_$range]] $tail_charge $tail_reference_s] {
+        set full_scale [dict get $full_scale_fc $range]
+        dict for {name number} [tail [waveform [dict get $paths tail_$range]] [expr {$tail_charge - $full_scale}] \
+                $tail_reference_s] {
             dict set params ${range}_$name $number
         }
+        dict set params ${range}_tail_from_fc $full_scale
     }
     set apertures [aperture [dict get $paths aperture] $traces $hold]
     set clamp [clamp [dict get $paths clip] $pulses $hold $apertures [dict get $lags track_tau_s]]

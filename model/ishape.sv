@@ -30,6 +30,7 @@ module ishape #(
     real clamp_level_v[2][clamp_kept];
     real aperture_s[2];
     real tail_v_per_fc[2];
+    real tail_from_fc[2];
     real tail_tau_s[2];
     real pedestal_v[2];
     real pedestal_slope[2];
@@ -114,6 +115,12 @@ module ishape #(
         return (1.0 - shape(r, since_s)) * $exp(-(since_s - tail_reference_s) / tail_tau_s[r]);
     endfunction
 
+    // Only the charge beyond full scale leaves a tail, since a hit within the range
+    // overloads nothing.
+    function automatic real beyond(input integer r, input real charge_fc);
+        return charge_fc > tail_from_fc[r] ? charge_fc - tail_from_fc[r] : 0.0;
+    endfunction
+
     // the shaper's clamp, lines through the levels held over full scale and flat beyond them
     function automatic real clamp(input integer r, input real drive);
         real level;
@@ -147,7 +154,7 @@ module ishape #(
         while (folded < hit_count && now_s - hit_time_s[folded % hits_kept] > pulse_s) begin
             since_s = now_s - hit_time_s[folded % hits_kept];
             for (int r = 0; r < 2; r++)
-                tail_sum_v[r] += hit_charge_fc[folded % hits_kept] * tail_v_per_fc[r] * tail(r, since_s);
+                tail_sum_v[r] += beyond(r, hit_charge_fc[folded % hits_kept]) * tail_v_per_fc[r] * tail(r, since_s);
             folded++;
         end
     endfunction
@@ -160,8 +167,8 @@ module ishape #(
         level = baseline_v[r] + tail_sum_v[r] * $exp(-(now_s - tail_sum_s) / tail_tau_s[r]);
         for (int k = hit_count - 1; k >= folded; k--) begin
             since_s = now_s - hit_time_s[k % hits_kept];
-            level += hit_charge_fc[k % hits_kept]
-                * (gain_v_per_fc[r] * shape(r, since_s) + tail_v_per_fc[r] * tail(r, since_s));
+            level += hit_charge_fc[k % hits_kept] * gain_v_per_fc[r] * shape(r, since_s)
+                + beyond(r, hit_charge_fc[k % hits_kept]) * tail_v_per_fc[r] * tail(r, since_s);
         end
         return clamp(r, level);
     endfunction
@@ -228,6 +235,7 @@ module ishape #(
             end
             aperture_s[r] = param({prefix, "aperture_s"});
             tail_v_per_fc[r] = param({prefix, "tail_v_per_fc"});
+            tail_from_fc[r] = param({prefix, "tail_from_fc"});
             tail_tau_s[r] = param({prefix, "tail_tau_s"});
             pedestal_v[r] = param({prefix, "pedestal_v"});
             pedestal_slope[r] = param({prefix, "pedestal_slope"});

@@ -179,8 +179,8 @@ module ishape_tb;
         while (now_ns < open_ns) begin
             step_ns = open_ns - now_ns < 0.1 ? open_ns - now_ns : 0.1;
             now_ns += step_ns;
-            drive = peak.track.baseline_v[r] + charge_fc * (peak.track.gain_v_per_fc[r] * peak.track.shape(r, 1e-9 * now_ns)
-                + peak.track.tail_v_per_fc[r] * peak.track.tail(r, 1e-9 * now_ns));
+            drive = peak.track.baseline_v[r] + charge_fc * peak.track.gain_v_per_fc[r] * peak.track.shape(r, 1e-9 * now_ns)
+                + peak.track.beyond(r, charge_fc) * peak.track.tail_v_per_fc[r] * peak.track.tail(r, 1e-9 * now_ns);
             level += (peak.track.clamp(r, drive) - level) * (1.0 - $exp(-1e-9 * step_ns / peak.track.track_tau_s));
         end
         return level;
@@ -264,12 +264,13 @@ module ishape_tb;
               && over_low.lowest_out < larger(peak.track.output_floor_v[1], lowest) + 0.05,
               "low-gain tracked output stops at the clamp's lowest level");
 
-        // the tail: its fitted level 1 us after the hit, in proportion to the charge, and 1/e one time constant on
-        expected = -1000.0 * buffer_gain * peak.track.tail_v_per_fc[0] * 2000.0;
+        // the tail: its fitted level 1 us after the hit, in proportion to the charge beyond full scale, and 1/e
+        // one time constant on
+        expected = -1000.0 * buffer_gain * peak.track.tail_v_per_fc[0] * (2000.0 - peak.track.tail_from_fc[0]);
         check(magnitude(tail_high.held_mv / expected - 1.0) < 0.01, "high-gain tail held 1 us after 2000 fC");
-        expected = -1000.0 * buffer_gain * peak.track.tail_v_per_fc[1] * 16000.0;
+        expected = -1000.0 * buffer_gain * peak.track.tail_v_per_fc[1] * (16000.0 - peak.track.tail_from_fc[1]);
         check(magnitude(tail_low.held_mv / expected - 1.0) < 0.01, "low-gain tail held 1 us after 16000 fC");
-        check(magnitude(tail_tenth.held_mv / tail_high.held_mv - 0.1) < 1e-3, "a tenth of the charge leaves a tenth of the tail");
+        check(magnitude(tail_tenth.held_mv) < 1e-3 * magnitude(tail_high.held_mv), "a hit at full scale leaves no tail");
         for (int r = 0; r < 2; r++) begin
             real reference_s;
             reference_s = peak.track.tail_reference_s;

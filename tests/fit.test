@@ -444,7 +444,7 @@ proc whole_fit {args} {
     return [fit::all [dict merge $paths $args]]
 }
 
-test fit-all-1 {each range keeps its own gain, peaking, ENC, floor and tail} -body {
+test fit-all-1 {each range keeps its own gain, peaking, ENC, floor and tail, the tail per fC beyond full scale} -body {
     set params [whole_fit]
     list [within [dict get $params hg_gain_v_per_fc] -0.005 1e-8] \
         [within [dict get $params lg_gain_v_per_fc] -0.000625 1e-9] \
@@ -453,8 +453,8 @@ test fit-all-1 {each range keeps its own gain, peaking, ENC, floor and tail} -bo
         [within [dict get $params hg_enc_e] [expr {1.1e-3 / (0.005 * 0.9996 * 1.602177e-4)}] 1.0] \
         [within [dict get $params lg_enc_e] [expr {3.1e-4 / (0.000625 * 0.9996 * 1.602177e-4)}] 1.0] \
         [dict get $params hg_output_floor_v] [dict get $params lg_output_floor_v] \
-        [within [dict get $params hg_tail_v_per_fc] -1.8e-6 1e-11] \
-        [within [dict get $params lg_tail_v_per_fc] [expr {-0.046 / 16000.0}] 1e-11] \
+        [within [dict get $params hg_tail_v_per_fc] -2e-6 1e-11] \
+        [within [dict get $params lg_tail_v_per_fc] [expr {-0.046 / 14400.0}] 1e-11] \
         [within [dict get $params lg_tail_tau_s] 4e-6 0.02e-6] \
         [expr {abs([dict get $params track_tau_s] / 0.5e-9 - 1.0) < 0.01}]
 } -result {1 1 1 1 1 1 0.075 0.076 1 1 1 1}
@@ -479,7 +479,7 @@ test fit-all-2 {the parameter file holds every name once, as the model reads it}
     close $channel
     set names [lmap line $lines {lindex $line 0}]
     list [llength $names] [llength [lsort -unique $names]]
-} -result {48 48}
+} -result {50 50}
 
 test fit-all-3 {a swing run that did not clip fails} -body {
     whole_fit swing [scratch_file whole_swing_small.txt {"hg_charge_fc 2000" "lg_charge_fc 160" "hg_tail_charge_fc 2000" \
