@@ -928,16 +928,16 @@ Overload recovery
 
 After a hit of ten times full scale, 2000 fC in high gain or 16000 fC in low gain,
 the output clamp of A1 and A2 keeps A2 in its loop, so no positive lobe follows.
-The tracked ``out`` rises at most 0.195 mV above its baseline in either range, and
+The tracked ``out`` rises at most 0.186 mV above its baseline in either range, and
 the specification allows 50 mV (row ``overload_lobe``). The recovery time runs from
 the hit until the tracked ``out`` is back within 10 mV of its baseline (1% of the
 1 V full-scale output), or within 1 mV, and stays there to the end of the 40 us run.
 In high gain ``out`` is back within 10 mV after 0.15 to 0.59 us, but within 1 mV
-only after 2.1 to 3.1 us.
+only after 2.1 to 3.0 us.
 
 In low gain 16000 fC drives the CSA's output to the bottom of its swing, where it
 stays until Rf has drained the excess. Meanwhile ``out`` sits under its baseline,
-by 32 to 54 mV at the five corners and by 73.0 mV at ff, 3.6 V, 85 C with bcs
+by 31 to 53 mV at the five corners and by 70.9 mV at ff, 3.6 V, 85 C with bcs
 passives. The pole-zero network passes the CSA's output level to A1 through Rpz,
 which after a normal hit cancels the CSA's own decay, and a CSA resting on its rail
 does not decay. The dip ends as the CSA leaves its rail, so it lies within the
@@ -952,7 +952,7 @@ low gain (ss_cold).
 
 The rises at the five corners are the figures of the sign-off's ``overload`` bench,
 which the characterisation's run of the same bench repeats. Every figure of the
-table is from the characterisation on the netlists of commit 1e8c285: ``overload``
+table is from the characterisation on the netlists of commit d1b010b: ``overload``
 at the five corners and at ff_cold with ``--at temp=85``, and ``overload_probe``
 for the probes.
 
@@ -967,68 +967,68 @@ for the probes.
      - ff_hot
      - ff, 3.6 V, 85 C, bcs
    * - rise of ``out``, high gain (mV)
-     - 0.011
+     - 0.010
      - 0.007
      - 0.008
      - 0.016
-     - 0.008
-     - 0.023
+     - 0.007
+     - 0.022
    * - rise of ``out``, low gain (mV)
+     - 0.168
+     - 0.186
+     - 0.176
+     - 0.166
      - 0.173
-     - 0.195
-     - 0.182
-     - 0.171
-     - 0.179
-     - 0.185
+     - 0.180
    * - rise of the hold capacitor, high gain (mV)
-     - 0.053
-     - 0.041
-     - 0.036
-     - 0.075
+     - 0.051
+     - 0.040
+     - 0.034
+     - 0.072
      - 0.046
-     - 0.063
+     - 0.061
    * - rise of the hold capacitor, low gain (mV)
-     - 0.249
-     - 0.361
-     - 0.285
-     - 0.264
-     - 0.313
-     - 0.223
+     - 0.230
+     - 0.335
+     - 0.243
+     - 0.253
+     - 0.268
+     - 0.186
    * - recovery within 10 mV, high gain (us)
      - 0.16
      - 0.59
-     - 0.45
+     - 0.44
      - 0.15
-     - 0.23
-     - 0.36
+     - 0.22
+     - 0.34
    * - recovery within 10 mV, low gain (us)
-     - 7.64
-     - 13.84
-     - 10.97
+     - 7.63
+     - 13.79
+     - 10.94
      - 4.81
-     - 10.25
-     - 3.70
+     - 10.23
+     - 3.69
    * - recovery within 1 mV, high gain (us)
-     - 2.48
-     - 2.62
-     - 3.04
-     - 2.16
-     - 3.08
-     - 2.14
+     - 2.43
+     - 2.54
+     - 2.98
+     - 2.12
+     - 3.02
+     - 2.12
    * - recovery within 1 mV, low gain (us)
      - 7.86
-     - 15.14
+     - 15.13
      - 11.53
      - 4.92
      - 10.70
      - 3.83
    * - dip of ``out`` under its baseline, low gain (mV)
-     - 46.5
-     - 31.8
-     - 43.5
-     - 54.5
-     - 44.3
-     - 73.0
+     - 45.1
+     - 30.8
+     - 42.3
+     - 52.9
+     - 43.0
+     - 70.9
    * - lowest output of A1, high gain (V)
      - 1.604
      - 1.471
@@ -1042,13 +1042,13 @@ for the probes.
      - 1.403
      - 1.686
      - 1.426
-     - 1.706
+     - 1.705
    * - probe 1 us after, high gain (%)
      - +2.7
      - +1.7
      - +3.6
      - +2.9
-     - +3.8
+     - +3.7
      - not run
    * - probe 2 us after, high gain (%)
      - +1.3
@@ -1058,16 +1058,16 @@ for the probes.
      - +1.8
      - not run
    * - probe 1 us after, low gain (%)
-     - -52.5
+     - -52.6
      - -70.8
-     - -57.5
-     - -41.0
+     - -57.6
+     - -41.1
      - -56.1
      - not run
    * - probe 2 us after, low gain (%)
      - -51.4
      - -70.5
-     - -56.9
+     - -57.0
      - -38.4
      - -55.4
      - not run
@@ -1081,7 +1081,7 @@ Pile-up
 Two equal hits of half full scale (100 fC in high gain, 800 fC in low gain), the
 second held at its own peak, read the second within 0.12% of a lone hit at every
 corner. In high gain the error is +0.061 to +0.112% with the hits 200 ns apart and
-+0.045 to +0.077% with them 500 ns apart, and in low gain -0.117 to +0.060% and
++0.045 to +0.077% with them 500 ns apart, and in low gain -0.118 to +0.060% and
 -0.102 to +0.040% (characterisation, ``pileup``). Other spacings were not run.
 
 Strobe timing
@@ -1102,75 +1102,75 @@ gain and 160 fC in low gain):
      - low gain, ss_hot
      - low gain, ff_cold
    * - 10 ns early
-     - 64.9
-     - 77.2
-     - 45.3
-     - 70.0
-     - 82.5
-     - 53.3
-   * - 8 ns early
-     - 78.2
-     - 86.0
-     - 64.5
+     - 65.0
+     - 77.3
+     - 45.4
+     - 70.1
      - 81.8
-     - 89.6
-     - 71.4
+     - 53.4
+   * - 8 ns early
+     - 78.4
+     - 86.2
+     - 64.6
+     - 81.9
+     - 89.1
+     - 71.5
    * - 6 ns early
-     - 88.6
-     - 92.7
-     - 80.7
-     - 90.5
-     - 94.8
-     - 85.2
+     - 88.7
+     - 92.8
+     - 80.8
+     - 90.6
+     - 94.4
+     - 85.3
    * - 4 ns early
-     - 95.6
+     - 95.7
      - 97.2
-     - 92.2
+     - 92.3
      - 96.3
-     - 98.1
-     - 94.3
+     - 97.9
+     - 94.4
    * - 2 ns early
      - 99.3
-     - 99.5
-     - 98.5
+     - 99.6
+     - 98.6
      - 99.3
-     - 99.8
+     - 99.7
      - 99.0
    * - 2 ns late
      - 98.2
      - 98.8
      - 97.5
      - 98.8
-     - 99.0
+     - 99.1
      - 98.1
    * - 4 ns late
-     - 94.5
+     - 94.4
      - 96.2
-     - 92.1
+     - 92.0
      - 96.1
-     - 97.0
-     - 94.2
+     - 97.2
+     - 94.1
    * - 6 ns late
-     - 89.3
-     - 92.6
-     - 84.7
-     - 92.3
-     - 94.3
-     - 88.9
+     - 89.2
+     - 92.5
+     - 84.6
+     - 92.2
+     - 94.5
+     - 88.8
    * - 8 ns late
-     - 83.1
-     - 88.1
-     - 76.3
-     - 87.7
-     - 90.9
-     - 82.7
-   * - 10 ns late
-     - 76.3
      - 83.0
+     - 88.0
+     - 76.2
+     - 87.6
+     - 91.1
+     - 82.5
+   * - 10 ns late
+     - 76.2
+     - 82.9
      - 67.6
-     - 82.6
-     - 87.0
-     - 76.0
+     - 82.5
+     - 87.3
+     - 75.9
 
 Within 2 ns of the peak the amplitude stays at 97.5% or more, and it falls faster
 for an early hold than for a late one. The strobe must therefore be timed to the
@@ -1191,27 +1191,27 @@ against 1 us after it, characterisation, ``droop``):
      - ff_hot
      - ff, 3.6 V, 85 C, bcs
    * - 200 fC in high gain (mV)
-     - 0.35
-     - 1.39
-     - 2.05
+     - 0.34
+     - 1.32
+     - 1.97
    * - no charge (mV)
      - 0.22
      - 0.27
-     - 0.39
+     - 0.40
 
-The largest, 2.05 mV, is 0.18% of the held 200 fC amplitude. The droop was run in
+The largest, 1.97 mV, is about 0.2% of the held 200 fC amplitude. The droop was run in
 high gain only.
 
 Baseline against the supply
 ---------------------------
 
-At tt and 27 C the tracked baseline with no charge is 1609, 1778 and 1948 mV in
-high gain and 1515, 1667 and 1819 mV in low gain at 3.0, 3.3 and 3.6 V
-(characterisation, ``range_baseline``), so it follows the supply at 564 and
+At tt and 27 C the tracked baseline with no charge is 1606, 1775 and 1943 mV in
+high gain and 1514, 1666 and 1819 mV in low gain at 3.0, 3.3 and 3.6 V
+(characterisation, ``range_baseline``), so it follows the supply at 563 and
 508 mV/V. The shaper's reference vref is half of ``vdd``, from a resistive divider
 filtered by a capacitor, so a change of the supply moves the baseline by about
-half as much. The supply sweep was run at tt only. The low-gain baseline lies 64 mV
-(ss_cold) to 141 mV (ff_cold) under the high-gain one at the five corners.
+half as much. The supply sweep was run at tt only. The low-gain baseline lies 63 mV
+(ss_cold) to 136 mV (ff_cold) under the high-gain one at the five corners.
 
 Power-down and wake-up
 ----------------------
@@ -1277,7 +1277,7 @@ These figures are from the sign-off's ``power`` and ``sleep`` benches
 largest over 300 nA drawn out of ``in``, none and 300 nA pushed in, 580 to 600 us
 after the entry (row ``sleep_input``, 1 V at most).
 
-On release ``out`` swings 1.24 to 1.68 V above and below its level before it
+On release ``out`` swings 1.23 to 1.67 V above and below its level before it
 settles, while Rf brings ``in`` from vdd to its awake level. The table gives the wake-up after 200 us of power-down entered from an
 awake channel, in high gain, against an always-awake channel, with 100 nA drawn out
 of ``in``, none, and 100 nA pushed in. Readings are off by more than a tenth of
@@ -1298,46 +1298,46 @@ first reading.
      - ff_hot
    * - swing of ``out`` above its level (mV)
      - -100 nA
-     - 1420
-     - 1298
-     - 1293
-     - 1542
-     - 1262
+     - 1425
+     - 1301
+     - 1297
+     - 1547
+     - 1267
    * - swing of ``out`` above its level (mV)
      - 0
-     - 1438
-     - 1318
-     - 1313
-     - 1558
-     - 1282
+     - 1442
+     - 1320
+     - 1316
+     - 1562
+     - 1286
    * - swing of ``out`` above its level (mV)
      - +100 nA
-     - 1456
-     - 1337
-     - 1333
-     - 1573
-     - 1302
+     - 1459
+     - 1339
+     - 1335
+     - 1578
+     - 1305
    * - swing of ``out`` under its level (mV)
      - -100 nA
-     - 1474
-     - 1309
-     - 1282
-     - 1679
-     - 1326
+     - 1462
+     - 1301
+     - 1272
+     - 1666
+     - 1316
    * - swing of ``out`` under its level (mV)
      - 0
-     - 1456
-     - 1290
-     - 1262
-     - 1663
-     - 1307
+     - 1445
+     - 1283
+     - 1253
+     - 1651
+     - 1298
    * - swing of ``out`` under its level (mV)
      - +100 nA
-     - 1439
-     - 1271
-     - 1243
-     - 1648
-     - 1288
+     - 1428
+     - 1264
+     - 1234
+     - 1636
+     - 1279
    * - more than 100 mV off until (us)
      - -100 nA
      - 12.8
@@ -1347,39 +1347,39 @@ first reading.
      - 10.6
    * - more than 100 mV off until (us)
      - 0
-     - 13.4
-     - 24.3
+     - 13.3
+     - 24.2
      - 16.3
      - 9.6
-     - 11.2
+     - 11.1
    * - more than 100 mV off until (us)
      - +100 nA
-     - 14.1
-     - 25.7
-     - 17.4
+     - 14.0
+     - 25.5
+     - 17.3
      - 10.0
-     - 11.7
+     - 11.6
    * - baseline within 1 mV after (us)
      - -100 nA
-     - 25.4
-     - 26.4
-     - 31.2
-     - 20.9
-     - 31.8
+     - 25.3
+     - 26.3
+     - 31.0
+     - 20.8
+     - 31.6
    * - baseline within 1 mV after (us)
      - 0
-     - 25.2
+     - 25.0
      - 27.0
-     - 30.9
-     - 20.8
-     - 31.7
+     - 30.7
+     - 20.7
+     - 31.5
    * - baseline within 1 mV after (us)
      - +100 nA
-     - 24.9
+     - 24.7
      - 29.5
-     - 30.4
-     - 20.6
-     - 31.6
+     - 30.2
+     - 20.5
+     - 31.4
    * - 20 fC pulse within 1% after (us)
      - -100 nA
      - 23.4
@@ -1403,7 +1403,7 @@ first reading.
      - 29.7
 
 The wake-up figures are from the characterisation (``wake``, on the netlists of
-commit 1e8c285). The wake-up was run in high gain only, and sleeps of other lengths than 200 us
+commit d1b010b). The wake-up was run in high gain only, and sleeps of other lengths than 200 us
 were not run.
 
 Area
@@ -1539,9 +1539,11 @@ channel at the bench's corner, into ``ishape.params`` of its run folder.
 Each hit adds the range's gain times its charge times u^n exp(n (1 - u)) to the
 shaper's baseline, u being the time since the hit less the onset delay over the
 peaking time less that delay, so that the response peaks at the peaking time with
-exactly the gain. Once the peak has passed, a hit also adds its overload tail, the
-fitted level per fC 1 us after the hit falling with the fitted time constant and
-weighted by one less the shape, so that it enters as the pulse dies away. The sum
+exactly the gain. Once the peak has passed, a hit beyond full scale also adds its
+overload tail, the fitted level per fC beyond full scale 1 us after the hit, times
+the hit's charge beyond full scale, falling with the fitted time constant and
+weighted by one less the shape, so that it enters as the pulse dies away. A hit
+within the range leaves no tail. The sum
 passes through the range's clamp, a table of the levels that the channel holds
 over full scale against the sum that the linear pulse would give, with straight
 lines between its points and flat beyond its last one. A sum above the table's
@@ -1625,7 +1627,7 @@ The parameters fitted at tt (``model`` bench, commit ff4a68a) are:
      - 108.2
      - 177.4
      - mV
-   * - overload tail 1 us after the hit
+   * - overload tail 1 us after the hit, per fC beyond full scale
      - ``*_tail_v_per_fc``
      - -1.420
      - -2.823
@@ -1919,8 +1921,8 @@ Between its points the clamp is a straight line, and the channel's held level
 bends there, so the model's error over full scale comes from where 400 fC and
 4000 fC fall between two holds of the fit. It is largest at tt in low gain, where
 the model holds 14.6 mV (1.11%) more than the transistors. The tail is fitted at
-ten times full scale and grows in proportion to the charge on the model. The tail
-after a smaller overload was not compared.
+ten times full scale and grows with the charge beyond full scale on the model. The
+tail after a smaller overload was not compared with the transistors.
 
 The model's pulse keeps the channel's shape near the peak. Held 3 and 6 ns after
 the peak, it reads at most 0.30% and 0.65% off the transistors (ff_cold). Before
