@@ -461,7 +461,7 @@ High-gain overload lobe
    9afe478). A1's clamp stays off too. Its output falls no lower than 1.453 V in
    high gain and 1.391 V in low gain (ff_hot and ss_cold, ``a1_low_hg_v`` and
    ``a1_low_lg_v`` of ``overload`` in ``make characterisation`` on the netlists of
-   commit 1e8c285). A1 still reaches its rail in high gain, and leaves it without
+   commit d1b010b). A1 still reaches its rail in high gain, and leaves it without
    an undershoot once vref holds. The buffer has no clamp (``make clamp``). An NMOS
    diode of 20 um from out1 to sum1, which lowered A1's highest output by 0.05 to
    0.36 V, was also tried on a copy and left the lobe where the
@@ -998,16 +998,16 @@ and cascode bias resistors with it), for 1958 e.
 Attempts 10 to 12 were the ones that worked: R1's thermal noise is in series with
 the CSA's output, so its share falls with R1 whatever Cd is. On the extracted csa,
 whose transistors keep their gate overlap (``pre_layout=1``), the input device gives
-66.3% of the output noise power at tt and 65.2% at ss_hot. The next shares are the
+66.1% of the output noise power at tt and 65.1% at ss_hot. The next shares are the
 CSA's sink degeneration R2 (5.9% and 5.8%), A1's input pair (5.5% and 5.8% for its
 two devices together), R1 (3.6% and 4.0%), Rf1 (2.9% and 3.1%) and the CSA's load
 degeneration R4 (2.7% at both). The schematic gives the same order and shares
-within 1.7 points (the input device 67.9% and 66.7%). In the extracted netlist the
+within 1.7 points (the input device 67.7% and 66.5%). In the extracted netlist the
 input device is ``x0``, R2 ``x363`` and R4 ``x413``, which are ``xm1``, ``xr2`` and
-``xr4`` of the schematic. The extracted ENC is above the schematic's, 1542 against
-1504 e at tt and 1645 against 1607 e at ss_hot, because the extraction adds its
+``xr4`` of the schematic. The extracted ENC is above the schematic's, 1544 against
+1506 e at tt and 1648 against 1609 e at ss_hot, because the extraction adds its
 wiring at the input to the same devices. These figures are from ``make
-noise-shares`` on the netlists of commit 1e8c285, which runs the ``noise`` bench at
+noise-shares`` on the netlists of commit d1b010b, which runs the ``noise`` bench at
 tt and ss_hot on the extracted csa and with ``--schematic`` and tabulates the ENC
 and the largest shares that ``measure/noise_shares.tcl`` prints for each run (section
 Noise shares of the Verification document). The CSA's least margin is higher on the

@@ -2172,7 +2172,7 @@ and ``xr4`` of the schematic. R1, Rf1 and R2 of the shaper are ``xr1``, ``xrf1``
 rows ``enc_fast_hot`` and ``enc_stretch`` make the same runs repeat at 85 C, and
 those runs are not tabulated.
 
-Made by ``make noise-shares`` on the netlists of commit 1e8c285.
+Made by ``make noise-shares`` on the netlists of commit d1b010b.
 
 .. list-table::
    :header-rows: 1
@@ -2182,25 +2182,25 @@ Made by ``make noise-shares`` on the netlists of commit 1e8c285.
      - device
      - share (%)
    * - tt, extracted
-     - 1542
+     - 1544
      - ``xchannel.xcore.xcsa.x0``
-     - 66.28
+     - 66.11
    * -
      -
      - ``xchannel.xcore.xcsa.x363``
-     - 5.87
+     - 5.86
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xr1``
-     - 3.64
+     - 3.63
    * -
      -
      - ``xchannel.xcore.xshaper.xa1.xm1``
-     - 3.59
+     - 3.58
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xrf1``
-     - 2.88
+     - 2.87
    * -
      -
      - ``xchannel.xcore.xcsa.x413``
@@ -2208,23 +2208,23 @@ Made by ``make noise-shares`` on the netlists of commit 1e8c285.
    * -
      -
      - ``xchannel.xcore.xshaper.xa1.xm2``
-     - 1.90
+     - 1.89
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xr2``
-     - 1.17
+     - 1.21
    * - tt, schematic
-     - 1504
+     - 1506
      - ``xchannel.xcore.xcsa.xm1``
-     - 67.90
+     - 67.73
    * -
      -
      - ``xchannel.xcore.xcsa.xr2``
-     - 6.07
+     - 6.05
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xr1``
-     - 3.75
+     - 3.74
    * -
      -
      - ``xchannel.xcore.xshaper.xa1.xm1``
@@ -2232,11 +2232,11 @@ Made by ``make noise-shares`` on the netlists of commit 1e8c285.
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xrf1``
-     - 2.90
+     - 2.89
    * -
      -
      - ``xchannel.xcore.xcsa.xr4``
-     - 2.70
+     - 2.69
    * -
      -
      - ``xchannel.xcore.xshaper.xa1.xm2``
@@ -2244,19 +2244,19 @@ Made by ``make noise-shares`` on the netlists of commit 1e8c285.
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xr2``
-     - 1.18
+     - 1.21
    * - ss_hot, extracted
-     - 1645
+     - 1648
      - ``xchannel.xcore.xcsa.x0``
-     - 65.24
+     - 65.07
    * -
      -
      - ``xchannel.xcore.xcsa.x363``
-     - 5.80
+     - 5.79
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xr1``
-     - 4.04
+     - 4.03
    * -
      -
      - ``xchannel.xcore.xshaper.xa1.xm1``
@@ -2264,11 +2264,11 @@ Made by ``make noise-shares`` on the netlists of commit 1e8c285.
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xrf1``
-     - 3.14
+     - 3.13
    * -
      -
      - ``xchannel.xcore.xcsa.x413``
-     - 2.69
+     - 2.68
    * -
      -
      - ``xchannel.xcore.xshaper.xa1.xm2``
@@ -2276,19 +2276,19 @@ Made by ``make noise-shares`` on the netlists of commit 1e8c285.
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xr2``
-     - 1.26
+     - 1.30
    * - ss_hot, schematic
-     - 1607
+     - 1609
      - ``xchannel.xcore.xcsa.xm1``
-     - 66.65
+     - 66.47
    * -
      -
      - ``xchannel.xcore.xcsa.xr2``
-     - 5.97
+     - 5.95
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xr1``
-     - 4.16
+     - 4.15
    * -
      -
      - ``xchannel.xcore.xshaper.xa1.xm1``
@@ -2296,25 +2296,25 @@ Made by ``make noise-shares`` on the netlists of commit 1e8c285.
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xrf1``
-     - 3.16
+     - 3.15
    * -
      -
      - ``xchannel.xcore.xcsa.xr4``
-     - 2.64
+     - 2.63
    * -
      -
      - ``xchannel.xcore.xshaper.xa1.xm2``
-     - 2.17
+     - 2.16
    * -
      -
      - ``xchannel.xcore.xshaper.xrc.xr2``
-     - 1.27
+     - 1.30
 
-The extracted ENC is 2.5% above the schematic's at tt (1542 against 1504 e) and
-2.4% at ss_hot (1645 against 1607 e). The shares are alike on both netlists, within
+The extracted ENC is 2.5% above the schematic's at tt (1544 against 1506 e) and
+2.4% at ss_hot (1648 against 1609 e). The shares are alike on both netlists, within
 1.7 points of the schematic's, with the input device at 65 to 68% of the noise
 power, the CSA's R2 next at about 6% and A1's input pair at 5.5 to 5.9% for its two
-devices together. The target took 22 s.
+devices together. The target took 14 s.
 
 Output clamp
 ------------
@@ -2323,7 +2323,7 @@ Output clamp
 whose drain and source are the cell's inverting input ``inn`` and its output
 ``out``, and prints ``none`` for a cell without one.
 
-Made by ``make clamp`` on the netlists of commit 1e8c285.
+Made by ``make clamp`` on the netlists of commit d1b010b.
 
 .. list-table::
    :header-rows: 1
