@@ -1945,12 +1945,12 @@ The bench took 3.6 to 4.3 minutes a corner with two corners at a time on one thr
 each, and 11.5 minutes for the five corners.
 
 Runs too long for CI use the model (``make model-records`` on the netlists of commit
-ab47941, with the model fitted at tt, section Model records of the Verification
-document). Its fit run gives the figures at tt above. Over 100 charges a range with
-noise, held at the peak, the model gives 4.931 mV/fC with 0.34% of range INL in high
-gain and 0.605 mV/fC with 0.073% in low gain. The INL here is set by the noise,
-since the model is linear. The rms spread of the held amplitude over 200 hits at
-each charge, against a noiseless held baseline, is:
+73a7ee8, with the model fitted at tt, section Model records of the Verification
+document). Over 100 charges a range with noise, held at the peak, the model gives
+5.007 mV/fC with 0.35% of range INL in high gain and 0.6049 mV/fC with 0.076% in
+low gain. The INL here is set by the noise, since the model is linear. The rms
+spread of the held amplitude over 200 hits at each charge, against a noiseless held
+baseline, is:
 
 .. list-table::
    :header-rows: 1
@@ -1960,37 +1960,37 @@ each charge, against a noiseless held baseline, is:
      - low gain (fC)
      - rms (%)
    * - 2
-     - 12
+     - 12.2
      - 16
-     - 3.16
+     - 3.29
    * - 5
-     - 4.9
+     - 4.98
      - 40
-     - 1.22
+     - 1.27
    * - 10
-     - 2.32
+     - 2.36
      - 80
-     - 0.701
+     - 0.729
    * - 20
-     - 1.32
+     - 1.34
      - 160
-     - 0.324
+     - 0.337
    * - 50
-     - 0.51
+     - 0.519
      - 400
-     - 0.143
+     - 0.149
    * - 100
-     - 0.247
+     - 0.251
      - 800
-     - 0.0618
+     - 0.0644
    * - 200
-     - 0.117
+     - 0.119
      - 1600
-     - 0.0313
+     - 0.0325
 
-That is 1451 to 1643 e rms in high gain and 3053 to 3564 e rms in low gain. The
+That is 1476 to 1672 e rms in high gain and 3178 to 3710 e rms in low gain. The
 model's noise does not depend on the charge, so these scatter about the fitted ENC
-(1515 and 3271 e rms) by about the 5% rms that 200 hits leave.
+(1538 and 3401 e rms) by about the 5% rms that 200 hits leave.
 
 Plots
 -----

@@ -1747,6 +1747,20 @@ Every tail kept in the sum of hits
    eb382fb, and the records' testbench ran in 10 min 54 s on that fit (hand runs of
    both in Icarus).
 
+Tail after every hit
+   Cause: the overload tail was fitted per fC of the whole charge at ten times full
+   scale and added after every hit, so a hit within the range left one too. With a
+   hit every 1 us the low-gain tails (6.4 us) piled up, and over 200 hits the held
+   amplitude's rms grew with the charge to 20745 e at 1600 fC, against about
+   3400 e of noise, while the low-gain gain over 100 charges read 0.6239 mV/fC
+   (``make model-records`` on commit 3b84ef0). On the transistors two hits of half
+   full scale 200 ns apart read within 0.12% of a lone hit (``pileup``).
+   Fix: the tail is fitted per fC beyond full scale (200 fC in high gain, 1600 fC in
+   low gain) and added for the charge beyond it, so a hit within the range leaves
+   none. The low-gain rms is 3178 to 3710 e at every charge and the gain
+   0.6049 mV/fC, and the model's rows are unchanged at tt (``make model-records`` on
+   commit 73a7ee8).
+
 The bench now takes 3.7 to 4.2 minutes a corner, two corners at a time (bench
 ``model`` at the five corners on commit eb382fb), against 2.6 minutes at tt alone
 on commit cb1979b. The nine holds a range over full scale, the late holds and the

@@ -18,17 +18,10 @@ Every transistor figure here is simulated in ngspice through ``signoff sim``, wi
 the other cells as schematics and the csa as drawn. Its netlist is Magic's
 extraction with wire resistance, with the parallel fingers merged and the wires of
 each terminal reduced to one resistor by ``layout/merge.tcl``, and its MOS devices
-run with ``pre_layout=1``. The crossings and mismatch records were made on the
-netlists of commit 9b75c70, and the first two leakage tables, the model records and
-the area on those of commit ab47941. The three commits have the circuits and layout
-of commit 2265566, and its bench decks but for a comment in the stability bench.
-The records of the draws, the leakage's noise and baseline, the characterisation,
-the ENC against capacitance, the noise shares and the clamp, and the plots, were
-made on netlists with the same circuits and layout, whose fixture adds the shot
-noise of the leakage and whose ``overload`` bench prints more figures. The model at
-the five corners was run on commit ff4a68a, whose circuits carry the sleep clamp,
-the strobed hold drivers, the rated device lengths and the shaper's R2 of
-14.48 um. Each record names its commit.
+run with ``pre_layout=1``. Every record below was made on the netlists of commit
+d1b010b, but for the model records, which were made on commit 73a7ee8. The two
+have the same circuits, layout and channel benches, and 73a7ee8 has the later
+model and its fit. Each record names its commit.
 
 Crossings
 ---------
@@ -1640,7 +1633,7 @@ The fit run also compares the model with the transistors at eight held points, t
 amplitudes judged at 3% at most and the tails at 10% of the transistors' level or
 1 mV, whichever is larger.
 
-.. list-table:: Model against transistors at tt, fit run of ``make model-records``, commit 3b84ef0
+.. list-table:: Model against transistors at tt, fit run of ``make model-records``, commit 73a7ee8
    :header-rows: 1
 
    * - row
@@ -1662,12 +1655,12 @@ amplitudes judged at 3% at most and the tails at 10% of the transistors' level o
      - 20 fC, high gain, held 3 ns after the peak
      - 96.79
      - 96.56
-     - 0.246%
+     - 0.244%
    * - ``model_full_scale``
      - 1600 fC, low gain
      - 968.1
      - 968.0
-     - 0.016%
+     - 0.015%
    * - ``model_clipped_high``
      - 400 fC, high gain, at the strobe
      - 1472.9
@@ -1689,7 +1682,7 @@ amplitudes judged at 3% at most and the tails at 10% of the transistors' level o
      - 45.07
      - 0.021 of 4.5 mV
 
-Made by ``make model-records`` with the model fitted at tt on the netlists of commit 3b84ef0.
+Made by ``make model-records`` with the model fitted at tt on the netlists of commit 73a7ee8.
 
 .. list-table::
    :header-rows: 1
@@ -1700,12 +1693,12 @@ Made by ``make model-records`` with the model fitted at tt on the netlists of co
      - INL (% of range)
    * - hg
      - 100
-     - 5.01
+     - 5.007
      - 0.348
    * - lg
      - 100
-     - 0.6239
-     - 0.163
+     - 0.6049
+     - 0.0758
 
 .. list-table::
    :header-rows: 1
@@ -1718,16 +1711,16 @@ Made by ``make model-records`` with the model fitted at tt on the netlists of co
      - rms (%)
    * - hg
      - 2
-     - 10.08
+     - 10.1
      - 1.24
-     - 1530
-     - 12.3
+     - 1529
+     - 12.2
    * - hg
      - 5
-     - 25.1
+     - 25.11
      - 1.25
-     - 1556
-     - 4.99
+     - 1555
+     - 4.98
    * - hg
      - 10
      - 49.99
@@ -1738,74 +1731,74 @@ Made by ``make model-records`` with the model fitted at tt on the netlists of co
      - 20
      - 100.2
      - 1.34
-     - 1671
+     - 1672
      - 1.34
    * - hg
      - 50
-     - 250.3
+     - 250.2
      - 1.3
      - 1620
      - 0.519
    * - hg
      - 100
-     - 501
+     - 500.7
      - 1.26
-     - 1565
+     - 1566
      - 0.251
    * - hg
      - 200
-     - 1002
+     - 1001
      - 1.19
-     - 1482
+     - 1484
      - 0.119
    * - lg
      - 16
-     - 10.52
-     - 3.87
-     - 36782
-     - 36.8
+     - 9.665
+     - 0.318
+     - 3281
+     - 3.29
    * - lg
      - 40
-     - 24.49
-     - 0.306
-     - 3123
-     - 1.25
+     - 24.18
+     - 0.308
+     - 3178
+     - 1.27
    * - lg
      - 80
-     - 49.47
-     - 0.348
-     - 3510
-     - 0.703
+     - 48.4
+     - 0.353
+     - 3642
+     - 0.729
    * - lg
      - 160
-     - 99.39
-     - 0.369
-     - 3706
-     - 0.371
+     - 96.79
+     - 0.326
+     - 3365
+     - 0.337
    * - lg
      - 400
-     - 249.1
-     - 0.681
-     - 6826
-     - 0.273
+     - 242
+     - 0.36
+     - 3710
+     - 0.149
    * - lg
      - 800
-     - 498.7
-     - 1.05
-     - 10471
-     - 0.21
+     - 483.9
+     - 0.311
+     - 3214
+     - 0.0644
    * - lg
      - 1600
-     - 997.9
-     - 2.07
-     - 20745
-     - 0.208
+     - 967.9
+     - 0.315
+     - 3250
+     - 0.0325
 
 The high-gain INL with noise, 0.35% of range, is that of 1.2 mV rms of noise
 against 1 V of range over 100 draws, since the model is linear. The rms in electrons
 stays near the fitted ENC (1538 e in high gain, 3401 e in low gain) at every charge,
 because the model's noise does not depend on the charge, and 200 hits set it to
-about 5%. The target took 795 s.
+about 5%. The target took 748 s.
 
 Model at the five corners
 -------------------------
