@@ -45,12 +45,14 @@ Operation
 ---------
 
 With ``hold`` low the channel tracks, and ``out`` follows the shaped pulse. A hit
-peaks at ``out`` 25.8 ns after the charge arrives at tt (21.0 to 31.8 ns over the
-corners, sign-off). Asserting ``hold`` at the peak holds the peak on the hold
-capacitor, and ``out`` follows it through the buffer's lag of 1.1 to 1.7 ns (the
-model's fit, sign-off) and keeps it while ``hold`` stays high. The peak on the hold
-capacitor comes ahead of the peak at ``out``, by about 1.3 ns at tt (24.5 ns on the
-model against 25.8 ns at ``out``, sign-off), because the buffer lags the capacitor.
+peaks at ``out`` 26.6 ns after the charge arrives at tt in high gain (21.2 to
+32.6 ns over the corners and ranges, sign-off). Asserting ``hold`` at the peak holds
+the peak on the hold capacitor, and ``out`` follows it through the buffer's lag of
+1.1 to 1.7 ns (the model's fit, sign-off) and keeps it while ``hold`` stays high.
+The switch opens 0.34 to 0.57 ns after the edge of ``hold`` (the model's fit). The
+peak on the hold capacitor comes ahead of the peak at ``out``, by about 1.5 ns at
+tt (25.1 ns on the model against 26.6 ns at ``out``, sign-off), because the buffer
+lags the capacitor.
 The held amplitude is the held level with a hit against the held level with none.
 Releasing ``hold`` returns the channel to track.
 
@@ -246,24 +248,18 @@ resistance, whose parallel fingers are merged and whose wires are reduced to one
 resistor a terminal by ``layout/merge.tcl``. Its transistors run with
 ``pre_layout=1``, so they keep their gate overlap. The runs are:
 
-- *sign-off*: ``make check`` (``signoff run signoff/ishape.toml`` and ``signoff run
-  signoff/csa.toml``) as CI ran it on commit 9925a2c, with SIGNOFF PASS on both,
-  and the same two runs on commit 491efe4 (the channel's with ``--only spec``),
-  whose figures were identical;
-- *characterisation*: ``make characterisation`` on the netlists of commit ab47941,
+- *sign-off*: ``signoff run signoff/ishape.toml -j 6`` and ``signoff run
+  signoff/csa.toml -j 6`` on commit cd66ae6, with SIGNOFF PASS on both, which is
+  what ``make check`` runs in CI;
+- *characterisation*: ``make characterisation`` on the netlists of commit d1b010b,
   which runs the benches of ``verify/characterisation.toml`` (section
   Characterisation of the Verification document);
-- *mismatch*: ``make mismatch`` on the netlists of commit 9b75c70 (section Mismatch
-  of the Verification document);
-- *model*: the ``model`` bench at the five corners (``signoff sim
-  signoff/ishape.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``) on
-  commit ff4a68a, whose circuits carry the sleep clamp, the strobed hold drivers,
-  the rated device lengths and the shaper's R2 of 14.48 um that commit 9925a2c
-  lacks (section Real-number model).
+- *mismatch*: ``make mismatch`` on the netlists of commit d1b010b (section Mismatch
+  of the Verification document).
 
-The schematics, layout and model of commits ab47941, 9b75c70 and 9925a2c are
-those of 491efe4, and their bench decks differ from it only by a comment in the
-stability bench. The other records are named in their sections.
+Commits d1b010b and cd66ae6 have the same circuits, layout and channel benches,
+and cd66ae6 has the later model and its bench. The other records are named in
+their sections.
 
 .. list-table::
    :header-rows: 1
@@ -278,92 +274,92 @@ stability bench. The other records are named in their sections.
      - run
    * - charge gain
      - high
-     - 4.550
-     - 4.935
-     - 5.332
+     - 4.597
+     - 5.011
+     - 5.457
      - mV/fC
      - sign-off, ``gain_high``
    * - charge gain
      - low
-     - 0.5663
-     - 0.6033
-     - 0.6408
+     - 0.5675
+     - 0.6043
+     - 0.6415
      - mV/fC
      - sign-off, ``gain_low``
    * - held amplitude for 20 fC
      - high
-     - 91.02
-     - 98.49
-     - 106.23
+     - 92.03
+     - 100.05
+     - 108.70
      - mV
      - sign-off, ``function``
    * - peaking time
      - high
-     - 21.2
-     - 25.8
-     - 31.8
+     - 21.6
+     - 26.6
+     - 32.6
      - ns
      - sign-off, ``peaking_high``
    * - peaking time
      - low
-     - 21.0
-     - 25.8
-     - 31.8
+     - 21.2
+     - 26.0
+     - 32.2
      - ns
      - sign-off, ``peaking_low``
    * - peaking difference of the ranges
      - both
-     - 0.0
-     - 0.0
-     - 1.13
+     - 0.00
+     - 2.26
+     - 2.26
      - %
      - sign-off, ``peaking_match``
    * - INL
      - high
-     - 0.008
-     - 0.026
-     - 0.164
+     - 0.020
+     - 0.020
+     - 0.255
      - % of range
      - sign-off, ``inl_high``
    * - INL
      - low
-     - 0.088
-     - 0.140
-     - 0.140
+     - 0.066
+     - 0.105
+     - 0.125
      - % of range
      - sign-off, ``inl_low``
    * - ENC at 33 pF
      - high
-     - 1289
-     - 1520
-     - 1626
+     - 1305
+     - 1544
+     - 1648
      - e rms
      - sign-off, ``enc``
    * - ENC at 33 pF
      - low
-     - 2879
-     - 3271
-     - 3586
+     - 2950
+     - 3401
+     - 3714
      - e rms
      - sign-off, ``model`` bench, ``.noise``
    * - baseline at ``out``, tracked, no charge
      - high
-     - 1574
-     - 1778
-     - 1960
+     - 1572
+     - 1775
+     - 1956
      - mV
      - characterisation, ``range_baseline``
    * - baseline at ``out``, tracked, no charge
      - low
      - 1509
      - 1666
-     - 1819
+     - 1820
      - mV
      - characterisation, ``range_baseline``
    * - baseline shift with the supply, tt, 3.0 to 3.6 V
      - high
      -
-     - 564
+     - 563
      -
      - mV/V
      - characterisation, ``range_baseline``
@@ -376,70 +372,70 @@ stability bench. The other records are named in their sections.
      - characterisation, ``range_baseline``
    * - untrimmed baseline sigma, one draw, seeds 1 to 30
      - high
-     - 8.67
-     - 11.65
-     - 14.72
+     - 7.06
+     - 8.22
+     - 9.44
      - mV
      - mismatch, ``baseline``, 30 samples (tt also sign-off, ``baseline_sigma``)
    * - untrimmed baseline sigma, seeds 101 to 130
      - high
-     - 7.76
-     - 9.54
-     - 11.41
+     - 4.57
+     - 5.16
+     - 5.83
      - mV
      - sign-off, ``model`` bench, 30 samples
-   * - untrimmed baseline sigma, seeds 101 to 130
-     - low
-     - 7.73
-     - 9.49
-     - 11.33
+   * - sigma of the low-gain baseline less the high-gain one, seeds 101 to 130
+     - both
+     - 0.63
+     - 1.05
+     - 1.32
      - mV
      - sign-off, ``model`` bench, 30 samples
    * - hold pedestal at the baseline
      - high
-     - -0.127
-     - -0.031
-     - +0.134
+     - -0.267
+     - -0.168
+     - +0.041
      - mV
      - sign-off, ``model`` bench
    * - hold pedestal at the baseline
      - low
-     - +0.018
-     - +0.123
-     - +0.340
+     - -0.053
+     - +0.064
+     - +0.153
      - mV
      - sign-off, ``model`` bench
    * - phase margin, CSA
      - both
-     - 83.5
-     - 87.1
-     - 89.6
+     - 82.7
+     - 86.5
+     - 88.8
      - degrees
      - sign-off, ``pm_csa``
    * - phase margin, drawn CSA alone with the shaper as its load
      - high
-     - 82.3
-     - 86.2
-     - 88.8
+     - 81.5
+     - 85.6
+     - 88.1
      - degrees
      - sign-off of ``signoff/csa.toml``
    * - phase margin, first integrator
      - both
-     - 70.0
-     - 73.6
-     - 77.2
+     - 60.6
+     - 64.3
+     - 68.3
      - degrees
      - sign-off, ``pm_integrator1``
    * - phase margin, second integrator
      - both
-     - 83.1
-     - 86.4
-     - 92.5
+     - 75.1
+     - 78.7
+     - 84.7
      - degrees
      - sign-off, ``pm_integrator2``
    * - phase margin, buffer
      - both
-     - 73.2
+     - 73.1
      - 77.0
      - 84.1
      - degrees
@@ -447,50 +443,57 @@ stability bench. The other records are named in their sections.
    * - idle power from the supply and ``ibias``
      - high
      - 16.18
-     - 17.96
+     - 17.95
      - 19.78
      - mW
      - sign-off, ``power`` (judged at tt)
    * - rise of ``out`` above its baseline after ten times full scale
      - both
-     - 0.183
-     - 0.286
-     - 0.475
+     - 0.166
+     - 0.168
+     - 0.186
      - mV
      - sign-off, ``overload_lobe``
-   * - supply current in power-down, 90 to 100 us after entry
+   * - supply current in power-down, the largest of entry, strobed and settled
      - high
-     - 0.245
-     - 0.328
-     - 0.328
+     - 0.200
+     - 0.376
+     - 0.421
      - uA
      - sign-off, ``powerdown``
-   * - supply current in power-down, settled
+   * - supply current in power-down, 580 to 600 us after entry
      - high
-     - 1.4
-     - 1.4
-     - 14.9
+     - 32
+     - 65
+     - 159
      - nA
-     - characterisation, ``wake``
-   * - wake-up, a 20 fC pulse within 1% after a long power-down
+     - sign-off, ``power``
+   * - |VGS| of the input device in power-down, pad at 0 and 300 nA either way
      - high
-     - 61.3
-     - 103.8
-     - 119.4
+     - 0.42
+     - 0.47
+     - 0.69
+     - mV
+     - sign-off, ``sleep_input``
+   * - wake-up after 200 us of power-down, a 20 fC pulse within 1%
+     - high
+     - 19.1
+     - 23.4
+     - 29.7
      - us
      - characterisation, ``wake``
    * - transfer from ``vdd`` to ``out`` at the shaper's peak frequency
      - high
-     - 241.9
-     - 257.8
-     - 273.1
+     - 245.0
+     - 262.2
+     - 279.5
      - V/V
      - sign-off, ``psrr``
    * - ENC added by 1 nV/rtHz of white noise on ``vdd``
      - high
-     - 1346
-     - 1477
-     - 1626
+     - 1353
+     - 1488
+     - 1640
      - e rms
      - sign-off, ``supply_noise_stretch``
    * - model against transistors, held amplitude for 2 fC
@@ -499,63 +502,63 @@ stability bench. The other records are named in their sections.
      - 0.120
      - 0.162
      - %
-     - model, ``model_small``
+     - sign-off, ``model_small``
    * - model against transistors, held amplitude for 1600 fC
      - low
-     - 0.016
-     - 0.016
+     - 0.015
+     - 0.015
      - 0.349
      - %
-     - model, ``model_full_scale``
+     - sign-off, ``model_full_scale``
    * - model against transistors, 20 fC held 3 ns after the peak
      - high
-     - 0.050
-     - 0.246
-     - 0.298
+     - 0.048
+     - 0.244
+     - 0.294
      - %
-     - model, ``model_late``
+     - sign-off, ``model_late``
    * - model against transistors, 400 fC held at the strobe
      - high
      - 0.036
      - 0.757
      - 0.757
      - %
-     - model, ``model_clipped_high``
+     - sign-off, ``model_clipped_high``
    * - model against transistors, 4000 fC held at the strobe
      - low
      - 0.294
      - 1.113
      - 1.113
      - %
-     - model, ``model_clipped_low``
+     - sign-off, ``model_clipped_low``
    * - model against transistors, held 1 us after 2000 fC
      - high
      - 0.003
      - 0.003
      - 0.021
      - of 10% or 1 mV
-     - model, ``model_tail_high``
+     - sign-off, ``model_tail_high``
    * - model against transistors, held 1 us after 16000 fC
      - low
      - 0.015
      - 0.021
      - 0.027
      - of 10% or 1 mV
-     - model, ``model_tail_low``
+     - sign-off, ``model_tail_low``
    * - model against transistors, held amplitude for 20 fC
      - high
      -
      - 0.113
      -
      - %
-     - model, ``model_peak`` (tt only)
+     - sign-off, ``model_peak`` (tt only)
 
 Each phase margin is the least over a detector capacitance of 0 and 33 pF and both
 ranges at its corner, and for the second integrator and the buffer over tracking
 and holding. Each is taken at every unity crossing of the loop gain, and every loop
 crossed unity once in every case of the sign-off. The drawn CSA alone is loaded by
 the shaper as in the channel, and its margin with the first integrator in low gain
-is 85.8 degrees at least (sign-off of ``signoff/csa.toml``). The ENC is estimated
+is 84.4 degrees at least (sign-off of ``signoff/csa.toml``). The ENC is estimated
 from ``.noise``, because ngspice's devices are silent in transient. It is the
 output noise of the tracked channel over the tracked peak per electron. The
 low-gain figure is the model bench's ``.noise`` at ``out`` in low gain, over the
@@ -595,19 +598,21 @@ sigma moves alike at the three corners, and the first draw is the largest at eac
 of them. The largest sigma of any draw, 9.44 mV at ff_cold, is 24% of the 40 mV
 limit. The draws are from ``make mismatch-draws`` on the netlists of commit d1b010b
 (section Mismatch of the Verification document), run at tt, ss_cold and ff_cold
-only.
+only. The ``model`` bench's draw of seeds 101 to 130 gives 5.16 mV at tt, 37% under
+the first draw, which is wider than draws of 30 usually differ, and its cause was
+not looked into. The model takes its spread from that draw.
 
-Two rows are kept at ff, 3.6 V,
-85 C with bcs passives, where the peaking is short while the devices are hot.
-There the ENC at 33 pF is 1837 e rms and the high-gain INL is 0.23% of range
-(sign-off, ``enc_fast_hot`` and ``inl_high_fast_hot``).
+Two rows are kept at ff, 3.6 V, 85 C with bcs passives, where the peaking is short
+while the devices are hot. There the ENC at 33 pF is 1872 e rms and the high-gain
+INL is 0.36% of range (sign-off, ``enc_fast_hot`` and ``inl_high_fast_hot``).
 
 The stretch goals are printed by the sign-off but gate nothing. The ENC meets its
-stretch of 1500 e rms only at ss_cold (1289 e) and ff_cold (1450 e), and misses it
-at tt (1520 e), ss_hot (1626 e) and ff_hot (1610 e), since the gate overlap that
-the extracted transistors now keep adds about 2.5 pF at the input. The low-gain INL
-meets its stretch of 0.5% of range at every corner. The ENC added by supply noise
-misses its stretch of 50 e rms a nV/rtHz at every corner (see Supply rejection).
+stretch of 1500 e rms only at ss_cold (1305 e) and ff_cold (1477 e), and misses it
+at tt (1544 e), ss_hot (1648 e) and ff_hot (1634 e). The extracted transistors keep
+their gate overlap, which adds about 2.5 pF at the input, and the op-amp's input
+pair at its rated length added about 1.4%. The low-gain INL meets its stretch of
+0.5% of range at every corner. The ENC added by supply noise misses its stretch of
+50 e rms a nV/rtHz at every corner (see Supply rejection).
 
 ENC against detector capacitance
 --------------------------------
@@ -738,7 +743,8 @@ reads as a hit. The ``psrr`` bench of the sign-off drives ``vdd`` with a small
 signal in high gain and reads ``out`` at the shaper's peak frequency, where the
 transfer from an injected charge to ``out`` is largest. The charge per mV is that
 transfer over the channel's peak per fC, and the added ENC integrates the squared
-supply transfer from 10 kHz to 2 GHz.
+supply transfer from 10 kHz to 2 GHz. The figures are from the sign-off on commit
+cd66ae6.
 
 .. list-table::
    :header-rows: 1
@@ -750,29 +756,29 @@ supply transfer from 10 kHz to 2 GHz.
      - ff_cold
      - ff_hot
    * - shaper's peak frequency (MHz)
-     - 12.04
+     - 12.90
+     - 10.98
      - 10.49
-     - 10.01
-     - 15.16
-     - 10.01
+     - 16.24
+     - 10.49
    * - transfer from ``vdd`` to ``out`` (V/V)
-     - 257.8
-     - 256.4
-     - 241.9
-     - 273.1
-     - 244.7
+     - 262.2
+     - 258.3
+     - 245.0
+     - 279.5
+     - 248.4
    * - charge read per mV of supply (fC/mV)
      - 52.5
      - 53.5
      - 53.3
-     - 51.5
-     - 53.4
+     - 51.4
+     - 53.5
    * - ENC added per nV/rtHz of white supply noise (e rms)
-     - 1477
-     - 1397
-     - 1346
-     - 1626
-     - 1356
+     - 1488
+     - 1405
+     - 1353
+     - 1640
+     - 1364
 
 A step of 1 mV on ``vdd`` reads about 36 fC, the charge of that step on the
 roughly 36 pF that ``in`` sees to ground, most of it the 33 pF pad. This figure is
@@ -780,8 +786,8 @@ an estimate from the capacitance and was not simulated. A sine at the peak
 frequency reads about 1.45 times as much, the 52 fC a mV of the table.
 
 Each nV/rtHz of white noise on ``vdd`` adds about as much as the channel's own ENC.
-The two sum in quadrature, so 1 nV/rtHz raises the ENC at tt from 1520 to about
-2120 e rms. The supply of the channel must therefore be far quieter than
+The two sum in quadrature, so 1 nV/rtHz raises the ENC at tt from 1544 to about
+2140 e rms. The supply of the channel must therefore be far quieter than
 1 nV/rtHz across the shaper's band, and free of interference near its peak
 frequency. A separate supply for the input devices is to mend this, and the
 stretch row ``supply_noise_stretch`` sets 50 e rms a nV/rtHz as the figure that
@@ -1582,7 +1588,7 @@ mismatch samples with seeds 101 to 130 (apart from the seeds 1 to 30 of the row
 ``baseline_sigma``). The second is far smaller, because the two ranges of a channel
 share most of their offset.
 
-The parameters fitted at tt (``model`` bench, commit ff4a68a) are:
+The parameters fitted at tt (the sign-off's ``model`` bench, commit cd66ae6) are:
 
 .. list-table::
    :header-rows: 1
@@ -1629,9 +1635,14 @@ The parameters fitted at tt (``model`` bench, commit ff4a68a) are:
      - mV
    * - overload tail 1 us after the hit, per fC beyond full scale
      - ``*_tail_v_per_fc``
-     - -1.420
-     - -2.823
+     - -1.578
+     - -3.136
      - uV/fC
+   * - charge beyond which a hit leaves a tail (full scale)
+     - ``*_tail_from_fc``
+     - 200
+     - 1600
+     - fC
    * - time constant of the tail
      - ``*_tail_tau_s``
      - 1.35
@@ -1777,9 +1788,8 @@ against a baseline held at the same instant. 400 fC and 4000 fC are held at the
 peak of 20 fC and of 1600 fC, which is where the channel's strobe falls. The charge
 of each point on the transistors is set by up to three tries of its step, and every
 point lay within 0.3% of its nominal charge (1597.6 to 1601.6 fC for 1600 fC).
-The figures below are from ``signoff sim signoff/ishape.toml model --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on commit ff4a68a, with the extracted csa
-and the other cells as schematics. The errors are:
+The figures below are from the sign-off's ``model`` bench on commit cd66ae6, with
+the extracted csa and the other cells as schematics. The errors are:
 
 .. list-table::
    :header-rows: 1
@@ -1806,18 +1816,18 @@ and the other cells as schematics. The errors are:
      - 0.066
      - ``model_small``, 3
    * - 1600 fC, low gain (%)
-     - 0.016
-     - 0.044
-     - 0.163
+     - 0.015
+     - 0.045
+     - 0.164
      - 0.349
-     - 0.101
+     - 0.102
      - ``model_full_scale``, 3
    * - 20 fC, high gain, 3 ns after the peak (%)
-     - 0.246
-     - 0.208
-     - 0.055
-     - 0.298
-     - 0.050
+     - 0.244
+     - 0.207
+     - 0.057
+     - 0.294
+     - 0.048
      - ``model_late``, 3
    * - 400 fC, high gain, at the strobe (%)
      - 0.757
@@ -1848,11 +1858,11 @@ and the other cells as schematics. The errors are:
      - 0.020
      - ``model_tail_low``, 1
    * - 20 fC, high gain, 6 ns after the peak (%)
-     - 0.416
-     - 0.277
-     - 0.082
-     - 0.649
-     - 0.071
+     - 0.409
+     - 0.274
+     - 0.089
+     - 0.636
+     - 0.064
      - none
 
 A tail row divides the model's error by 10% of the transistors' level or by 1 mV,
@@ -1893,17 +1903,17 @@ mV, are:
      - 1652.3
      - 1267.7
    * - 1 us after 2000 fC, high gain, transistors
-     - 2.841
-     - 2.170
-     - 3.600
-     - 3.160
-     - 3.680
+     - 2.84
+     - 2.17
+     - 3.60
+     - 3.16
+     - 3.68
    * - 1 us after 2000 fC, high gain, model
-     - 2.838
-     - 2.158
-     - 3.579
-     - 3.147
-     - 3.661
+     - 2.84
+     - 2.16
+     - 3.58
+     - 3.15
+     - 3.66
    * - 1 us after 16000 fC, low gain, transistors
      - 45.06
      - 30.57
@@ -1925,7 +1935,7 @@ ten times full scale and grows with the charge beyond full scale on the model. T
 tail after a smaller overload was not compared with the transistors.
 
 The model's pulse keeps the channel's shape near the peak. Held 3 and 6 ns after
-the peak, it reads at most 0.30% and 0.65% off the transistors (ff_cold). Before
+the peak, it reads at most 0.29% and 0.64% off the transistors (ff_cold). Before
 the aperture delay was fitted, the hold 3 ns late read 0.50% high at tt (``model``
 bench at tt on commit cb1979b), because the channel's switch opens about 0.4 ns
 after the edge of ``hold``. The baseline offsets
@@ -1998,12 +2008,12 @@ Plots
 The tracked pulses of both ranges at tt, from ``make plots`` on the netlists of
 commit d1b010b (the run and commit are printed on each plot). The low-gain pulse
 returns to its baseline more slowly, which the model's fit gives as a shape of
-lower order (1.75 against 2.45 in high gain at tt, sign-off).
+lower order (1.69 against 2.88 in high gain at tt, sign-off).
 
 .. image:: pulses.png
 
 The linearity residuals of both ranges at tt, from the ``linearity`` bench in the
-same ``make plots`` run, whose largest residual is the INL (0.10% of range in low
+same ``make plots`` run, whose largest residual is the INL (0.11% of range in low
 gain):
 
 .. image:: linearity.png

@@ -397,8 +397,11 @@ are one draw of 30, and every run of the record or of the row ``baseline_sigma``
 on the same netlists repeats that draw. A sigma from 30 samples is itself uncertain
 by about 13% rms. A second draw of 30 comes from the ``model`` bench, which tracks
 the baseline of both ranges in 30 mismatch samples of seeds 101 to 130 and fits
-their spread (the parameters ``hg_spread_v`` and ``lg_spread_v`` of its
-``ishape.params``). Both runs below are at tt on the netlists of commit ab47941.
+the spread of the high-gain level and of the low-gain level less the high-gain one
+(the parameters ``spread_v`` and ``range_spread_v`` of its ``ishape.params``). The
+first run below is ``make mismatch`` on the netlists of commit d1b010b, and the
+second the fit of ``make model-records`` on commit 73a7ee8, whose channel is the
+same.
 
 .. list-table:: Baseline sigma at tt from two draws of 30 samples
    :header-rows: 1
@@ -406,22 +409,26 @@ their spread (the parameters ``hg_spread_v`` and ``lg_spread_v`` of its
    * - seeds
      - command
      - high gain (mV)
-     - low gain (mV)
+     - low gain less high gain (mV)
    * - 1 to 30
      - ``make mismatch``
-     - 11.65
+     - 8.22
      - not run
    * - 101 to 130
      - ``signoff sim signoff/ishape.toml model --corner tt --out build/model/fit``
        (``make model-records``)
-     - 9.54
-     - 9.49
+     - 5.16
+     - 1.05
 
-The two draws give 11.65 and 9.54 mV in high gain, 18% apart, which is about what
-two draws of 30 from the same spread differ by (18% rms for two independent
-estimates of 13% rms each). ``baseline`` averages ``out`` over 800 ns to 1 us of a
-run with a 1 ns step, and the ``model`` bench over 400 to 500 ns of a run with a
-10 ns step.
+The two draws give 8.22 and 5.16 mV in high gain, 37% apart, which is about twice
+what two draws of 30 from the same spread differ by (18% rms for two independent
+estimates of 13% rms each), while the two further draws of ``baseline`` below lie
+14 to 16% under the first at tt. On the netlists of commit 9b75c70, before the
+op-amp's input pair was drawn at its rated length, the same two draws gave 11.65
+and 9.54 mV. ``baseline`` averages ``out`` over 800 ns to 1 us of a run with a
+1 ns step, and the ``model`` bench over 400 to 500 ns of a run with a 10 ns step.
+The cause of the wider gap was not looked into, and the model's spread is taken as
+fitted.
 
 ``make mismatch-draws``, which ``make mismatch`` also runs, takes three draws of 30
 samples of ``baseline`` itself at tt, ss_cold and ff_cold: ``signoff sim
@@ -1804,9 +1811,9 @@ Model at the five corners
 -------------------------
 
 The ``model`` bench fits the model at its corner and compares it with the
-transistors there. These figures are from ``signoff sim signoff/ishape.toml model
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on commit ff4a68a, with the
-extracted csa and the other cells as schematics. Every row of the bench was met at
+transistors there. These figures are from the ``model`` bench of the sign-off on
+commit cd66ae6 (``signoff run signoff/ishape.toml -j 6``), with the extracted csa
+and the other cells as schematics. Every row of the bench was met at
 every corner. Each cell gives the model's held amplitude, then the transistors', in
 mV.
 
@@ -1832,23 +1839,23 @@ mV.
      - 10.882, 10.87
      - 9.3072, 9.301
    * - 20 fC, high gain, 3 ns after the peak
-     - 96.793, 96.555
-     - 94.412, 94.216
-     - 89.818, 89.867
+     - 96.791, 96.555
+     - 94.411, 94.216
+     - 89.816, 89.867
      - 103.61, 103.3
-     - 90.894, 90.848
+     - 90.892, 90.848
    * - 20 fC, high gain, 6 ns after the peak
-     - 89.591, 89.219
-     - 89.016, 88.77
-     - 85.086, 85.156
-     - 92.598, 92.001
-     - 86.095, 86.034
+     - 89.584, 89.219
+     - 89.013, 88.77
+     - 85.08, 85.156
+     - 92.586, 92.001
+     - 86.089, 86.034
    * - 1600 fC, low gain, at the peak
-     - 968.11, 967.96
+     - 968.1, 967.96
      - 957.23, 957.66
      - 920.41, 921.91
      - 1027.7, 1024.1
-     - 907.84, 908.76
+     - 907.83, 908.76
    * - 400 fC, high gain, at the peak of 20 fC
      - 1472.9, 1484.2
      - 1299.5, 1291.5
@@ -1888,67 +1895,67 @@ level or 1 mV, whichever is larger, for the two tails:
      - ff_hot
      - row
    * - 20 fC, high gain, at the peak
-     - 0.113
-     - 0.129
-     - 0.018
-     - 0.102
-     - 0.058
+     - 0.1129
+     - 0.1286
+     - 0.01757
+     - 0.1018
+     - 0.0576
      - ``model_peak`` (tt)
    * - 2 fC, high gain, at the peak
-     - 0.120
-     - 0.162
-     - 0.020
-     - 0.108
-     - 0.066
+     - 0.1199
+     - 0.1617
+     - 0.01974
+     - 0.1083
+     - 0.06621
      - ``model_small``
    * - 20 fC, high gain, 3 ns after the peak
-     - 0.246
-     - 0.208
-     - 0.055
-     - 0.298
-     - 0.050
+     - 0.2439
+     - 0.2069
+     - 0.05682
+     - 0.294
+     - 0.04834
      - ``model_late``
    * - 20 fC, high gain, 6 ns after the peak
-     - 0.416
-     - 0.277
-     - 0.082
-     - 0.649
-     - 0.071
+     - 0.4095
+     - 0.2737
+     - 0.08889
+     - 0.6362
+     - 0.06437
      - none
    * - 1600 fC, low gain, at the peak
-     - 0.016
-     - 0.044
-     - 0.163
-     - 0.349
-     - 0.101
+     - 0.01535
+     - 0.04453
+     - 0.1636
+     - 0.3487
+     - 0.1018
      - ``model_full_scale``
    * - 400 fC, high gain, at the peak of 20 fC
-     - 0.757
-     - 0.616
-     - 0.123
-     - 0.350
-     - 0.036
+     - 0.7573
+     - 0.6158
+     - 0.1233
+     - 0.3502
+     - 0.03628
      - ``model_clipped_high``
    * - 4000 fC, low gain, at the peak of 1600 fC
      - 1.113
-     - 0.294
-     - 0.644
-     - 0.381
+     - 0.2943
+     - 0.6442
+     - 0.3814
      - 0.794
      - ``model_clipped_low``
    * - 2000 fC, high gain, held 1 us after the hit
-     - 0.003
-     - 0.012
-     - 0.021
-     - 0.013
-     - 0.019
+     - 0.002863
+     - 0.01217
+     - 0.02137
+     - 0.01318
+     - 0.01877
      - ``model_tail_high``
    * - 16000 fC, low gain, held 1 us after the hit
-     - 0.021
-     - 0.017
-     - 0.015
-     - 0.027
-     - 0.020
+     - 0.02109
+     - 0.01693
+     - 0.01534
+     - 0.0268
+     - 0.01985
      - ``model_tail_low``
 
 The charge that each point injected on the transistors, in fC, set by up to three
@@ -1964,46 +1971,48 @@ tries of its step:
      - ff_cold
      - ff_hot
    * - 2 fC
+     - 2.00002
      - 2
-     - 2
-     - 2
-     - 2
-     - 2
+     - 2.00001
+     - 2.00002
+     - 2.00001
    * - 1600 fC
-     - 1601
-     - 1600.5
-     - 1601.4
-     - 1597.6
-     - 1601.6
+     - 1601.04
+     - 1600.46
+     - 1601.44
+     - 1597.58
+     - 1601.57
    * - 400 fC
-     - 400.78
-     - 401.11
-     - 401.01
-     - 400.31
-     - 401.05
+     - 400.779
+     - 401.107
+     - 401.009
+     - 400.313
+     - 401.052
    * - 4000 fC
-     - 3994
-     - 3999.9
-     - 3992.9
-     - 3995.3
-     - 3993.7
+     - 3994.05
+     - 3999.92
+     - 3992.92
+     - 3995.33
+     - 3993.69
    * - 2000 fC
-     - 2000.1
-     - 2000.2
-     - 2000.2
-     - 2000.6
-     - 2000.1
+     - 2000.09
+     - 2000.21
+     - 2000.16
+     - 2000.56
+     - 2000.09
    * - 16000 fC
-     - 16000
-     - 16013
-     - 16000
-     - 16000
-     - 16003
+     - 15999.9
+     - 16013.5
+     - 15999.7
+     - 15999.8
+     - 16002.9
 
-The bench took 240, 255, 225, 219 and 218 s at tt, ss_cold, ss_hot, ff_cold and
-ff_hot, two corners at a time on one thread each, and 11 min 28 s for the five.
-The same run on commit eb382fb, before the shaper's R2 was changed, met every row
-as well, with at most 0.91% over full scale and 0.028 for a tail.
+On commit ff4a68a, before the tail was taken beyond full scale, the bench took
+240, 255, 225, 219 and 218 s at tt, ss_cold, ss_hot, ff_cold and ff_hot, two
+corners at a time on one thread each, and 11 min 28 s for the five, and its rows
+differed from these by 0.004 points at most. The same run on commit eb382fb, before
+the shaper's R2 was changed, met every row as well, with at most 0.91% over full
+scale and 0.028 for a tail.
 
 ENC against detector capacitance
 --------------------------------
