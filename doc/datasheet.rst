@@ -197,20 +197,20 @@ breakdown with 1.6 V of margin.
      - ff_cold at 85 C
      - limit
    * - largest |VGS|, any MOS (V)
-     - 3.792
-     - 3.779
+     - 3.794
+     - 3.780
      -
    * - largest |VGD|, any MOS (V)
-     - 4.010
-     - 4.087
+     - 4.014
+     - 4.088
      -
    * - largest |VDS|, any MOS (V)
      - 3.680
      - 3.697
      - 5.3 at most
    * - largest |VGS|, MOS shorter than rated (V)
-     - 0.902
-     - 0.882
+     - 0.901
+     - 0.880
      - 3.3 at most
    * - largest |VGD|, MOS shorter than rated (V)
      - 3.146
@@ -226,7 +226,7 @@ breakdown with 1.6 V of margin.
      -
 
 The figures are from the sign-off's ``stress`` bench (``signoff run
-signoff/ishape.toml -j 4`` on commit 1e8c285), at ff, 3.6 V, -20 C with bcs
+signoff/ishape.toml -j 6`` on commit cd66ae6), at ff, 3.6 V, -20 C with bcs
 passives and the same corner at 85 C, with the extracted csa and the other cells
 as schematics. The bench takes each MOS of the channel from ngspice's expanded
 netlist, the csa's from its extraction, and finds the largest voltage between each
@@ -1258,7 +1258,7 @@ specification judges it at 3.3 V and 27 C only (tt, 20 mW at most).
      - 0.420
      - 0.307
      - 0.375
-     - 0.199
+     - 0.198
    * - the same with ``hold`` strobed every 2 us (uA)
      - 0.376
      - 0.421
@@ -1279,7 +1279,7 @@ specification judges it at 3.3 V and 27 C only (tt, 20 mW at most).
      - 0.46
 
 These figures are from the sign-off's ``power`` and ``sleep`` benches
-(``signoff run signoff/ishape.toml -j 4`` on commit 1e8c285). The last row is the
+(``signoff run signoff/ishape.toml -j 6`` on commit cd66ae6). The last row is the
 largest over 300 nA drawn out of ``in``, none and 300 nA pushed in, 580 to 600 us
 after the entry (row ``sleep_input``, 1 V at most).
 
