@@ -340,8 +340,9 @@ make targets run outside CI. Where a run still misses its row, the row stands in
        off 1 us after 16000 fC), and it drew the two ranges' offsets independently
        where on the transistors they correlate at about 0.99.
      - minor
-     - An overload tail fitted from a run after ten times full scale, and one offset
-       a channel with a fitted range difference.
+     - An overload tail fitted from a run after ten times full scale and left by the
+       charge beyond full scale, and one offset a channel with a fitted range
+       difference.
      - ``model`` at every corner (rows ``model_tail_high`` and ``model_tail_low``)
        and the model's testbench
    * - U7

@@ -19,47 +19,54 @@ The range pin switches a resistor and a capacitor of the first integrator togeth
 
 ## Results
 
-The csa is drawn, and every channel bench simulates Magic's extraction of it with wire resistance, its parallel fingers merged, each terminal's wires reduced to one resistor and the gate overlap of the transistors kept (`pre_layout=1`). The other cells (bias, csa_bias, op-amps, buffer, shaper network and track-and-hold) are schematics. Every figure below comes from the sign-off of CI on commit 9925a2c (`make check`, which runs `signoff run signoff/ishape.toml` and `signoff run signoff/csa.toml`) in ngspice, which gave SIGNOFF PASS on both and the same figures as a run on commit 491efe4, whose circuits are the same. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (ff devices, 3.0 V, 85 C, wcs passives).
+The csa is drawn, and every channel bench simulates Magic's extraction of it with wire resistance, its parallel fingers merged, each terminal's wires reduced to one resistor and the gate overlap of the transistors kept (`pre_layout=1`). The other cells (bias, csa_bias, op-amps, buffer, shaper network and track-and-hold) are schematics. Every figure below comes from the sign-off on commit cd66ae6 (`signoff run signoff/ishape.toml -j 6` and `signoff run signoff/csa.toml -j 6`, the two runs of `make check`) in ngspice, which gave SIGNOFF PASS on both. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (ff devices, 3.0 V, 85 C, wcs passives).
 
 | figure | unit | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| held amplitude, 20 fC, high gain | mV | 85 to 115 | 98.5 | 96.1 | 91.0 | 106.2 | 91.9 |
-| ENC at 33 pF, high gain | e rms | 2000 at most | 1520 | 1289 | 1626 | 1450 | 1610 |
-| gain, high gain | mV/fC | 4.25 to 5.75 | 4.936 | 4.811 | 4.550 | 5.332 | 4.589 |
-| gain, low gain | mV/fC | 0.531 to 0.719 | 0.6033 | 0.5956 | 0.5726 | 0.6408 | 0.5663 |
-| peaking time, high gain | ns | 18 to 35 | 25.8 | 28.8 | 31.8 | 21.2 | 31.2 |
-| peaking time, low gain | ns | 18 to 35 | 25.8 | 29.0 | 31.8 | 21.0 | 31.0 |
-| peaking difference of the ranges | % | 10 at most | 0.0 | 0.7 | 0.0 | 1.1 | 0.6 |
-| INL, high gain | % of range | 1 at most | 0.03 | 0.01 | 0.10 | 0.07 | 0.16 |
-| INL, low gain | % of range | 1 at most | 0.14 | 0.11 | 0.12 | 0.14 | 0.09 |
-| phase margin, CSA | deg | 55 at least | 87.1 | 83.5 | 85.1 | 89.6 | 86.7 |
-| phase margin, first integrator | deg | 55 at least | 73.6 | 70.6 | 76.2 | 70.0 | 77.2 |
-| phase margin, second integrator | deg | 55 at least | 86.4 | 92.5 | 89.5 | 83.1 | 89.1 |
-| phase margin, buffer | deg | 55 at least | 77.0 | 84.1 | 79.4 | 73.2 | 79.8 |
-| rise above the baseline after ten times full scale | mV | 50 at most | 0.29 | 0.38 | 0.44 | 0.18 | 0.48 |
-| supply current in power-down | uA | 1 at most | 0.33 | 0.31 | 0.33 | 0.26 | 0.24 |
-| model against transistors, 2 fC, high gain | % | 3 at most | 0.13 | 0.14 | 0.09 | 0.18 | 0.11 |
-| model against transistors, 1600 fC, low gain | % | 3 at most | 0.34 | 0.38 | 0.17 | 0.28 | 0.51 |
-| model against transistors, 20 fC held 3 ns late | % | 3 at most | 0.43 | 0.46 | 0.41 | 0.61 | 0.32 |
-| power (judged at tt only) | mW | 20 at most at tt | 17.96 | 16.18 | 16.19 | 19.78 | 16.29 |
-| ENC added by 1 nV/rtHz of white noise on vdd (stretch) | e rms | 50 at most | 1477 | 1397 | 1346 | 1626 | 1356 |
+| held amplitude, 20 fC, high gain | mV | 85 to 115 | 100.0 | 96.7 | 92.0 | 108.7 | 93.0 |
+| ENC at 33 pF, high gain | e rms | 2000 at most | 1544 | 1305 | 1648 | 1477 | 1634 |
+| gain, high gain | mV/fC | 4.25 to 5.75 | 5.011 | 4.841 | 4.597 | 5.457 | 4.642 |
+| gain, low gain | mV/fC | 0.531 to 0.719 | 0.6043 | 0.5975 | 0.5748 | 0.6415 | 0.5675 |
+| peaking time, high gain | ns | 18 to 35 | 26.6 | 29.4 | 32.6 | 21.6 | 31.8 |
+| peaking time, low gain | ns | 18 to 35 | 26.0 | 29.4 | 32.2 | 21.2 | 31.2 |
+| peaking difference of the ranges | % | 10 at most | 2.3 | 0.0 | 1.2 | 2.0 | 1.9 |
+| INL, high gain | % of range | 1 at most | 0.02 | 0.02 | 0.17 | 0.06 | 0.26 |
+| INL, low gain | % of range | 1 at most | 0.11 | 0.07 | 0.08 | 0.12 | 0.07 |
+| phase margin, CSA | deg | 55 at least | 86.5 | 82.7 | 84.5 | 88.8 | 86.1 |
+| phase margin, first integrator | deg | 55 at least | 64.3 | 62.1 | 67.0 | 60.6 | 68.3 |
+| phase margin, second integrator | deg | 55 at least | 78.7 | 84.7 | 81.9 | 75.1 | 81.6 |
+| phase margin, buffer | deg | 55 at least | 77.0 | 84.1 | 79.4 | 73.1 | 79.7 |
+| rise above the baseline after ten times full scale | mV | 50 at most | 0.17 | 0.19 | 0.18 | 0.17 | 0.17 |
+| supply current in power-down, largest of entry, strobed and settled | uA | 1 at most | 0.38 | 0.42 | 0.31 | 0.38 | 0.20 |
+| gate-source voltage of the input device in power-down, pad at 0 and 300 nA either way | mV | 1000 at most | 0.47 | 0.69 | 0.65 | 0.42 | 0.46 |
+| model against transistors, 2 fC, high gain | % | 3 at most | 0.12 | 0.16 | 0.02 | 0.11 | 0.07 |
+| model against transistors, 1600 fC, low gain | % | 3 at most | 0.02 | 0.04 | 0.16 | 0.35 | 0.10 |
+| model against transistors, 20 fC held 3 ns late | % | 3 at most | 0.24 | 0.21 | 0.06 | 0.29 | 0.05 |
+| model against transistors, 400 fC, high gain | % | 3 at most | 0.76 | 0.62 | 0.12 | 0.35 | 0.04 |
+| model against transistors, 4000 fC, low gain | % | 3 at most | 1.11 | 0.29 | 0.64 | 0.38 | 0.79 |
+| model against transistors, 1 us after 2000 fC, high gain | of 10% or 1 mV | 1 at most | 0.003 | 0.012 | 0.021 | 0.013 | 0.019 |
+| model against transistors, 1 us after 16000 fC, low gain | of 10% or 1 mV | 1 at most | 0.021 | 0.017 | 0.015 | 0.027 | 0.020 |
+| power (judged at tt only) | mW | 20 at most at tt | 17.95 | 16.18 | 16.19 | 19.78 | 16.29 |
+| ENC added by 1 nV/rtHz of white noise on vdd (stretch) | e rms | 50 at most | 1488 | 1405 | 1353 | 1640 | 1364 |
 
 Each phase margin is the least over a detector capacitance of 0 and 33 pF and both ranges, and for the second integrator and the buffer over tracking and holding. Every loop crosses unity once. ENC is estimated from `.noise`. The model rows compare the model, fitted at each corner by the `model` bench, with the transistors. More figures from the same run:
 
 | figure | value | limit | where |
 |---|---|---|---|
-| ENC at 33 pF, high gain, ff at 3.6 V and 85 C with bcs passives | 1837 e rms | 2000 at most | the ff_cold corner run at 85 C |
-| INL, high gain, ff at 3.6 V and 85 C with bcs passives | 0.23% of range | 1 at most | the ff_cold corner run at 85 C |
-| untrimmed output baseline sigma, high gain | 11.6 mV | 40 at most | tt, 30 fixed-seed mismatch samples |
-| power from the supply and the bias input | 18.0 mW | 20 at most | tt |
-| real-number model's held peak for 20 fC in high gain against the transistors | 0.12% (model 98.61 mV, transistors 98.49 mV) | 3 at most | tt, the model fitted at tt by the `model` bench |
-| supply to `out` at the shaper's peak frequency | 258 V/V, 52 fC a mV of supply | reported | tt, `psrr` |
-| CSA phase margin, the drawn csa alone with the shaper as its load | 82.3 degrees | 55 at least | ss_cold, cdet = 0, `signoff/csa.toml` |
+| ENC at 33 pF, high gain, ff at 3.6 V and 85 C with bcs passives | 1872 e rms | 2000 at most | the ff_cold corner run at 85 C |
+| INL, high gain, ff at 3.6 V and 85 C with bcs passives | 0.36% of range | 1 at most | the ff_cold corner run at 85 C |
+| untrimmed output baseline sigma, high gain | 8.2 mV | 40 at most | tt, 30 fixed-seed mismatch samples |
+| power from the supply and the bias input | 17.95 mW | 20 at most | tt |
+| real-number model's held peak for 20 fC in high gain against the transistors | 0.11% (model 100.16 mV, transistors 100.05 mV) | 3 at most | tt, the model fitted at tt by the `model` bench |
+| largest drain-source voltage of any MOS | 3.68 V, 3.70 V at 85 C | 5.3 at most | ff_cold, `stress` |
+| largest gate-source voltage of a MOS shorter than rated | 0.90 V, 0.88 V at 85 C | 3.3 at most | ff_cold, `stress` |
+| largest gate-drain voltage of a MOS shorter than rated | 3.15 V, 3.23 V at 85 C | 3.3 at most | ff_cold, `stress` |
+| supply to `out` at the shaper's peak frequency | 262 V/V, 52 fC a mV of supply | reported | tt, `psrr` |
+| CSA phase margin, the drawn csa alone with the shaper as its load | 81.5 degrees | 55 at least | ss_cold, cdet = 0, `signoff/csa.toml` |
 | area of the drawn csa | 17,781 um² | reported | `signoff/csa.toml` |
-| wiring capacitance of the drawn csa | 1764 fF | reported | `signoff/csa.toml` (584 fF of it on `in`) |
-| wire resistance of the input device | 0.04 ohm to its sources, 0.75 ohm to its gates | reported | the reduced extraction |
+| wiring capacitance of the drawn csa | 1786 fF | reported | `signoff/csa.toml` |
 
-The stretch rows are printed but gate nothing. ENC reaches 1500 e only at ss_cold and ff_cold. It misses it at tt (1520 e), ss_hot (1626 e) and ff_hot (1610 e), since the gate overlap that the extraction now keeps adds about 2.5 pF at the input. The low-gain INL is 0.14% or less against its 0.5% stretch. The supply stretch row misses at every corner: the input device's source and well are on `vdd` while the pad returns to ground, so the pad follows the supply, and a separate supply for the input devices is to mend it. The drawn csa passes DRC with no violation and matches its schematic in LVS, and its layout is pictured below. The three planted faults are caught in the same CI run.
+The stretch rows are printed but gate nothing. ENC reaches 1500 e only at ss_cold and ff_cold. It misses it at tt (1544 e), ss_hot (1648 e) and ff_hot (1634 e), since the gate overlap that the extraction keeps adds about 2.5 pF at the input and the op-amp's input pair at its rated length added about 1.4%. The low-gain INL is 0.13% or less against its 0.5% stretch. The supply stretch row misses at every corner: the input device's source and well are on `vdd` while the pad returns to ground, so the pad follows the supply, and a separate supply for the input devices is to mend it. The drawn csa passes DRC with no violation and matches its schematic in LVS, and its layout is pictured below. The three planted faults are caught in the same CI run.
 
 `signoff/pending` fails nothing. It lists the cells and blocks not drawn or built yet (the other channel cells, the leakage compensation and the multiplexer's cells and logic), each with its reason, and CI prints it.
 
