@@ -632,9 +632,9 @@ The figures are from ``make enc-cdet`` on the netlists of commit d1b010b (sectio
 ENC against detector capacitance of the Verification document), which runs the
 ``noise`` bench at eight capacitances at the five corners and at ff, 3.6 V, 85 C
 with bcs passives. The low-gain column takes its peak per electron from 160 fC, so
-at 33 pF it reads 3414 e against the 3401 e of the model bench (sign-off on commit cd66ae6). The slopes are
-least-squares lines over 0 to 52 pF. The plot is from ``make plots``, which runs the
-same target.
+at 33 pF it reads 3414 e against the 3401 e of the model bench (sign-off on commit
+cd66ae6). The slopes are least-squares lines over 0 to 52 pF. The plot is from
+``make plots``, which runs the same target.
 
 .. list-table:: ENC (e rms)
    :header-rows: 1

@@ -278,7 +278,7 @@ The held amplitude is run at ss_hot, where it is lowest at the five corners
 (92.0 mV against 85 mV), and at ff_cold, where it is highest (108.7 mV against
 115 mV). The peaking times are run at ss_hot, where both ranges peak latest (32.6
 and 32.2 ns against 35 ns), the least margin of any peaking row at the five
-corners. These nominal figures are from ``signoff run signoff/ishape.toml -j 4`` on
+corners. These nominal figures are from ``signoff run signoff/ishape.toml -j 6`` on
 commit cd66ae6, whose netlists are those of d1b010b.
 
 The row ``baseline_sigma`` judges the spread of ``baseline_mv`` at each of the five
