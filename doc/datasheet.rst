@@ -1485,7 +1485,7 @@ run reports 1786 fF of wiring capacitance in the drawn CSA.
 The drawn CSA passes DRC and matches its schematic in LVS (sign-off of
 ``signoff/csa.toml``). Neither the density rules, which that configuration does not
 ask for on the csa, nor the antenna rules were run. The picture is from ``make
-picture`` on commit 16f0e8f.
+picture`` on commit f454f10, whose layout script is the present one.
 
 .. image:: csa_layout.png
 

@@ -1565,8 +1565,8 @@ touches and runs the check that must catch it.
        swapped, so the NMOS half conducts in hold and the held voltage follows the
        shaper back to its baseline.
      - ``function_typical``
-     - 98.49 mV
-     - 0.041 mV
+     - 100.05 mV
+     - 0.037 mV
    * - ``csa_feedback_via``
      - ``signoff/csa.toml``
      - In ``layout/csa.tcl`` the via stack of the feedback node stops at Metal5, one
@@ -1580,11 +1580,12 @@ touches and runs the check that must catch it.
      - In ``shaper_rc`` the length of the second integrator capacitor Ci2 is typed
        193.7 um for 19.37 um, so Ci2 is ten times too large.
      - ``peaking_low``
-     - 21.0 to 31.8 ns
-     - 38.8 to 57.2 ns, outside at every corner
+     - 21.2 to 32.2 ns
+     - 39.0 to 58 ns, outside at every corner
 
-The figures are from the CI run of commit 9925a2c (``.ci/run`` in a fresh clone with
-an empty HOME, which ran ``make check``). With ``hold_switch_phase`` the tracked
+The figures are from the sign-off on commit cd66ae6 (``signoff run
+signoff/ishape.toml -j 6`` and ``signoff run signoff/csa.toml -j 6``, the runs of
+``make check``), where the faults check took 31 s and 6 s. With ``hold_switch_phase`` the tracked
 amplitude stays near its clean value, because the PMOS half still tracks, so the
 slip shows only in hold.
 
