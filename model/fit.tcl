@@ -116,15 +116,9 @@ proc fit::lead {order} {
     return [expr {(1.0 - $rising) / ($falling - $rising)}]
 }
 
-# Peak and half-height times of a pulse against its baseline before the
-# injection. The order comes from how much of the width leads the peak, and the
-# delay from the width itself.
-proc fit::pulse {points charge_fc} {
+# mean level over 30 to 5 ns before the injection, from at least MINIMUM points
+proc fit::before {points minimum what} {
     variable injection_s
-    if {$charge_fc <= 0} {
-        error "the injected charge must be positive, got $charge_fc fC"
-    }
-
     set sum 0.0
     set count 0
     foreach point $points {
@@ -134,10 +128,22 @@ proc fit::pulse {points charge_fc} {
             incr count
         }
     }
-    if {$count < 10} {
-        error "the pulse has no baseline before the injection"
+    if {$count < $minimum} {
+        error "the $what has no baseline before the injection"
     }
-    set baseline [expr {$sum / $count}]
+    return [expr {$sum / $count}]
+}
+
+# Peak and half-height times of a pulse against its baseline before the
+# injection. The order comes from how much of the width leads the peak, and the
+# delay from the width itself.
+proc fit::pulse {points charge_fc} {
+    variable injection_s
+    if {$charge_fc <= 0} {
+        error "the injected charge must be positive, got $charge_fc fC"
+    }
+
+    set baseline [before $points 10 pulse]
 
     set peak_index -1
     set largest 0.0
@@ -489,19 +495,7 @@ proc fit::tail {points charge_fc reference_s} {
     if {$charge_fc <= 0} {
         error "the injected charge must be positive, got $charge_fc fC"
     }
-    set sum 0.0
-    set count 0
-    foreach point $points {
-        lassign $point time level
-        if {$time >= $injection_s - 30e-9 && $time <= $injection_s - 5e-9} {
-            set sum [expr {$sum + $level}]
-            incr count
-        }
-    }
-    if {$count < 2} {
-        error "the tail has no baseline before the injection"
-    }
-    set baseline [expr {$sum / $count}]
+    set baseline [before $points 2 tail]
 
     set at [expr {$injection_s + $reference_s}]
     set reference {}
