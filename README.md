@@ -19,7 +19,7 @@ The range pin switches a resistor and a capacitor of the first integrator togeth
 
 ## Results
 
-The csa is drawn, and every channel bench simulates Magic's extraction of it with wire resistance, its parallel fingers merged, each terminal's wires reduced to one resistor and the gate overlap of the transistors kept (`pre_layout=1`). The other cells (bias, csa_bias, op-amps, buffer, shaper network and track-and-hold) are schematics. Every figure below comes from the sign-off on commit cd66ae6 (`signoff run signoff/ishape.toml -j 6` and `signoff run signoff/csa.toml -j 6`, the two runs of `make check`) in ngspice, which gave SIGNOFF PASS on both. CI's run on commit 486db73, whose circuits, benches and model are the same, gave SIGNOFF PASS on both and the same figures. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (ff devices, 3.0 V, 85 C, wcs passives).
+The csa is drawn, and every channel bench simulates Magic's extraction of it with wire resistance, its parallel fingers merged, each terminal's wires reduced to one resistor and the gate overlap of the transistors kept (`pre_layout=1`). The other cells (bias, csa_bias, op-amps, buffer, shaper network and track-and-hold) are schematics. Every figure below comes from the sign-off on commit cd66ae6 (`signoff run signoff/ishape.toml -j 6` and `signoff run signoff/csa.toml -j 6`, the two runs of `make check`) in ngspice, which gave SIGNOFF PASS on both. CI's run on commit 486db73, whose circuits, benches and model are the same and whose fit only moved a shared step into a procedure of its own, gave SIGNOFF PASS on both and the same figures. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives), ss_hot (3.0 V, 85 C, wcs passives), ff_cold (3.6 V, -20 C, bcs passives) and ff_hot (ff devices, 3.0 V, 85 C, wcs passives).
 
 | figure | unit | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
