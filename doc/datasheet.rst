@@ -1951,8 +1951,8 @@ capacitor at each hold, so track-mode noise is not modelled, and neither is
 ``powerdown``. The supply, the detector's capacitance and leakage, and the corner
 are not inputs, since each is fixed by the fit.
 
-The bench took 3.6 to 4.3 minutes a corner with two corners at a time on one thread
-each, and 11.5 minutes for the five corners.
+On commit ff4a68a the bench took 3.6 to 4.3 minutes a corner with two corners at a
+time on one thread each, and 11.5 minutes for the five corners.
 
 Runs too long for CI use the model (``make model-records`` on the netlists of commit
 73a7ee8, with the model fitted at tt, section Model records of the Verification

@@ -772,6 +772,19 @@ Crossings record stopped by the tracking and holding margins
    run gives the row's worst, and a spread over several runs still fails, with a
    test of each.
 
+Wake-up tables of the characterisation
+   Cause: the target named the wake-up runs with no leakage ``CORNER_ileak_0``,
+   where ``signoff sim --at ileak=0`` writes ``CORNER_ileak_0.0``, so the record
+   found no ``run.log`` for that table and ``make characterisation`` failed on
+   commit 1e8c285 after every run had printed its figures. Fix: the Makefile names
+   the folders as written, and the run on commit d1b010b exited with 0.
+
+Record tables read as links
+   Cause: ``verify/record.tcl`` wrote each run's name bare as a column heading, and
+   rst reads a name such as ``tt_ileak_-100n`` as a link to a target that does not
+   exist (docutils 0.19, five errors in the Verification document). Fix: the
+   record quotes every run name as literal text, with its test.
+
 Mismatch of merged arrays
    Cause: ``layout/merge.tcl`` said that a merged array keeps the mismatch spread of
    the array. The kit scales an instance's Vt and mobility draws by 1/sqrt(m), as
