@@ -259,7 +259,7 @@ make targets run outside CI. Where a run still misses its row, the row stands in
      - minor
      - The model clips at each range's measured swing, takes its spread from 30
        samples of seeds 101 to 130 and its pedestal from the channel with A2 driving
-       the hold, and is compared at three more points.
+       the hold, and is compared at three more points (eight in all since case U5).
      - ``model`` at every corner (rows ``model_small``, ``model_full_scale`` and
        ``model_late``)
    * - T7
@@ -267,7 +267,8 @@ make targets run outside CI. Where a run still misses its row, the row stands in
        ``vref`` divider.
      - minor
      - The divider is cut at its foot and the reference lines are emptied in
-       power-down, for 0.33 uA or less.
+       power-down, for 0.33 uA or less then, and 0.42 uA or less since the row takes
+       the strobed and settled currents too (case U2).
      - ``power`` at every corner (row ``powerdown``)
    * - T8
      - The extracted transistors ran with ``pre_layout=0``, which leaves out about

@@ -65,6 +65,7 @@ Each phase margin is the least over a detector capacitance of 0 and 33 pF and bo
 | CSA phase margin, the drawn csa alone with the shaper as its load | 81.5 degrees | 55 at least | ss_cold, cdet = 0, `signoff/csa.toml` |
 | area of the drawn csa | 17,781 um² | reported | `signoff/csa.toml` |
 | wiring capacitance of the drawn csa | 1786 fF | reported | `signoff/csa.toml` |
+| wire resistance of the input device | 0.04 ohm to its sources, 0.75 ohm to its gates | reported | the reduced extraction of `make layout`, commit 486db73 |
 
 The stretch rows are printed but gate nothing. ENC reaches 1500 e only at ss_cold and ff_cold. It misses it at tt (1544 e), ss_hot (1648 e) and ff_hot (1634 e), since the gate overlap that the extraction keeps adds about 2.5 pF at the input and the op-amp's input pair at its rated length added about 1.4%. The low-gain INL is 0.13% or less against its 0.5% stretch. The supply stretch row misses at every corner: the input device's source and well are on `vdd` while the pad returns to ground, so the pad follows the supply, and a separate supply for the input devices is to mend it. The drawn csa passes DRC with no violation and matches its schematic in LVS, and its layout is pictured below. The three planted faults are caught in the same CI run.
 
