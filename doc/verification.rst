@@ -105,9 +105,8 @@ so each of their rows holds the lesser of two margins. At the five corners the
 condition of the crossings gives the least margin of the first integrator, the
 second integrator and the buffer (at ff_cold the buffer's margin at 33 pF is the
 same to 0.01 degree). The CSA's least is at 0 pF in high gain, which the crossings
-do not run. At the five corners it lies 4.2 to 9.6 degrees under the low-gain
-figure (``signoff sim signoff/ishape.toml stability --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on the netlists of commit ab47941).
+do not run. At the five corners it lies 3.7 to 9.3 degrees under the low-gain
+figure (the sign-off on commit cd66ae6).
 
 Made by ``make crossings`` on the netlists of commit d1b010b.
 
