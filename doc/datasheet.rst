@@ -73,7 +73,9 @@ Ports
      - description
    * - ``in``
      - input
-     - pad, DC-coupled, 33 pF of pad capacitance in every figure unless stated
+     - pad, DC-coupled, 33 pF of pad capacitance in every figure unless stated.
+       It takes positive charge (holes, as from a p-on-n pad), and charge of the
+       other sign fails in low gain.
    * - ``out``
      - output
      - held or tracked voltage, negative-going from the baseline, for a 2 pF line
@@ -182,9 +184,10 @@ clamp of the CSA holds ``in`` at vdd, and its PMOS (0.5 um) meets the full suppl
 At 85 C the idle op-amps' inner nodes reach the rails in power-down, which puts
 3.44 to 3.59 V on their input pair, output devices and clamp.
 
-Two devices are shorter than rated, and both stay under 3.3 V. The CSA's input
-device (0.4 um, whose length sets the noise) meets 3.15 V of |VGD| at ff_cold and
-3.23 V at 85 C while 16000 fC in low gain drives the CSA's output to its rail.
+Two devices are shorter than rated. In the runs of the ``stress`` bench, awake and
+in power-down solved from the start, both stay under 3.3 V. The CSA's input device
+(0.4 um, whose length sets the noise) meets 3.15 V of |VGD| at ff_cold and 3.23 V
+at 85 C while 16000 fC in low gain drives the CSA's output to its rail.
 The buffer's output NMOS (0.45 um) meets 0.90 V of |VGS|, and its |VGD| stays
 under the input device's. The largest |VDS| meets the
 breakdown with 1.6 V of margin.
@@ -212,7 +215,7 @@ breakdown with 1.6 V of margin.
      - 0.901
      - 0.880
      - 3.3 at most
-   * - largest |VGD|, MOS shorter than rated (V)
+   * - largest |VGD|, MOS shorter than rated, without entry into power-down (V)
      - 3.146
      - 3.233
      - 3.3 at most
@@ -236,6 +239,11 @@ power-down solved from the start in each range with 300 nA into ``in`` and out o
 it, with a hold pulse. It lists each device above a rating with its length, the
 run and the time. The channel was not run at other corners for stress, and the
 gate-to-bulk voltage is not reported.
+
+Entry into power-down from an awake channel is not among these runs, and at 3.6 V
+it fails the 3.3 V limit. The clamp lifts ``in`` to vdd while the CSA's fold node,
+no longer biased, falls towards vss, so the input device's |VGD| stays above 3.3 V
+for up to tens of microseconds after the entry.
 
 Electrical characteristics
 --------------------------

@@ -8,7 +8,7 @@ hand estimates, not simulations. Eight more cases (L1 to L8) were found later by
 running the first channel, on its schematic netlists, with the project's benches or
 decks like them, and their figures are from those runs. A reading of the channel
 with its drawn csa, its netlists, layout and waveforms, added cases T1 to T10, whose
-figures are from runs made then and again here. Cases U1 to U8 come from a later
+figures are from runs made then and again here. Cases U1 to U9 come from a later
 reading of the channel, which reran its figures from decks of its own and read its
 netlists, layout and waveforms, and their failing figures are those of that reading.
 Cases P1 to P8 come from a reading of the work beyond the specification (leakage
@@ -324,8 +324,8 @@ make targets run outside CI. Where a run still misses its row, the row stands in
      - serious
      - Rail-to-rail switches, the CSA's cascode and the op-amp's pair, output NMOS
        and clamp at the rated lengths with W/L kept. Two short devices remain,
-       under 3.3 V. The datasheet quotes the ratings and the stress, and the design
-       notes give the kit's current densities.
+       under 3.3 V in the ``stress`` runs. The datasheet quotes the ratings and the
+       stress, and the design notes give the kit's current densities.
      - ``stress`` at ff_cold and at ff_cold with 85 C (rows ``stress_*``)
    * - U5
      - The model held a flat 1613 mV for a clipped high-gain charge where the
@@ -365,6 +365,12 @@ make targets run outside CI. Where a run still misses its row, the row stands in
        clamps, the shares of today's extraction and three draws of 30 samples.
      - ``make leakage``, ``make characterisation``, ``make clamp``, ``make
        noise-shares`` and ``make mismatch-draws`` (outside CI)
+   * - U9
+     - At 3.6 V, entry into power-down from awake holds the input device's |VGD|
+       above 3.3 V for tens of us. Negative charge fails low gain.
+     - minor
+     - The datasheet and README state both.
+     - none, ``stress`` starts asleep
    * - P1
      - A leakage step drives the CSA output at 0.63 V/us a uA, so any step above
        about 0.7 uA rails the CSA at ss_cold before a slow loop can answer, and an
@@ -420,4 +426,5 @@ make targets run outside CI. Where a run still misses its row, the row stands in
      - ``mux_buffer`` has an ``enable`` from the token register.
      - the token register and the readout level, not built yet
 
+.. |VGD| replace:: \|VGD\|
 .. |VGS| replace:: \|VGS\|
