@@ -75,7 +75,9 @@ Ports
      - input
      - pad, DC-coupled, 33 pF of pad capacitance in every figure unless stated.
        It takes positive charge (holes, as from a p-on-n pad), and charge of the
-       other sign fails in low gain.
+       other sign fails in low gain (tracked transients of -800 to -1600 fC at tt
+       from a copy of the ``channel`` bench's deck on commit 41f2fc4, extracted
+       csa, not committed).
    * - ``out``
      - output
      - held or tracked voltage, negative-going from the baseline, for a 2 pF line
@@ -243,7 +245,11 @@ gate-to-bulk voltage is not reported.
 Entry into power-down from an awake channel is not among these runs, and at 3.6 V
 it fails the 3.3 V limit. The clamp lifts ``in`` to vdd while the CSA's fold node,
 no longer biased, falls towards vss, so the input device's |VGD| stays above 3.3 V
-for up to tens of microseconds after the entry.
+for up to tens of microseconds after the entry. This comes from transients of the
+channel in high gain at ff_cold and at ff_cold with 85 C, entered at 1 us with no
+pad current, run from a copy of the ``sleep`` bench's deck on commit 41f2fc4 with
+the extracted csa and the other cells as schematics. That deck is not committed,
+so no figure of it is quoted.
 
 Electrical characteristics
 --------------------------

@@ -67,7 +67,7 @@ Each phase margin is the least over a detector capacitance of 0 and 33 pF and bo
 | wiring capacitance of the drawn csa | 1786 fF | reported | `signoff/csa.toml` |
 | wire resistance of the input device | 0.04 ohm to its sources, 0.75 ohm to its gates | reported | the reduced extraction of `make layout`, commit 486db73 |
 
-At 3.6 V, entry into power-down from an awake channel, which `stress` does not run, takes the input device's gate-drain voltage above 3.3 V for up to tens of microseconds, which fails that limit.
+At 3.6 V, entry into power-down from an awake channel, which `stress` does not run, takes the input device's gate-drain voltage above 3.3 V for up to tens of microseconds, which fails that limit. This comes from uncommitted transients at ff_cold and at 85 C on commit 41f2fc4, with the extracted csa, and no figure of them is quoted.
 
 The stretch rows are printed but gate nothing. ENC reaches 1500 e only at ss_cold and ff_cold. It misses it at tt (1544 e), ss_hot (1648 e) and ff_hot (1634 e), since the gate overlap that the extraction keeps adds about 2.5 pF at the input and the op-amp's input pair at its rated length added about 1.4%. The low-gain INL is 0.13% or less against its 0.5% stretch. The supply stretch row misses at every corner: the input device's source and well are on `vdd` while the pad returns to ground, so the pad follows the supply, and a separate supply for the input devices is to mend it. The drawn csa passes DRC with no violation and matches its schematic in LVS, and its layout is pictured below. The three planted faults are caught in the same CI run.
 
@@ -81,7 +81,7 @@ The datasheet, [Ishape charge readout channel](doc/datasheet.rst), tabulates bot
 
 | port | direction | description |
 |---|---|---|
-| `in` | input | pad, DC-coupled, takes positive charge (holes, as from a p-on-n pad), and charge of the other sign fails in low gain |
+| `in` | input | pad, DC-coupled, takes positive charge (holes, as from a p-on-n pad), and charge of the other sign fails in low gain (uncommitted tt transients, commit 41f2fc4, extracted csa) |
 | `out` | output | held or tracked voltage, negative-going, 2 pF load |
 | `hold` | input | 1 holds, 0 tracks |
 | `range` | input | static, 0 high gain, 1 low gain |
